@@ -1,0 +1,223 @@
+Design review
+=============
+
+Most of the risk in the front end lies in the timing between the current
+demultiplexer, the reset switches and the outputs in hold, and in the way the
+benches read those outputs. The plan was checked against the specification
+before any block was built. Each finding that could fail a limit of the
+specification or change how a bench measures has a row below, with the fix
+taken into the design and the step of the order of work that builds its test.
+The repository, CI, MOS unit, guard ring and tap stitching of step 1 test none
+of these findings, so every row points at a later step and names the pending
+key that stays open until that step is done.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+   * - 1
+     - The triode R_S falls from 1.46 kΩ at 125 °C to 0.70 kΩ at −40 °C,
+       which raises Gm by 38 % in the cold. With α = 0.5 the switches of the
+       low side carry only 10 to 30 µA at the sine peak at ff and tt −40 °C.
+       The switch-path pole then moves with the signal, and HD3 after the
+       window weighting reaches −40.3 dBc. The low side cuts off at
+       462 mVpp, 1.2 dB above full scale.
+     - high
+     - The standing current per side is at least twice the peak signal
+       current at every corner, and α is 0.25. The R_S gate is biased from a
+       replica so that Gm stays within ±15 %. HD3 of the switch path is
+       budgeted at −50 dBc or less after the window weighting.
+     - Step 6: sizing study of the transconductor with its switch stack at
+       492 MHz at tt 27 °C, tt −40 °C and ff −40 °C with HD3 printed, and
+       the fft bench at nine corners. Open under ``frontend:spec:sfdr``.
+   * - 2
+     - On 2 cores, 3.5 µs of extracted transient at 1.3 s/ns together with
+       the faults takes about 67 minutes, which is over the 60-minute limit
+       for CI.
+     - high
+     - The benches are shortened. The fft start-up is 8 ns, the mismatch
+       bench uses two levels of one frame, the jitter bench runs at tt for at
+       most 150 ns, and the timing bench is left out of CI. The cost per ns
+       is measured on the first extracted netlist against a target of
+       50 minutes on 2 cores. The step size is raised only after a run at tt
+       gives the same figures.
+     - Step 8: ``taskset -c 0,1 bash .ci/run`` is timed and the time
+       recorded when the block's benches enter CI. Open under
+       ``block:frontend4_layout``.
+   * - 3
+     - The planted open reset drain is a layout fault, under which a deck
+       can probe only nets labelled in the top cell. A settle deck that
+       counts windows on the level-2 gates then fails to measure, and a run
+       that fails to measure is no catch. One ``[[fault]]`` entry also takes
+       one check, while this fault must fail two.
+     - high
+     - The settle, fft, noise and mismatch decks read only ports and take
+       their instants from the stimulus clock. Two ``[[fault]]`` entries
+       share the patch. One must fail lvs and the other
+       ``spec:reset_settling``.
+     - Step 8: both ``[[fault]]`` entries in ``signoff/frontend.toml``.
+       Open under ``fault:reset_drain_open``.
+   * - 4
+     - A residue read at the end of reset against the reset level measures
+       the reset pfet's own charge injection, 27 to 39 mV above vdd, so the
+       row fails however well the output settles. A signed residue is
+       negative and is refused against a lone maximum.
+     - medium
+     - ``residue_mv`` is the absolute value of the output minus vdd, and of
+       the differential output, at an instant before the reset release, for
+       resets after 8 ns. The 37 mV pedestal is carried in the headroom
+       budget. Case R2 below shows that one fixed instant taken from the
+       stimulus clock cannot serve every corner.
+     - Step 6: settle bench, and a unit test of the residue measurement with
+       a case just over 1 mV and a pedestal after the instant. Open under
+       ``frontend:spec:reset_settling``.
+   * - 5
+     - Each level-2 switch turns on inside the reset slot of its own
+       channel. With the S4 edge 750 ps into the slot and the reset ending at
+       850 ps, its kick leaves +1.2 to +1.3 mV (up to 6.5 mV for a 20 µm
+       switch at ss 125 °C), and the branch level of the previous channel
+       leaks into the next.
+     - medium
+     - The S4 delay is at most 500 ps. Every reset ends at least 250 ps
+       after the S4 edge of its channel and is timed from that channel's
+       level-2 gate.
+     - Step 7: timing bench (``make timing``) at nine corners, and the
+       settle bench with the slow S4 path. Open under
+       ``block:frontend4_schematic``.
+   * - 6
+     - Make-before-break by crossing level cannot hold the pair drains. The
+       switch sources sit at 0.98 to 1.16 V, so a switch conducts only with
+       its gate within about 0.1 V of vdd. A crossing at 1.35 V dips the
+       drains by 0.39 V and moves 18 fC per side between channels.
+     - medium
+     - Level 1 is driven with both gates high through each hand-over, and
+       each window is bounded by falling edges measured at the switch
+       threshold. The pair-drain dip and the hand-over charge are budgeted
+       for the chosen drive, and the headroom table is corrected.
+     - Step 7: timing bench (level-1 overlap and pair-drain dip) and fft
+       bench. Open under ``block:frontend4_schematic``.
+   * - 7
+     - A 0.5 % duty error of the 2 ns S2 period is 10 ps, not 5 ps. It gives
+       a 2 % odd/even gain error and leaves no margin to the specification's
+       limit of 3 %.
+     - medium
+     - The window-edge error is at most 5 ps (0.25 % duty of S2) at every
+       corner, which gives 1 % at DC. SFDR at 492 MHz is insensitive to it,
+       at about −74 dBc.
+     - Step 7: timing bench, and the mismatch bench at nine corners. Open
+       under ``frontend:spec:gain_mismatch_corners``.
+   * - 8
+     - The noise bench cannot run as written, because ngspice 45 refuses
+       ``.noise i(vx)``. With the outputs held at 0 V the pair sits at
+       Vds = 29 mV and gm = 0.45 mS, so the noise is computed at a wrong
+       operating point and the trnoise cross-check shares the error.
+     - medium
+     - Channel 1's outputs are held at 1.65 V, the holding currents are
+       sensed by h elements, and the analysis is ``.noise v(node)``. The
+       bench fails when the pair or a tail source is out of saturation.
+     - Step 6: noise bench and its trnoise cross-check at tt. Open under
+       ``frontend:spec:noise``.
+   * - 9
+     - A rate counted on gates sits on the specification's limit. Whole
+       pulses in the span give 0.9375 GS/s and rising edges 1.000 GS/s, and a
+       channel whose level-1 switch never conducts is still counted.
+     - low
+     - ``rate_gsps`` counts valid samples at the ports, which are held
+       values with the sign of the stimulus, from 8 to 40 ns in a 44 ns run.
+     - Step 6: settle bench, and a unit test with the samples of one channel
+       removed. Open under ``frontend:spec:rate``.
+   * - 10
+     - After its window a channel's level-2 switch stays on until the S4
+       edge, and the branch node recharges from the output in hold. The output
+       moves by 2.2 to 3.3 mV differential, which is over the specification's
+       stretch limit of 2 mV for droop and compresses the signal.
+     - low
+     - Droop is measured from 650 ps after the window closes, which is after
+       the S4 edge at every corner. The charge moved before the edge is part
+       of the held value and is counted in the SFDR budget.
+     - Step 6: settle bench (``droop_mv``) and fft bench. The droop row is a
+       stretch row without a pending key, so the finding stays open under
+       ``frontend:spec:sfdr``.
+
+Cases from the second reading
+-----------------------------
+
+A second reading of the plan against the specification found three more
+cases. They were not simulated, and the parts that test them are not built
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 10 16
+
+   * - #
+     - Case
+     - Fix in the design
+     - State
+     - Pending key
+   * - R1
+     - The channel order after reset depends on where rstb rises within the
+       clock period. For slot 0 to follow the release, the divider must be
+       held with S4I on channel 1 and S4Q on channel 4. With clkp high from
+       0 to 1 ns and again from 2 ns, a release at 0.5 ns finds the S4Q latch
+       transparent, so it flips at once and channel 3 integrates from 2 ns. A
+       release at 0.98 ns is missed by that latch, and channel 1 integrates
+       from 2 ns. The two orders differ by two slots, and the release time
+       that separates them moves with corner. The plan gives rstb no setup or
+       hold time and no retiming, and the benches release it at one instant
+       only.
+     - The release is retimed on chip so that the divider always starts
+       while clkp is low. The port table states the setup and hold times of
+       rstb to clkp. The benches must release rstb at instants across the
+       whole clock period at every corner.
+     - not built yet
+     - ``block:frontend4_schematic`` (clock generation, step 7)
+   * - R2
+     - The fixed residue instant falls before the level-2 kick at slow
+       corners. At ff −40 °C the delay from clkp to S2 is about 100 ps, the
+       S4 delay 250 ps, and the reset ends 250 ps later, 600 ps after the
+       clkp edge. At ss these are 180, 450 and 450 ps, so the reset ends at
+       1080 ps. An instant common to all corners must lie before 600 ps. At
+       ss it then precedes the S4 edge at 630 ps and never sees its kick,
+       and it reads about 15 mV for a reset that settles properly
+       (τ = 100 ps, reset started at 280 ps or later). A reset switch
+       enlarged until the row passes would also pass a reset that ends just
+       after the S4 edge and leaves the previous channel's charge in the
+       sample. That memory is largely linear, and SFDR need not show it.
+     - The settle bench finds the instant in each run from the output
+       ports, just before the charge-injection step at reset release. For an
+       output without a step, the instant is taken from its other side or
+       from another channel.
+     - not built yet
+     - ``frontend:spec:reset_settling`` (settle bench, step 6)
+   * - R3
+     - The port table promises outputs valid in both hold slots, but for
+       much of the first slot they are not. The user has only clkp to time
+       the sub-ADC, and the delay from clkp to S2 has no limit and is not
+       among the printed margins. At ss, with 250 ps for that delay and
+       450 ps for the S4 delay, a sub-ADC strobed 200 ps into the first hold
+       slot samples while the channel still integrates. One strobed at
+       500 ps samples while the branch node still moves the output by up to
+       3 mV differential. The output is final only about 700 ps into the
+       slot. The SFDR, rate and mismatch figures are read at mid-hold, 1 ns
+       in, so they all pass.
+     - The port table and the datasheet give the start and end of the valid
+       interval relative to clkp over all corners. The timing bench must print
+       both ends and check them.
+     - not built yet
+     - ``block:frontend4_schematic`` (timing bench, step 7) and
+       ``views:datasheet`` (step 10)
+
+No row of either table has been simulated in this project yet. Findings 1
+to 10 were checked in the earlier review with single-device and two-switch
+ngspice runs and a numpy model, as recorded in "Design review of the
+architecture", and R1 to R3 were found by reading the plan and the
+specification.

@@ -1,0 +1,1 @@
+"""Layout primitives for SKY130, drawn with klayout.db."""

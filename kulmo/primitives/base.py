@@ -1,0 +1,189 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+import klayout.db as kdb
+
+from kulmo.sky130 import layers
+from kulmo.sky130.rules import DBU, GRID, nm, um
+
+TEMPLATES = jinja2.Environment(
+    loader=jinja2.PackageLoader("kulmo", "templates"),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+    trim_blocks=True,
+    lstrip_blocks=True,
+)
+
+GRID_NM = round(GRID / DBU)
+
+
+@dataclass
+class Port:
+    name: str
+    layer: str
+    box: kdb.Box
+
+
+@dataclass
+class Built:
+    """A generated cell with its ports and the netlist rendered from its parameters."""
+
+    cell: kdb.Cell
+    ports: dict
+    netlist: str
+    pins: tuple
+    params: dict = field(default_factory=dict)
+    # the cell is destroyed with its layout, so the layout is held here
+    layout: kdb.Layout = None
+
+    @property
+    def name(self):
+        return self.cell.name
+
+    def write(self, gds_dir, spice_dir):
+        gds_dir, spice_dir = Path(gds_dir), Path(spice_dir)
+        gds_dir.mkdir(parents=True, exist_ok=True)
+        spice_dir.mkdir(parents=True, exist_ok=True)
+        gds = gds_dir / f"{self.name}.gds"
+        options = kdb.SaveLayoutOptions()
+        options.format = "GDS2"
+        options.clear_cells()
+        options.add_cell(self.cell.cell_index())
+        self.cell.layout().write(str(gds), options)
+        spice = spice_dir / f"{self.name}.spice"
+        spice.write_text(self.netlist)
+        return gds, spice
+
+
+def to_nm(parameter, value, minimum=None, rule=None):
+    """A length in um as database units, refused off the 5 nm grid or under its rule."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{parameter} = {value!r} is not a length in um")
+    exact = value / DBU
+    units = round(exact)
+    if abs(exact - units) > 1e-6 or units % GRID_NM:
+        raise ValueError(f"{parameter} = {value} um is off the {GRID} um grid")
+    if minimum is not None and value < minimum - 1e-9:
+        raise ValueError(f"{parameter} = {value} um is under {minimum} um ({rule})")
+    return units
+
+
+def to_count(parameter, value, minimum):
+    if isinstance(value, bool) or not isinstance(value, int) or value < minimum:
+        raise ValueError(f"{parameter} = {value!r} must be a whole number of at least {minimum}")
+    return value
+
+
+def snap_down(value):
+    return value // GRID_NM * GRID_NM
+
+
+def fit(available, size, space):
+    """Count and leading offset of cuts of one size and spacing centred in a span."""
+    count = max(1, (available - size) // (size + space) + 1)
+    used = count * size + (count - 1) * space
+    return count, snap_down((available - used) // 2)
+
+
+class Canvas:
+    """Rectangles on one cell, in database units."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.ports = {}
+
+    def index(self, layer):
+        return self.layout.layer(*layer)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        box = kdb.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        for value in (box.left, box.bottom, box.right, box.top):
+            assert value % GRID_NM == 0, f"off-grid coordinate {value} on {layer}"
+        self.cell.shapes(self.index(layer)).insert(box)
+        return box
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space, margin_x, margin_y):
+        """An array of square cuts inside a box, each kept margin_x and margin_y inside it."""
+        nx, ox = fit(x1 - x0 - 2 * margin_x, size, space)
+        ny, oy = fit(y1 - y0 - 2 * margin_y, size, space)
+        boxes = []
+        for i in range(nx):
+            for j in range(ny):
+                cx = x0 + margin_x + ox + i * (size + space)
+                cy = y0 + margin_y + oy + j * (size + space)
+                boxes.append(self.rect(layer, cx, cy, cx + size, cy + size))
+        return boxes
+
+    def port(self, name, metal, box):
+        self.cell.shapes(self.index(layers.PIN[metal])).insert(box)
+        text = kdb.Text(name, kdb.Trans(box.center()))
+        self.cell.shapes(self.index(layers.TEXT[metal])).insert(text)
+        self.ports[name] = Port(name, metal, box)
+
+    def place(self, built, x=0, y=0, prefix=""):
+        """An instance of a built cell, its ports labelled again in this cell."""
+        trans = kdb.Trans(x, y)
+        self.cell.insert(kdb.CellInstArray(built.cell.cell_index(), trans))
+        for port in built.ports.values():
+            self.port(prefix + port.name, port.layer, port.box.transformed(trans))
+
+    def built(self, netlist, pins, params):
+        return Built(self.cell, self.ports, netlist, tuple(pins), params, self.layout)
+
+
+def render(template, **values):
+    return TEMPLATES.get_template(template).render(**values)
+
+
+def extent(built, layer):
+    """Bounding box of one layer through the hierarchy of a built cell."""
+    region = kdb.Region(built.cell.begin_shapes_rec(built.cell.layout().layer(*layer)))
+    return region.bbox()
+
+
+def wrap(name, pins, instances, children, comment):
+    """A subcircuit of instances of other built cells, followed by theirs."""
+    texts = []
+    for child in children:
+        if child.netlist not in texts:
+            texts.append(child.netlist)
+    return render("wrapper.spice.j2", name=name, pins=pins, instances=instances,
+                  children=texts, comment=comment)
+
+
+def strap(canvas, x0, y0, x1, y1, horizontal, licon=True):
+    """li over a row or column of licons, with mcons up to met1, inside the li box.
+
+    licon=False leaves out the licons, for li that lands on other li. Returns the
+    met1 box, which is no wider than the li box across the strap.
+    """
+    along, across = (x1 - x0, y1 - y0) if horizontal else (y1 - y0, x1 - x0)
+    assert across >= nm("li.1"), "strap narrower than li.1"
+    canvas.rect(layers.LI, x0, y0, x1, y1)
+    if licon:
+        margin = (nm("li.5"), 0) if horizontal else (0, nm("li.5"))
+        canvas.cuts(layers.LICON, x0, y0, x1, y1, nm("licon.1"), nm("licon.2"), *margin)
+    cuts = canvas.cuts(layers.MCON, x0, y0, x1, y1, nm("ct.1"), nm("ct.2"), 0, 0)
+    left = min(c.left for c in cuts)
+    right = max(c.right for c in cuts)
+    bottom = min(c.bottom for c in cuts)
+    top = max(c.top for c in cuts)
+    end, side = nm("m1.5"), nm("m1.4")
+    if horizontal:
+        left, right = min(left - end, x0), max(right + end, x1)
+        box = [left, bottom - side, right, top + side]
+    else:
+        bottom, top = min(bottom - end, y0), max(top + end, y1)
+        box = [left - side, bottom, right + side, top]
+    # lengthen a short strap to the met1 area rule
+    area = round(um("m1.6") / DBU**2)
+    across = box[3] - box[1] if horizontal else box[2] - box[0]
+    short = -(-area // across) - (box[2] - box[0] if horizontal else box[3] - box[1])
+    if short > 0:
+        grow = -(-short // (2 * GRID_NM)) * GRID_NM
+        first, second = (0, 2) if horizontal else (1, 3)
+        box[first] -= grow
+        box[second] += grow
+    return canvas.rect(layers.MET1, *box)
