@@ -9,6 +9,8 @@ DEVICES = {
 }
 
 BUS = 290
+# a contacted poly bar this long keeps its li above li.6
+BAR = 350
 
 
 def check_device(device):
@@ -34,6 +36,7 @@ def mos_unit(layout, name, device, w, l, fingers, dummies=1, tap=True):
     count = fingers + 2 * dummies
     to_gate = nm("licon.11")
     cut = nm("licon.1")
+    half_cut = cut // 2
     end = to_gate + cut + nm("licon.5c")
     assert end >= nm("poly.7")
     pitch = length + 2 * to_gate + cut
@@ -64,7 +67,10 @@ def mos_unit(layout, name, device, w, l, fingers, dummies=1, tap=True):
     space = nm("m1.2")
     drain_bottom = strip_top + space
     drain_top = drain_bottom + BUS
-    centre = min(-330, cut_bottom - 350)
+    # the source bus centre also carries the dummy poly contacts, so it clears
+    # the drain strips by m1.2 and the diffusion by licon.9
+    centre = min(-(nm("licon.9") + half_cut + 10),
+                 cut_bottom - nm("m1.5") - space - BUS // 2)
     source_bottom, source_top = centre - BUS // 2, centre + BUS // 2
     left, right = strips[0].left, strips[-1].right
     drain = canvas.rect(layers.MET1, left, drain_bottom, right, drain_top)
@@ -77,7 +83,7 @@ def mos_unit(layout, name, device, w, l, fingers, dummies=1, tap=True):
 
     # gate bar and strap
     first, last = gate_x(dummies), gate_x(dummies + fingers - 1) + length
-    bar_length = max(last - first, 350)
+    bar_length = max(last - first, BAR)
     bar_left = snap_down((first + last - bar_length) // 2)
     bar_right = bar_left + bar_length
     li_bottom = drain_top + space + nm("m1.4")
@@ -96,9 +102,9 @@ def mos_unit(layout, name, device, w, l, fingers, dummies=1, tap=True):
         fingers_on_side = range(dummies) if side == 0 else range(dummies + fingers, count)
         x0 = gate_x(fingers_on_side[0])
         x1 = gate_x(fingers_on_side[-1]) + length
-        if x1 - x0 < 350:
-            x0, x1 = (x1 - 350, x1) if side == 0 else (x0, x0 + 350)
-        y0, y1 = centre - 85, centre + 85
+        if x1 - x0 < BAR:
+            x0, x1 = (x1 - BAR, x1) if side == 0 else (x0, x0 + BAR)
+        y0, y1 = centre - half_cut, centre + half_cut
         bar = canvas.rect(layers.POLY, x0, y0 - enclosure, x1, y1 + enclosure)
         strap(canvas, x0, y0, x1, y1, horizontal=True)
         canvas.rect(layers.NPC, x0 - npc_margin, bar.bottom - npc_margin,
@@ -118,11 +124,13 @@ def mos_unit(layout, name, device, w, l, fingers, dummies=1, tap=True):
 
     # body tap
     if tap:
-        tap_top = centre - 85 - nm("licon.9") - 10
-        tap_bottom = tap_top - 290
+        tap_top = centre - half_cut - nm("licon.9") - 10
+        tap_bottom = tap_top - BUS
         canvas.rect(layers.TAP, 0, tap_bottom, diff_right, tap_top)
         inset = nm("licon.7") - nm("li.5")
-        body = strap(canvas, inset, tap_bottom + 60, diff_right - inset, tap_top - 60, horizontal=True)
+        inside = (BUS - nm("li.1")) // 2
+        body = strap(canvas, inset, tap_bottom + inside, diff_right - inset, tap_top - inside,
+                     horizontal=True)
         margin = nm("psd.5a")
         canvas.rect(layers.PSDM if spec["type"] == "n" else layers.NSDM,
                     -margin, tap_bottom - margin, diff_right + margin, tap_top + margin)
