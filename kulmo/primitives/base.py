@@ -17,6 +17,9 @@ TEMPLATES = jinja2.Environment(
 
 GRID_NM = round(GRID / DBU)
 
+# a tap row or bus that holds one licon with licon.5c above and below
+STRAP = nm("licon.1") + 2 * nm("licon.5c")
+
 
 @dataclass
 class Port:

@@ -1,4 +1,4 @@
-from kulmo.primitives.base import Canvas, render, snap_down, strap, to_count, to_nm
+from kulmo.primitives.base import STRAP, Canvas, render, snap_down, strap, to_count, to_nm
 from kulmo.sky130 import layers
 from kulmo.sky130.rules import nm, um
 
@@ -8,7 +8,7 @@ DEVICES = {
     "nfet_01v8_lvt": {"model": "sky130_fd_pr__nfet_01v8_lvt", "type": "n", "lvt": True},
 }
 
-BUS = 290
+BUS = STRAP
 # a contacted poly bar this long keeps its li above li.6
 BAR = 350
 

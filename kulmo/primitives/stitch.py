@@ -1,10 +1,10 @@
 import klayout.db as kdb
 
-from kulmo.primitives.base import Canvas, extent, strap, to_nm, wrap
+from kulmo.primitives.base import STRAP, Canvas, extent, strap, to_nm, wrap
 from kulmo.sky130 import layers
 from kulmo.sky130.rules import nm, um
 
-TAP_HEIGHT = 290
+TAP_HEIGHT = STRAP
 
 
 def tap_stitching(layout, name, rows, spacing=0.3, body="b"):
