@@ -1,9 +1,13 @@
 import re
+import subprocess
+import sys
 
 import pytest
 
+from kulmo.primitives.base import Canvas, strap
 from kulmo.primitives.mos import mos_unit
 from kulmo.sky130 import layers
+from tests.shapes import beyond_reach, region
 
 GOOD = {"device": "nfet_01v8", "w": 1.0, "l": 0.15, "fingers": 2, "dummies": 1}
 
@@ -119,3 +123,81 @@ def test_every_coordinate_on_grid(layout):
         for shape in built.cell.shapes(index).each():
             box = shape.bbox()
             assert all(value % 5 == 0 for value in (box.left, box.bottom, box.right, box.top))
+
+
+@pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8"])
+def test_wide_unit_is_reached_by_two_tap_rows(layout, device):
+    built = mos_unit(layout, "wide", device, 20.0, 0.15, 2, 1)
+    assert built.params["tap_rows"] == 2
+    assert region(built.cell, layers.TAP).count() == 2
+    assert beyond_reach(built.cell).is_empty()
+
+
+@pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8"])
+def test_wide_unit_tap_rows_share_one_met1_net(layout, device):
+    built = mos_unit(layout, "wide", device, 20.0, 0.15, 2, 1)
+    taps = region(built.cell, layers.TAP)
+    body = region(built.cell, layers.MET1).interacting(taps)
+    assert body.count() == 1
+    assert taps.not_interacting(body).is_empty()
+    assert body.interacting(region(built.cell, layers.DIFF)).is_empty()
+
+
+def test_widest_unit_with_one_tap_row(layout):
+    built = mos_unit(layout, "unit", "nfet_01v8", 14.17, 0.15, 2, 1)
+    assert built.params["tap_rows"] == 1
+    assert beyond_reach(built.cell).is_empty()
+    assert not beyond_reach(built.cell, 14905).is_empty()
+
+
+def test_one_step_wider_gets_a_second_row(layout):
+    assert mos_unit(layout, "unit", "nfet_01v8", 14.175, 0.15, 2, 1).params["tap_rows"] == 2
+
+
+def test_pfet_one_step_wider_gets_a_second_row(layout):
+    assert mos_unit(layout, "unit", "pfet_01v8", 14.17, 0.15, 2, 1).params["tap_rows"] == 1
+    assert mos_unit(layout, "other", "pfet_01v8", 14.175, 0.15, 2, 1).params["tap_rows"] == 2
+
+
+def test_widest_unit_with_two_tap_rows(layout):
+    built = mos_unit(layout, "unit", "nfet_01v8", 28.045, 0.15, 2, 1)
+    assert beyond_reach(built.cell).is_empty()
+    assert not beyond_reach(built.cell, 14905).is_empty()
+
+
+@pytest.mark.parametrize("device, rule", [("nfet_01v8", "LU.2"), ("pfet_01v8", "LU.3")])
+def test_width_beyond_two_tap_rows(layout, tmp_path, device, rule):
+    message = refused(layout, tmp_path, device=device, w=28.05)
+    assert "w = 28.05" in message and rule in message
+
+
+def test_wide_unit_without_tap_is_drawn(layout):
+    built = mos_unit(layout, "unit", "nfet_01v8", 40.0, 0.15, 2, 1, tap=False)
+    assert built.params["tap_rows"] == 0
+
+
+def test_off_grid_box_is_refused(layout):
+    canvas = Canvas(layout, "cell")
+    with pytest.raises(ValueError, match="grid"):
+        canvas.rect(layers.MET1, 0, 0, 7, 200)
+
+
+def test_narrow_strap_is_refused(layout):
+    canvas = Canvas(layout, "cell")
+    with pytest.raises(ValueError, match="li.1"):
+        strap(canvas, 0, 0, 1000, 165, horizontal=True)
+    assert canvas.cell.is_empty()
+
+
+def test_checks_hold_under_optimisation():
+    script = (
+        "from kulmo.catalogue import new_layout\n"
+        "from kulmo.primitives.base import Canvas\n"
+        "from kulmo.sky130 import layers\n"
+        "try:\n"
+        "    Canvas(new_layout(), 'cell').rect(layers.MET1, 0, 0, 7, 200)\n"
+        "except ValueError:\n"
+        "    print('refused')\n"
+    )
+    result = subprocess.run([sys.executable, "-O", "-c", script], capture_output=True, text=True, check=True)
+    assert result.stdout.strip() == "refused"

@@ -20,6 +20,10 @@ GRID_NM = round(GRID / DBU)
 # a tap row or bus that holds one licon with licon.5c above and below
 STRAP = nm("licon.1") + 2 * nm("licon.5c")
 
+# Magic grows the licons of a tap in steps of 0.84 um (1.27 um in nwell) that
+# add up to 14.915 um, so a tap reaches 85 nm less than LU.2 and LU.3 allow
+MAGIC_REACH_SHORTFALL = 85
+
 
 @dataclass
 class Port:
@@ -82,6 +86,15 @@ def snap_down(value):
     return value // GRID_NM * GRID_NM
 
 
+def snap_up(value):
+    return -(-value // GRID_NM) * GRID_NM
+
+
+def tap_reach(rule):
+    """How far a tap's licon row reaches under a latch-up rule, in nm, as Magic measures it."""
+    return nm(rule) - MAGIC_REACH_SHORTFALL
+
+
 def fit(available, size, space):
     """Count and leading offset of cuts of one size and spacing centred in a span."""
     count = max(1, (available - size) // (size + space) + 1)
@@ -102,8 +115,8 @@ class Canvas:
 
     def rect(self, layer, x0, y0, x1, y1):
         box = kdb.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-        for value in (box.left, box.bottom, box.right, box.top):
-            assert value % GRID_NM == 0, f"off-grid coordinate {value} on {layer}"
+        if any(value % GRID_NM for value in (box.left, box.bottom, box.right, box.top)):
+            raise ValueError(f"box {box} on layer {layer} is off the {GRID} um grid")
         self.cell.shapes(self.index(layer)).insert(box)
         return box
 
@@ -156,23 +169,16 @@ def wrap(name, pins, instances, children, comment):
                   children=texts, comment=comment)
 
 
-def strap(canvas, x0, y0, x1, y1, horizontal, licon=True):
-    """li over a row or column of licons, with mcons up to met1, inside the li box.
-
-    licon=False leaves out the licons, for li that lands on other li. Returns the
-    met1 box, which is no wider than the li box across the strap.
-    """
-    along, across = (x1 - x0, y1 - y0) if horizontal else (y1 - y0, x1 - x0)
-    assert across >= nm("li.1"), "strap narrower than li.1"
-    canvas.rect(layers.LI, x0, y0, x1, y1)
-    if licon:
-        margin = (nm("li.5"), 0) if horizontal else (0, nm("li.5"))
-        canvas.cuts(layers.LICON, x0, y0, x1, y1, nm("licon.1"), nm("licon.2"), *margin)
-    cuts = canvas.cuts(layers.MCON, x0, y0, x1, y1, nm("ct.1"), nm("ct.2"), 0, 0)
-    left = min(c.left for c in cuts)
-    right = max(c.right for c in cuts)
-    bottom = min(c.bottom for c in cuts)
-    top = max(c.top for c in cuts)
+def strap_metal(x0, y0, x1, y1, horizontal):
+    """The met1 box that strap draws over an li box, without drawing it."""
+    across = y1 - y0 if horizontal else x1 - x0
+    if across < nm("li.1"):
+        raise ValueError(f"strap ({x0}, {y0}; {x1}, {y1}) is narrower than li.1")
+    count_x, offset_x = fit(x1 - x0, nm("ct.1"), nm("ct.2"))
+    count_y, offset_y = fit(y1 - y0, nm("ct.1"), nm("ct.2"))
+    left, bottom = x0 + offset_x, y0 + offset_y
+    right = left + count_x * nm("ct.1") + (count_x - 1) * nm("ct.2")
+    top = bottom + count_y * nm("ct.1") + (count_y - 1) * nm("ct.2")
     end, side = nm("m1.5"), nm("m1.4")
     if horizontal:
         left, right = min(left - end, x0), max(right + end, x1)
@@ -180,13 +186,29 @@ def strap(canvas, x0, y0, x1, y1, horizontal, licon=True):
     else:
         bottom, top = min(bottom - end, y0), max(top + end, y1)
         box = [left - side, bottom, right + side, top]
+
     # lengthen a short strap to the met1 area rule
     area = round(um("m1.6") / DBU**2)
     across = box[3] - box[1] if horizontal else box[2] - box[0]
     short = -(-area // across) - (box[2] - box[0] if horizontal else box[3] - box[1])
     if short > 0:
-        grow = -(-short // (2 * GRID_NM)) * GRID_NM
+        grow = snap_up(-(-short // 2))
         first, second = (0, 2) if horizontal else (1, 3)
         box[first] -= grow
         box[second] += grow
-    return canvas.rect(layers.MET1, *box)
+    return kdb.Box(*box)
+
+
+def strap(canvas, x0, y0, x1, y1, horizontal, licon=True):
+    """li over a row or column of licons, with mcons up to met1, inside the li box.
+
+    licon=False leaves out the licons, for li that lands on other li. Returns the
+    met1 box, which is no wider than the li box across the strap.
+    """
+    metal = strap_metal(x0, y0, x1, y1, horizontal)
+    canvas.rect(layers.LI, x0, y0, x1, y1)
+    if licon:
+        margin = (nm("li.5"), 0) if horizontal else (0, nm("li.5"))
+        canvas.cuts(layers.LICON, x0, y0, x1, y1, nm("licon.1"), nm("licon.2"), *margin)
+    canvas.cuts(layers.MCON, x0, y0, x1, y1, nm("ct.1"), nm("ct.2"), 0, 0)
+    return canvas.rect(layers.MET1, metal.left, metal.bottom, metal.right, metal.top)

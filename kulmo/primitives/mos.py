@@ -1,6 +1,9 @@
-from kulmo.primitives.base import STRAP, Canvas, render, snap_down, strap, to_count, to_nm
+import klayout.db as kdb
+
+from kulmo.primitives.base import (STRAP, Canvas, render, snap_down, snap_up, strap, strap_metal,
+                                   tap_reach, to_count, to_nm)
 from kulmo.sky130 import layers
-from kulmo.sky130.rules import nm, um
+from kulmo.sky130.rules import DBU, nm, um
 
 DEVICES = {
     "nfet_01v8": {"model": "sky130_fd_pr__nfet_01v8", "type": "n", "lvt": False},
@@ -9,8 +12,8 @@ DEVICES = {
 }
 
 BUS = STRAP
-# a contacted poly bar this long keeps its li above li.6
-BAR = 350
+# the shortest contacted poly bar whose li meets li.6 and encloses its licon by li.5
+BAR = max(snap_up(-(-round(um("li.6") / DBU**2) // nm("li.1"))), nm("licon.1") + 2 * nm("li.5"))
 
 
 def check_device(device):
@@ -25,6 +28,15 @@ def mos_unit(layout, name, device, w, l, fingers, dummies=1, tap=True):
     Source and drain alternate from the left, source first. The dummies take the
     net of the diffusion next to them on both sides and the source on the gate, so
     they are off and LVS drops them.
+
+    With tap=True a body tap row lies below the source bus. Where a finger is too
+    wide for that row to reach its top under LU.2 (nfet) or LU.3 (pfet), a second
+    row lies above the gate strap, joined to the first by met1 on the left. A
+    finger that two rows cannot reach is refused.
+
+    With tap=False the unit is an inner cell for a guard ring or a tap stitching.
+    On its own it fails the latch-up rules (and nwell.4 for a pfet), and its body
+    pin b is in the netlist but on no drawn shape.
     """
     spec = check_device(device)
     width = to_nm("w", w, um("difftap.2"), "difftap.2")
@@ -32,29 +44,53 @@ def mos_unit(layout, name, device, w, l, fingers, dummies=1, tap=True):
     to_count("fingers", fingers, 1)
     to_count("dummies", dummies, 0)
 
-    canvas = Canvas(layout, name)
     count = fingers + 2 * dummies
     to_gate = nm("licon.11")
     cut = nm("licon.1")
     half_cut = cut // 2
-    end = to_gate + cut + nm("licon.5c")
-    assert end >= nm("poly.7")
+    end = max(to_gate + cut + nm("licon.5c"), nm("poly.7"))
     pitch = length + 2 * to_gate + cut
 
     def gate_x(i):
         return end + i * pitch
 
     diff_right = gate_x(count - 1) + length + end
+
+    # rows from the diffusion outwards
+    space = nm("m1.2")
+    column_bottom = nm("licon.5c") - nm("li.5")
+    column_top = width - nm("licon.5c") + nm("li.5")
+    column_metal = strap_metal(0, column_bottom, cut, column_top, horizontal=False)
+    drain_bottom = column_metal.top + space
+    drain_top = drain_bottom + BUS
+    li_bottom = drain_top + space + nm("m1.4")
+    li_top = li_bottom + nm("li.1")
+    # the source bus centre also carries the dummy poly contacts, so it clears
+    # the drain columns by m1.2 and the diffusion by licon.9
+    centre = min(-(nm("licon.9") + half_cut), column_metal.bottom - space - BUS // 2)
+    source_bottom, source_top = centre - BUS // 2, centre + BUS // 2
+    inside = (BUS - nm("li.1")) // 2
+    tap_rows = []
+    if tap:
+        lower = centre - half_cut - nm("licon.9") - BUS
+        tap_rows.append(lower)
+        rule = "LU.2" if spec["type"] == "n" else "LU.3"
+        reach = tap_reach(rule)
+        lower_reach = lower + BUS - inside + reach
+        if width > lower_reach:
+            upper = li_top + nm("licon.9")
+            if upper + inside - reach > lower_reach:
+                raise ValueError(f"w = {w} um is wider than two tap rows reach under {rule}")
+            tap_rows.append(upper)
+
+    canvas = Canvas(layout, name)
     canvas.rect(layers.DIFF, 0, 0, diff_right, width)
 
     # diffusion columns
     strips = []
     for column in range(count + 1):
         x0 = gate_x(column) - to_gate - cut
-        strips.append(strap(canvas, x0, nm("licon.5c") - nm("li.5"), x0 + cut,
-                            width - nm("licon.5c") + nm("li.5"), horizontal=False))
-    cut_bottom = strips[0].bottom + nm("m1.5")
-    strip_top = strips[0].top
+        strips.append(strap(canvas, x0, column_bottom, x0 + cut, column_top, horizontal=False))
 
     def net(column):
         if column <= dummies:
@@ -64,14 +100,6 @@ def mos_unit(layout, name, device, w, l, fingers, dummies=1, tap=True):
         return "s" if (column - dummies) % 2 == 0 else "d"
 
     # buses
-    space = nm("m1.2")
-    drain_bottom = strip_top + space
-    drain_top = drain_bottom + BUS
-    # the source bus centre also carries the dummy poly contacts, so it clears
-    # the drain strips by m1.2 and the diffusion by licon.9
-    centre = min(-(nm("licon.9") + half_cut + 10),
-                 cut_bottom - nm("m1.5") - space - BUS // 2)
-    source_bottom, source_top = centre - BUS // 2, centre + BUS // 2
     left, right = strips[0].left, strips[-1].right
     drain = canvas.rect(layers.MET1, left, drain_bottom, right, drain_top)
     source = canvas.rect(layers.MET1, left, source_bottom, right, source_top)
@@ -86,8 +114,6 @@ def mos_unit(layout, name, device, w, l, fingers, dummies=1, tap=True):
     bar_length = max(last - first, BAR)
     bar_left = snap_down((first + last - bar_length) // 2)
     bar_right = bar_left + bar_length
-    li_bottom = drain_top + space + nm("m1.4")
-    li_top = li_bottom + nm("li.1")
     enclosure = nm("licon.8a")
     bar = canvas.rect(layers.POLY, bar_left, li_bottom - enclosure, bar_right, li_top + enclosure)
     gate = strap(canvas, bar_left, li_bottom, bar_right, li_top, horizontal=True)
@@ -120,31 +146,42 @@ def mos_unit(layout, name, device, w, l, fingers, dummies=1, tap=True):
     if spec["lvt"]:
         margin = nm("lvtn.4b")
         canvas.rect(layers.LVTN, -margin, -margin, diff_right + margin, width + margin)
-    well_bottom = -nm("difftap.8")
+    well_bottom, well_top = -nm("difftap.8"), width + nm("difftap.8")
 
-    # body tap
-    if tap:
-        tap_top = centre - half_cut - nm("licon.9") - 10
-        tap_bottom = tap_top - BUS
-        canvas.rect(layers.TAP, 0, tap_bottom, diff_right, tap_top)
+    # body taps, joined on met1 left of every other met1 shape
+    if tap_rows:
+        metal = kdb.Region(canvas.cell.shapes(canvas.index(layers.MET1)))
+        join_right = metal.bbox().left - space
+        join_left = join_right - BUS
+        tap_implant = "psd.5a" if spec["type"] == "n" else "nsd.5a"
+        margin = nm(tap_implant)
         inset = nm("licon.7") - nm("li.5")
-        inside = (BUS - nm("li.1")) // 2
-        body = strap(canvas, inset, tap_bottom + inside, diff_right - inset, tap_top - inside,
-                     horizontal=True)
-        margin = nm("psd.5a")
-        canvas.rect(layers.PSDM if spec["type"] == "n" else layers.NSDM,
-                    -margin, tap_bottom - margin, diff_right + margin, tap_top + margin)
-        canvas.port("b", "met1", body)
-        well_bottom = tap_bottom - nm("difftap.10")
+        straps = []
+        for bottom in tap_rows:
+            top = bottom + BUS
+            canvas.rect(layers.TAP, 0, bottom, diff_right, top)
+            canvas.rect(layers.PSDM if spec["type"] == "n" else layers.NSDM,
+                        -margin, bottom - margin, diff_right + margin, top + margin)
+            box = strap(canvas, inset, bottom + inside, diff_right - inset, top - inside,
+                        horizontal=True)
+            if len(tap_rows) > 1:
+                canvas.rect(layers.MET1, join_left, box.bottom, box.left, box.top)
+            straps.append(box)
+        if len(tap_rows) > 1:
+            canvas.rect(layers.MET1, join_left, straps[0].bottom, join_right, straps[-1].top)
+        canvas.port("b", "met1", straps[0])
+        well_bottom = tap_rows[0] - nm("difftap.10")
+        well_top = max(well_top, tap_rows[-1] + BUS + nm("difftap.10"))
     if spec["type"] == "p":
         margin = nm("difftap.8")
-        canvas.rect(layers.NWELL, -margin, well_bottom, diff_right + margin, width + margin)
+        canvas.rect(layers.NWELL, -margin, well_bottom, diff_right + margin, well_top)
 
     canvas.port("d", "met1", drain)
     canvas.port("g", "met1", gate)
     canvas.port("s", "met1", source)
 
-    params = {"device": device, "w": w, "l": l, "fingers": fingers, "dummies": dummies, "tap": tap}
+    params = {"device": device, "w": w, "l": l, "fingers": fingers, "dummies": dummies, "tap": tap,
+              "tap_rows": len(tap_rows)}
     edge = net(count)
     netlist = render("mos_unit.spice.j2", name=name, model=spec["model"], edge=edge, **params)
     return canvas.built(netlist, ("d", "g", "s", "b"), params)

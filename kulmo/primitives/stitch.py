@@ -1,6 +1,6 @@
 import klayout.db as kdb
 
-from kulmo.primitives.base import STRAP, Canvas, extent, strap, to_nm, wrap
+from kulmo.primitives.base import STRAP, Canvas, extent, strap, tap_reach, to_nm, wrap
 from kulmo.sky130 import layers
 from kulmo.sky130.rules import nm, um
 
@@ -12,8 +12,9 @@ def tap_stitching(layout, name, rows, spacing=0.3, body="b"):
 
     rows is a list of rows of built cells, bottom row first. A tap row lies below the
     first row and above the last, and another is put between two rows when a
-    diffusion would otherwise lie further than LU.3 from the tap row below it. All
-    tap rows are joined by a met1 strap on the left, and every unit's body is body.
+    diffusion would otherwise lie beyond the reach of the tap row below it under
+    LU.3, as Magic measures it from the licon row. All tap rows are joined by a met1
+    strap on the left, and every unit's body is body.
     """
     gap = to_nm("spacing", spacing, um("difftap.3"), "difftap.3")
     if not rows or not all(rows):
@@ -21,7 +22,9 @@ def tap_stitching(layout, name, rows, spacing=0.3, body="b"):
     for unit in (unit for row in rows for unit in row):
         if body not in unit.pins:
             raise ValueError(f"body = {body!r} is not a pin of {unit.name}")
-    limit = nm("LU.3")
+    reach = tap_reach("LU.3")
+    # top of the licon row of a tap row
+    contact = TAP_HEIGHT - (TAP_HEIGHT - nm("li.1")) // 2
 
     strap_width = TAP_HEIGHT
     units_left = strap_width + gap
@@ -32,10 +35,10 @@ def tap_stitching(layout, name, rows, spacing=0.3, body="b"):
         bottom = min(unit.cell.bbox().bottom for unit in row)
         height = max(unit.cell.bbox().top for unit in row) - bottom
         diff_top = max(extent(unit, layers.DIFF).top for unit in row) - bottom
-        if y + diff_top - (taps[-1] + TAP_HEIGHT) > limit:
+        if y + diff_top - (taps[-1] + contact) > reach:
             taps.append(y)
             y += TAP_HEIGHT + gap
-            if y + diff_top - (taps[-1] + TAP_HEIGHT) > limit:
+            if y + diff_top - (taps[-1] + contact) > reach:
                 raise ValueError(f"rows: a row of {row[0].name} is taller than LU.3 allows")
         x = units_left
         for unit in row:
