@@ -4,6 +4,7 @@ import pytest
 from kulmo.primitives.mos import mos_unit
 from kulmo.primitives.ring import guard_ring
 from kulmo.sky130 import layers
+from tests.shapes import beyond_reach
 
 
 @pytest.fixture
@@ -70,3 +71,29 @@ def test_ring_labels_inner_ports_and_body(layout, inner):
     assert ring.pins == ("d", "g", "s", "b")
     assert "X0 d g s b inner" in ring.netlist
     assert ".subckt inner d g s b" in ring.netlist
+
+
+def test_widest_inner_unit_the_ring_reaches(layout):
+    inner = mos_unit(layout, "inner", "nfet_01v8", 27.715, 0.5, 60, 1, tap=False)
+    ring = guard_ring(layout, "ring", inner, "p")
+    assert beyond_reach(ring.cell).is_empty()
+    assert not beyond_reach(ring.cell, 14905).is_empty()
+
+
+def test_inner_unit_one_step_beyond_the_ring_reach(layout):
+    inner = mos_unit(layout, "inner", "nfet_01v8", 27.72, 0.5, 60, 1, tap=False)
+    message = refused(layout, inner)
+    assert "inner = 'inner'" in message and "LU.2" in message
+
+
+def test_pfet_beyond_the_n_ring_reach(layout):
+    inner = mos_unit(layout, "inner", "pfet_01v8", 27.72, 0.5, 60, 1, tap=False)
+    assert "LU.3" in refused(layout, inner, kind="n")
+
+
+@pytest.mark.parametrize("width", [0.29, 0.295, 0.685])
+def test_contact_li_is_one_closed_band(layout, inner, width):
+    ring = guard_ring(layout, "ring", inner, "p", width=width)
+    li = kdb.Region(ring.cell.shapes(layout.layer(*layers.LI))).merged()
+    assert li.count() == 1
+    assert li[0].holes() == 1

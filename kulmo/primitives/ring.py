@@ -1,6 +1,6 @@
 import klayout.db as kdb
 
-from kulmo.primitives.base import Canvas, strap, to_nm, wrap
+from kulmo.primitives.base import Canvas, snap_down, strap, tap_reach, to_nm, wrap
 from kulmo.sky130 import layers
 from kulmo.sky130.rules import nm, um
 
@@ -32,9 +32,18 @@ def guard_ring(layout, name, inner, kind, clearance=0.3, width=0.29, body="b"):
     if body not in inner.pins:
         raise ValueError(f"body = {body!r} is not a pin of {inner.name}")
 
+    # latch-up reach, from the contact row furthest from the hole
+    hole = inner.cell.bbox().enlarged(gap, gap)
+    across = snap_down((band - nm("li.1")) // 2)
+    rule = "LU.2" if kind == "p" else "LU.3"
+    shrink = tap_reach(rule) - (band - across - nm("li.1"))
+    core = hole.enlarged(-shrink, -shrink)
+    diffusion = kdb.Region(inner.cell.begin_shapes_rec(layout.layer(*layers.DIFF)))
+    if not core.empty() and not (diffusion & kdb.Region(core)).is_empty():
+        raise ValueError(f"inner = {inner.name!r} has diffusion beyond the ring's reach under {rule}")
+
     canvas = Canvas(layout, name)
     canvas.place(inner)
-    hole = inner.cell.bbox().enlarged(gap, gap)
     for box in ring_band(canvas, hole, band):
         canvas.rect(layers.TAP, *box)
         canvas.rect(layers.MET1, *box)
@@ -48,17 +57,15 @@ def guard_ring(layout, name, inner, kind, clearance=0.3, width=0.29, body="b"):
                     outer.right + margin, outer.top + margin)
 
     # contacts: full rows top and bottom, columns between them kept clear of the rows
-    across = (band - nm("li.1")) // 2
     end = nm("licon.7") - nm("li.5")
-    rows = []
-    for y0 in (outer.bottom + across, hole.top + across):
-        rows.append(strap(canvas, outer.left + end, y0, outer.right - end, y0 + nm("li.1"),
-                          horizontal=True))
+    rows = (outer.bottom + across, hole.top + across)
+    for y0 in rows:
+        strap(canvas, outer.left + end, y0, outer.right - end, y0 + nm("li.1"), horizontal=True)
+    low, high = rows[0] + nm("li.1"), rows[1]
     clear = nm("ct.2")
     for x0 in (outer.left + across, hole.right + across):
-        top_of_row, bottom_of_row = hole.bottom - across, hole.top + across
-        strap(canvas, x0, top_of_row + clear, x0 + nm("li.1"), bottom_of_row - clear, horizontal=False)
-        canvas.rect(layers.LI, x0, top_of_row, x0 + nm("li.1"), bottom_of_row)
+        strap(canvas, x0, low + clear, x0 + nm("li.1"), high - clear, horizontal=False)
+        canvas.rect(layers.LI, x0, low, x0 + nm("li.1"), high)
 
     canvas.port(body, "met1", kdb.Box(outer.left, outer.bottom, outer.right, hole.bottom))
     params = {"inner": inner.name, "kind": kind, "clearance": clearance, "width": width}
