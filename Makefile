@@ -3,8 +3,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps build signoff test pytest clean
 
+# signoff writes spec/table.md only once a bench of the specification has run
 all: deps build signoff
-	@cat spec/table.md 2>/dev/null || true
+	@echo; if [ -f spec/table.md ]; then cat spec/table.md; \
+	else echo "spec/table.md: no bench of the specification has run yet"; fi
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'

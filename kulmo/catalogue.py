@@ -7,29 +7,38 @@ from kulmo.primitives.ring import guard_ring
 from kulmo.primitives.stitch import tap_stitching
 from kulmo.sky130.rules import DBU
 
+
+def unit(device, w, l, fingers, dummies):
+    return {"device": device, "w": w, "l": l, "fingers": fingers, "dummies": dummies}
+
+
 MOS_UNITS = {
-    "nmos_a": ("nfet_01v8", 1.0, 0.15, 2, 1),
-    "nmos_b": ("nfet_01v8", 2.0, 0.5, 4, 1),
-    "nmos_c": ("nfet_01v8", 5.0, 1.0, 8, 2),
-    "pmos_a": ("pfet_01v8", 1.0, 0.15, 2, 1),
-    "pmos_b": ("pfet_01v8", 3.0, 0.5, 4, 1),
-    "pmos_c": ("pfet_01v8", 4.0, 1.0, 6, 2),
-    "nlvt_a": ("nfet_01v8_lvt", 0.42, 0.15, 1, 1),
-    "nlvt_b": ("nfet_01v8_lvt", 1.0, 0.15, 4, 1),
-    "nlvt_c": ("nfet_01v8_lvt", 2.0, 0.5, 3, 2),
+    "nmos_a": unit(device="nfet_01v8", w=1.0, l=0.15, fingers=2, dummies=1),
+    "nmos_b": unit(device="nfet_01v8", w=2.0, l=0.5, fingers=4, dummies=1),
+    "nmos_c": unit(device="nfet_01v8", w=5.0, l=1.0, fingers=8, dummies=2),
+    "pmos_a": unit(device="pfet_01v8", w=1.0, l=0.15, fingers=2, dummies=1),
+    "pmos_b": unit(device="pfet_01v8", w=3.0, l=0.5, fingers=4, dummies=1),
+    "pmos_c": unit(device="pfet_01v8", w=4.0, l=1.0, fingers=6, dummies=2),
+    "nlvt_a": unit(device="nfet_01v8_lvt", w=0.42, l=0.15, fingers=1, dummies=1),
+    "nlvt_b": unit(device="nfet_01v8_lvt", w=1.0, l=0.15, fingers=4, dummies=1),
+    "nlvt_c": unit(device="nfet_01v8_lvt", w=2.0, l=0.5, fingers=3, dummies=2),
+    # wide enough for a second tap row
+    "nmos_w": unit(device="nfet_01v8", w=20.0, l=0.15, fingers=2, dummies=1),
+    "pmos_w": unit(device="pfet_01v8", w=20.0, l=0.15, fingers=2, dummies=1),
 }
 
 RINGS = {
-    "ring_nmos": ("p", ("nfet_01v8", 1.0, 0.15, 2, 1)),
-    "ring_pmos": ("n", ("pfet_01v8", 2.0, 0.5, 4, 1)),
-    "ring_nlvt": ("p", ("nfet_01v8_lvt", 4.0, 0.15, 6, 2)),
+    "ring_nmos": {"kind": "p", "unit": unit(device="nfet_01v8", w=1.0, l=0.15, fingers=2, dummies=1)},
+    "ring_pmos": {"kind": "n", "unit": unit(device="pfet_01v8", w=2.0, l=0.5, fingers=4, dummies=1)},
+    "ring_nlvt": {"kind": "p", "unit": unit(device="nfet_01v8_lvt", w=4.0, l=0.15, fingers=6, dummies=2),
+                  "clearance": 0.5, "width": 0.455},
 }
 
 # rows of pfet units, bottom first; taps_c is tall enough to need tap rows inside
 STITCHES = {
-    "taps_a": [[("pfet_01v8", 1.0, 0.15, 2, 1)] * 2],
-    "taps_b": [[("pfet_01v8", 2.0, 0.5, 4, 1)] * 2] * 2,
-    "taps_c": [[("pfet_01v8", 5.0, 1.0, 4, 1)] * 2] * 4,
+    "taps_a": [[unit(device="pfet_01v8", w=1.0, l=0.15, fingers=2, dummies=1)] * 2],
+    "taps_b": [[unit(device="pfet_01v8", w=2.0, l=0.5, fingers=4, dummies=1)] * 2] * 2,
+    "taps_c": [[unit(device="pfet_01v8", w=5.0, l=1.0, fingers=4, dummies=1)] * 2] * 4,
 }
 
 CELLS = list(MOS_UNITS) + list(RINGS) + list(STITCHES)
@@ -45,18 +54,18 @@ def build(name):
     """The built top cell of one catalogue entry, in a layout of its own."""
     layout = new_layout()
     if name in MOS_UNITS:
-        return mos_unit(layout, name, *MOS_UNITS[name])
+        return mos_unit(layout, name, **MOS_UNITS[name])
     if name in RINGS:
-        kind, unit = RINGS[name]
-        inner = mos_unit(layout, f"{name}_unit", *unit, tap=False)
-        return guard_ring(layout, name, inner, kind)
+        entry = dict(RINGS[name])
+        inner = mos_unit(layout, f"{name}_unit", **entry.pop("unit"), tap=False)
+        return guard_ring(layout, name, inner, **entry)
     if name in STITCHES:
-        units = {}
-        rows = []
-        for row in STITCHES[name]:
-            for unit in row:
-                if unit not in units:
-                    units[unit] = mos_unit(layout, f"{name}_unit{len(units)}", *unit, tap=False)
-            rows.append([units[unit] for unit in row])
+        sizes = []
+        for params in (params for row in STITCHES[name] for params in row):
+            if params not in sizes:
+                sizes.append(params)
+        units = [mos_unit(layout, f"{name}_unit{index}", **params, tap=False)
+                 for index, params in enumerate(sizes)]
+        rows = [[units[sizes.index(params)] for params in row] for row in STITCHES[name]]
         return tap_stitching(layout, name, rows)
     raise ValueError(f"cell = {name!r} is not in the catalogue")

@@ -1,4 +1,6 @@
 import re
+import tomllib
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
@@ -29,7 +31,13 @@ def test_every_pin_is_labelled_on_metal_in_the_top_cell(name):
 
 
 def test_cell_names_are_unique():
-    assert len(CELLS) == len(set(CELLS)) == 15
+    assert len(CELLS) == len(set(CELLS)) == 17
+
+
+def test_signoff_judges_the_catalogue():
+    config = Path(__file__).parents[1] / "signoff" / "primitives.toml"
+    cells = tomllib.loads(config.read_text())["library"]["cells"]
+    assert cells == CELLS
 
 
 def test_unknown_cell():
