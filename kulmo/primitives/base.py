@@ -19,6 +19,7 @@ GRID_NM = round(GRID / DBU)
 
 # a tap row or bus that holds one licon with licon.5c above and below
 STRAP = nm("licon.1") + 2 * nm("licon.5c")
+STRAP_MARGIN = (STRAP - nm("li.1")) // 2
 
 # Magic grows the licons of a tap in steps of 0.84 um (1.27 um in nwell) that
 # add up to 14.915 um, so a tap reaches 85 nm less than LU.2 and LU.3 allow
@@ -212,3 +213,14 @@ def strap(canvas, x0, y0, x1, y1, horizontal, licon=True):
         canvas.cuts(layers.LICON, x0, y0, x1, y1, nm("licon.1"), nm("licon.2"), *margin)
     canvas.cuts(layers.MCON, x0, y0, x1, y1, nm("ct.1"), nm("ct.2"), 0, 0)
     return canvas.rect(layers.MET1, metal.left, metal.bottom, metal.right, metal.top)
+
+
+def tap_row(canvas, right, bottom, implant):
+    """A tap row STRAP high from x = 0 to right, contacted along its length. Returns its met1."""
+    top = bottom + STRAP
+    margin = nm("psd.5a" if implant == layers.PSDM else "nsd.5a")
+    canvas.rect(layers.TAP, 0, bottom, right, top)
+    canvas.rect(implant, -margin, bottom - margin, right + margin, top + margin)
+    inset = nm("licon.7") - nm("li.5")
+    return strap(canvas, inset, bottom + STRAP_MARGIN, right - inset, top - STRAP_MARGIN,
+                 horizontal=True)

@@ -1,7 +1,7 @@
 import klayout.db as kdb
 
-from kulmo.primitives.base import (STRAP, Canvas, render, snap_down, snap_up, strap, strap_metal,
-                                   tap_reach, to_count, to_nm)
+from kulmo.primitives.base import (STRAP, STRAP_MARGIN, Canvas, render, snap_down, snap_up, strap,
+                                   strap_metal, tap_reach, tap_row, to_count, to_nm)
 from kulmo.sky130 import layers
 from kulmo.sky130.rules import DBU, nm, um
 
@@ -69,17 +69,16 @@ def mos_unit(layout, name, device, w, l, fingers, dummies=1, tap=True):
     # the drain columns by m1.2 and the diffusion by licon.9
     centre = min(-(nm("licon.9") + half_cut), column_metal.bottom - space - BUS // 2)
     source_bottom, source_top = centre - BUS // 2, centre + BUS // 2
-    inside = (BUS - nm("li.1")) // 2
     tap_rows = []
     if tap:
         lower = centre - half_cut - nm("licon.9") - BUS
         tap_rows.append(lower)
         rule = "LU.2" if spec["type"] == "n" else "LU.3"
         reach = tap_reach(rule)
-        lower_reach = lower + BUS - inside + reach
+        lower_reach = lower + BUS - STRAP_MARGIN + reach
         if width > lower_reach:
             upper = li_top + nm("licon.9")
-            if upper + inside - reach > lower_reach:
+            if upper + STRAP_MARGIN - reach > lower_reach:
                 raise ValueError(f"w = {w} um is wider than two tap rows reach under {rule}")
             tap_rows.append(upper)
 
@@ -150,24 +149,13 @@ def mos_unit(layout, name, device, w, l, fingers, dummies=1, tap=True):
 
     # body taps, joined on met1 left of every other met1 shape
     if tap_rows:
-        metal = kdb.Region(canvas.cell.shapes(canvas.index(layers.MET1)))
-        join_right = metal.bbox().left - space
-        join_left = join_right - BUS
-        tap_implant = "psd.5a" if spec["type"] == "n" else "nsd.5a"
-        margin = nm(tap_implant)
-        inset = nm("licon.7") - nm("li.5")
-        straps = []
-        for bottom in tap_rows:
-            top = bottom + BUS
-            canvas.rect(layers.TAP, 0, bottom, diff_right, top)
-            canvas.rect(layers.PSDM if spec["type"] == "n" else layers.NSDM,
-                        -margin, bottom - margin, diff_right + margin, top + margin)
-            box = strap(canvas, inset, bottom + inside, diff_right - inset, top - inside,
-                        horizontal=True)
-            if len(tap_rows) > 1:
+        join_right = kdb.Region(canvas.cell.shapes(canvas.index(layers.MET1))).bbox().left - space
+        implant = layers.PSDM if spec["type"] == "n" else layers.NSDM
+        straps = [tap_row(canvas, diff_right, bottom, implant) for bottom in tap_rows]
+        if len(straps) > 1:
+            join_left = join_right - BUS
+            for box in straps:
                 canvas.rect(layers.MET1, join_left, box.bottom, box.left, box.top)
-            straps.append(box)
-        if len(tap_rows) > 1:
             canvas.rect(layers.MET1, join_left, straps[0].bottom, join_right, straps[-1].top)
         canvas.port("b", "met1", straps[0])
         well_bottom = tap_rows[0] - nm("difftap.10")

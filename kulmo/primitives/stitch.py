@@ -1,6 +1,6 @@
 import klayout.db as kdb
 
-from kulmo.primitives.base import STRAP, Canvas, extent, strap, tap_reach, to_nm, wrap
+from kulmo.primitives.base import STRAP, STRAP_MARGIN, Canvas, extent, tap_reach, tap_row, to_nm, wrap
 from kulmo.sky130 import layers
 from kulmo.sky130.rules import nm, um
 
@@ -24,7 +24,7 @@ def tap_stitching(layout, name, rows, spacing=0.3, body="b"):
             raise ValueError(f"body = {body!r} is not a pin of {unit.name}")
     reach = tap_reach("LU.3")
     # top of the licon row of a tap row
-    contact = TAP_HEIGHT - (TAP_HEIGHT - nm("li.1")) // 2
+    contact = TAP_HEIGHT - STRAP_MARGIN
 
     strap_width = TAP_HEIGHT
     units_left = strap_width + gap
@@ -52,13 +52,8 @@ def tap_stitching(layout, name, rows, spacing=0.3, body="b"):
     right = max(x + unit.cell.bbox().right for unit, x, _ in placed)
     for index, (unit, x, y0) in enumerate(placed):
         canvas.place(unit, x, y0, prefix=f"u{index}_")
-    inset = nm("licon.7") - nm("li.5")
-    margin = (TAP_HEIGHT - nm("li.1")) // 2
-    implant = nm("nsd.5a")
     for y0 in taps:
-        canvas.rect(layers.TAP, 0, y0, right, y0 + TAP_HEIGHT)
-        canvas.rect(layers.NSDM, -implant, y0 - implant, right + implant, y0 + TAP_HEIGHT + implant)
-        strap(canvas, inset, y0 + margin, right - inset, y0 + TAP_HEIGHT - margin, horizontal=True)
+        tap_row(canvas, right, y0, layers.NSDM)
         canvas.rect(layers.MET1, 0, y0, right, y0 + TAP_HEIGHT)
     canvas.rect(layers.MET1, 0, taps[0], strap_width, taps[-1] + TAP_HEIGHT)
     well = nm("difftap.10")
