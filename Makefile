@@ -1,12 +1,15 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps build signoff test pytest clean
+.PHONY: all deps build signoff hand test pytest clean
 
-# signoff writes spec/table.md only once a bench of the specification has run
-all: deps build signoff
-	@echo; if [ -f spec/table.md ]; then cat spec/table.md; \
-	else echo "spec/table.md: no bench of the specification has run yet"; fi
+# signoff writes a configuration's table only once a bench of its specification has run
+all: deps build signoff hand
+	@for config in $(CONFIGS); do \
+		table=build/signoff/$$(basename $$config .toml)/spec/table.md; echo; \
+		if [ -f $$table ]; then echo "$$table:"; cat $$table; \
+		else echo "$$table: no bench of the specification has run yet"; fi; \
+	done
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
@@ -23,10 +26,14 @@ signoff: build
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
+# pair_e's gate capacitance in the last tt run against the hand calculation
+hand: signoff
+	$(PYTHON) -m kulmo.measure.hand build/signoff/primitives/spec/pair/tt_27
+
 pytest: deps
 	$(PYTHON) -m pytest -q
 
-test: deps pytest build signoff
+test: deps pytest build signoff hand
 
 clean:
-	rm -rf build spec
+	rm -rf build

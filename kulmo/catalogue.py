@@ -2,6 +2,7 @@
 
 import klayout.db as kdb
 
+from kulmo.primitives.centroid import mirror, pair
 from kulmo.primitives.mos import mos_unit
 from kulmo.primitives.ring import guard_ring
 from kulmo.primitives.stitch import tap_stitching
@@ -41,7 +42,23 @@ STITCHES = {
     "taps_c": [[unit(device="pfet_01v8", w=5.0, l=1.0, fingers=4, dummies=1)] * 2] * 4,
 }
 
-CELLS = list(MOS_UNITS) + list(RINGS) + list(STITCHES)
+# pair_e is the size of the front end's input pair, 16 um / 0.25 um a side
+PAIRS = {
+    "pair_a": {**unit(device="nfet_01v8", w=1.0, l=0.15, fingers=2, dummies=1), "pattern": "ABBA"},
+    "pair_b": {**unit(device="nfet_01v8_lvt", w=2.0, l=0.5, fingers=2, dummies=1), "pattern": "ABBA"},
+    "pair_c": {**unit(device="pfet_01v8", w=4.0, l=1.0, fingers=4, dummies=2), "pattern": "ABBA"},
+    "pair_d": {**unit(device="nfet_01v8", w=1.0, l=0.15, fingers=2, dummies=1), "pattern": "ABBA-BAAB"},
+    "pair_e": {**unit(device="nfet_01v8", w=2.0, l=0.25, fingers=2, dummies=1), "pattern": "ABBA-BAAB"},
+    "pair_f": {**unit(device="nfet_01v8", w=5.0, l=1.0, fingers=4, dummies=2), "pattern": "ABBA-BAAB"},
+}
+
+MIRRORS = {
+    "mirror_a": {**unit(device="nfet_01v8", w=2.0, l=1.0, fingers=4, dummies=1), "ratio": (1, 1)},
+    "mirror_b": {**unit(device="nfet_01v8", w=1.0, l=0.5, fingers=2, dummies=1), "ratio": (1, 4)},
+    "mirror_c": {**unit(device="pfet_01v8", w=4.0, l=1.0, fingers=2, dummies=2), "ratio": (2, 3)},
+}
+
+CELLS = list(MOS_UNITS) + list(RINGS) + list(STITCHES) + list(PAIRS) + list(MIRRORS)
 
 
 def new_layout():
@@ -68,4 +85,8 @@ def build(name):
                  for index, params in enumerate(sizes)]
         rows = [[units[sizes.index(params)] for params in row] for row in STITCHES[name]]
         return tap_stitching(layout, name, rows)
+    if name in PAIRS:
+        return pair(layout, name, **PAIRS[name])
+    if name in MIRRORS:
+        return mirror(layout, name, **MIRRORS[name])
     raise ValueError(f"cell = {name!r} is not in the catalogue")

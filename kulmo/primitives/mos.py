@@ -16,6 +16,31 @@ BUS = STRAP
 BAR = max(snap_up(-(-round(um("li.6") / DBU**2) // nm("li.1"))), nm("licon.1") + 2 * nm("li.5"))
 
 
+class FingerPlan:
+    """Gate and diffusion-column positions of one row of fingers, in database units."""
+
+    def __init__(self, width, length):
+        self.width, self.length = width, length
+        self.to_gate = nm("licon.11")
+        self.cut = nm("licon.1")
+        self.end = max(self.to_gate + self.cut + nm("licon.5c"), nm("poly.7"))
+        self.pitch = length + 2 * self.to_gate + self.cut
+        self.column_bottom = nm("licon.5c") - nm("li.5")
+        self.column_top = width - nm("licon.5c") + nm("li.5")
+        self.column_metal = strap_metal(0, self.column_bottom, self.cut, self.column_top,
+                                        horizontal=False)
+
+    def gate_x(self, index):
+        return self.end + index * self.pitch
+
+    def column_x(self, index):
+        """Left edge of the licon column left of gate index (index = count for the last)."""
+        return self.gate_x(index) - self.to_gate - self.cut
+
+    def right(self, count):
+        return self.gate_x(count - 1) + self.length + self.end
+
+
 def check_device(device):
     if device not in DEVICES:
         raise ValueError(f"device = {device!r} is not one of {', '.join(DEVICES)}")
@@ -45,22 +70,14 @@ def mos_unit(layout, name, device, w, l, fingers, dummies=1, tap=True):
     to_count("dummies", dummies, 0)
 
     count = fingers + 2 * dummies
-    to_gate = nm("licon.11")
-    cut = nm("licon.1")
+    plan = FingerPlan(width, length)
+    cut, gate_x = plan.cut, plan.gate_x
     half_cut = cut // 2
-    end = max(to_gate + cut + nm("licon.5c"), nm("poly.7"))
-    pitch = length + 2 * to_gate + cut
-
-    def gate_x(i):
-        return end + i * pitch
-
-    diff_right = gate_x(count - 1) + length + end
+    diff_right = plan.right(count)
 
     # rows from the diffusion outwards
     space = nm("m1.2")
-    column_bottom = nm("licon.5c") - nm("li.5")
-    column_top = width - nm("licon.5c") + nm("li.5")
-    column_metal = strap_metal(0, column_bottom, cut, column_top, horizontal=False)
+    column_bottom, column_top, column_metal = plan.column_bottom, plan.column_top, plan.column_metal
     drain_bottom = column_metal.top + space
     drain_top = drain_bottom + BUS
     li_bottom = drain_top + space + nm("m1.4")
@@ -88,7 +105,7 @@ def mos_unit(layout, name, device, w, l, fingers, dummies=1, tap=True):
     # diffusion columns
     strips = []
     for column in range(count + 1):
-        x0 = gate_x(column) - to_gate - cut
+        x0 = plan.column_x(column)
         strips.append(strap(canvas, x0, column_bottom, x0 + cut, column_top, horizontal=False))
 
     def net(column):
