@@ -190,6 +190,11 @@ def test_mirror_sequences(ratio, sequence):
     assert mirror_sequence(*ratio) == sequence
 
 
+def test_two_odd_counts_have_no_palindrome():
+    with pytest.raises(ValueError, match="3:5"):
+        mirror_sequence(3, 5)
+
+
 @pytest.mark.parametrize("reference, output", [pair for pair in itertools.product(range(1, 8), repeat=2)
                                                if not (pair[0] % 2 and pair[1] % 2)])
 def test_mirror_sequence_is_a_centred_palindrome(reference, output):

@@ -51,6 +51,8 @@ def parse_pattern(pattern):
 
 def mirror_sequence(reference, output):
     """A palindrome of R and O units, so that both groups are centred on the row."""
+    if reference % 2 and output % 2:
+        raise ValueError(f"ratio {reference}:{output} has two odd terms and no palindrome")
     pairs = {"R": reference // 2, "O": output // 2}
     total = sum(pairs.values())
     half = []
@@ -250,18 +252,15 @@ def centroid_rows(layout, name, device, w, l, fingers, rows, routes, dummies, ta
         gates.append(row_gates)
         via_left, via_right = via_columns[0], via_columns[-1]
 
-    # sources of all rows on two met2 columns over the outer source vias
-    source_boxes = sources
+    # joins between rows: the sources over the outer source vias, top nets at the left
+    # and bottom nets at the right
     if len(rows) > 1:
         for middle in (via_left, via_right):
-            canvas.rect(layers.MET2, middle - VIA_END, source_boxes[0].bottom,
-                        middle + VIA_END, source_boxes[-1].top)
-
-    # joins between rows: top nets at the left, bottom nets at the right
-    if len(rows) > 1:
+            canvas.rect(layers.MET2, middle - VIA_END, sources[0].bottom,
+                        middle + VIA_END, sources[-1].top)
         for side, start, step in (("top", via_left, -1), ("bottom", via_right, 1)):
             offset = 0
-            for kind, boxes in (("drain", buses), ("gate", gates)):
+            for boxes in (buses, gates):
                 pieces = [row[side] for row in boxes if side in row]
                 if not pieces:
                     continue
@@ -301,8 +300,8 @@ def centroid_rows(layout, name, device, w, l, fingers, rows, routes, dummies, ta
         margin = nm("difftap.8")
         canvas.rect(layers.NWELL, -margin, well_bottom, right + margin, well_top)
 
-    return canvas, {"buses": buses, "gates": gates, "source": source_boxes[0], "taps": taps if tap else [],
-                    "model": spec["model"], "dummy_m": dummies}
+    return canvas, {"buses": buses, "gates": gates, "source": sources[0], "taps": taps if tap else [],
+                    "model": spec["model"]}
 
 
 def pair(layout, name, device, w, l, fingers, pattern="ABBA", dummies=1, tap=True):

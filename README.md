@@ -71,8 +71,9 @@ Sizes are fingers × width per finger / length. Units of 1 and 2 dummies a side 
 | Bench | Deck | Figure |
 |---|---|---|
 | pair | `benches/pair.sp`, written by `benches/pair_deck.py` from the catalogue | `cap_skew_pct`, printed by `kulmo/measure/pair.py` for every pair cell |
+| mirror | `benches/mirror.sp` | each mirror's output current and its error against the drawn ratio, judged by no row and run with `signoff sim signoff/primitives.toml mirror` |
 
-The pair bench holds every pin of each pair cell on a DC source (gates and drains at vdd/2, source and body on their rail) and adds 1 V of AC at 10 MHz to one node at a time, on its own instance, so the current into that node is its whole capacitance to the rest of the cell after extraction. `cap_skew_pct` is the larger of the drain skew (da against db) and the gate skew (ga against gb), each the absolute difference in percent of the mean of the two sides. The post script also prints each cell's four capacitances on a comment line. `python3 -m kulmo.measure.hand FOLDER` compares pair_e's gate capacitance in a tt run folder with a hand calculation (gate area times the kit's oxide capacitance, overlap and the extracted wiring on ga) and fails outside 0.7 to 1.43 times the hand figure. `make` and `make test` run it on the last sign-off run. doc/centroid.rst gives the figures.
+The pair bench holds every pin of each pair cell on a DC source (gates and drains at vdd/2, source and body on their rail) and adds 1 V of AC at 10 MHz to one node at a time, on its own instance, so the current into that node is its whole capacitance to the rest of the cell after extraction. `cap_skew_pct` is the larger of the drain skew (da against db) and the gate skew (ga against gb), each the absolute difference in percent of the mean of the two sides. The post script also prints each cell's four capacitances on a comment line. `python3 -m kulmo.measure.hand FOLDER` compares pair_e's gate capacitance in a tt run folder with a hand calculation (gate area times the kit's oxide capacitance, overlap and the extracted wiring on ga), and `make` and `make test` run it on the last sign-off run. doc/centroid.rst gives the figures of both benches and the hand calculation.
 
 ## Repository
 
