@@ -8,8 +8,22 @@ from kulmo.catalogue import PAIRS
 from kulmo.measure import hand
 
 ROOT = Path(__file__).resolve().parent.parent
-CASE = ROOT / "tests" / "cases" / "hand"
 LOG_NAME = f"{hand.CELL}_{hand.NET}_ff"
+
+# pair_e's capacitors and its four bench values at tt, typed from the sign-off run of
+# commit 297bc6b; the transistors are left out because the hand figure does not read them
+PAIR_E_WIRING = """Cw2 b ga 3.65443e-15
+Cw4 b s 2.51439e-15
+Cw6 da ga 2.19541e-15
+Cw9 db ga 1.2499e-16
+Cw10 db gb 2.19541e-15
+Cw12 ga gb 4.708e-16
+Cw13 ga s 7.7079e-16"""
+PAIR_E_LOG = """pair_e_da_ff = 1.4608029788e+01
+pair_e_db_ff = 1.4608029788e+01
+pair_e_ga_ff = 3.6988632849e+01
+pair_e_gb_ff = 3.6988632849e+01
+"""
 
 
 def cell_text(*elements, cell=hand.CELL, ports="da db ga gb s b"):
@@ -26,23 +40,32 @@ def write_case(folder, cells=None, log=None):
     return folder
 
 
+def pair_e_cells():
+    return cell_text(PAIR_E_WIRING)
+
+
+@pytest.fixture
+def case(tmp_path):
+    return write_case(tmp_path / "case", pair_e_cells(), PAIR_E_LOG)
+
+
 def hand_total_ff():
-    return sum(hand.hand_terms((CASE / "cells.spice").read_text()).values())
+    return sum(hand.hand_terms(pair_e_cells()).values())
 
 
 def run(folder):
     return hand.main(["hand", str(folder)])
 
 
-# committed run
+# the run of commit 297bc6b
 
-def test_committed_run_is_inside_window(capsys):
-    assert run(CASE) == 0
+def test_run_of_record_is_inside_window(case, capsys):
+    assert run(case) == 0
     assert "ratio measured/hand" in capsys.readouterr().out
 
 
-def test_committed_run_from_command_line():
-    result = subprocess.run([sys.executable, "-m", "kulmo.measure.hand", str(CASE)],
+def test_run_of_record_from_command_line(case):
+    result = subprocess.run([sys.executable, "-m", "kulmo.measure.hand", str(case)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     ratio = float(result.stdout.split("ratio measured/hand = ")[1])
@@ -69,7 +92,7 @@ def test_window_edges(ratio, inside):
 ])
 def test_command_line_window(tmp_path, capsys, ratio, code):
     measured = ratio * hand_total_ff()
-    folder = write_case(tmp_path / "run", (CASE / "cells.spice").read_text(),
+    folder = write_case(tmp_path / "run", pair_e_cells(),
                         f"{LOG_NAME} = {measured!r}\n")
     assert run(folder) == code
     assert ("outside" in capsys.readouterr().err) == bool(code)
@@ -106,50 +129,50 @@ def test_missing_folder(tmp_path, capsys):
 
 
 def test_missing_run_log(tmp_path, capsys):
-    folder = write_case(tmp_path / "run", cells=(CASE / "cells.spice").read_text())
+    folder = write_case(tmp_path / "run", cells=pair_e_cells())
     refused(folder, capsys, "run.log is missing")
 
 
 def test_missing_cells(tmp_path, capsys):
-    folder = write_case(tmp_path / "run", log=(CASE / "run.log").read_text())
+    folder = write_case(tmp_path / "run", log=PAIR_E_LOG)
     refused(folder, capsys, "cells.spice is missing")
 
 
 def test_run_log_without_gate_value(tmp_path, capsys):
-    log = "".join(line + "\n" for line in (CASE / "run.log").read_text().splitlines()
+    log = "".join(line + "\n" for line in PAIR_E_LOG.splitlines()
                   if not line.startswith(LOG_NAME))
-    folder = write_case(tmp_path / "run", (CASE / "cells.spice").read_text(), log)
+    folder = write_case(tmp_path / "run", pair_e_cells(), log)
     refused(folder, capsys, f"no {LOG_NAME}")
 
 
 @pytest.mark.parametrize("value", ["3.69x88e+01", "nan", "", "-3.7e+01"])
 def test_garbled_gate_value(tmp_path, capsys, value):
-    folder = write_case(tmp_path / "run", (CASE / "cells.spice").read_text(),
+    folder = write_case(tmp_path / "run", pair_e_cells(),
                         f"{LOG_NAME} = {value}\n")
     refused(folder, capsys, LOG_NAME)
 
 
 def test_garbled_capacitor(tmp_path, capsys):
     folder = write_case(tmp_path / "run", cell_text("Cw0 ga b 1.2.3e-15"),
-                        (CASE / "run.log").read_text())
+                        PAIR_E_LOG)
     refused(folder, capsys, "is not a number")
 
 
 def test_missing_subcircuit(tmp_path, capsys):
     folder = write_case(tmp_path / "run", cell_text("Cw0 ga b 1e-15", cell="pair_d"),
-                        (CASE / "run.log").read_text())
+                        PAIR_E_LOG)
     refused(folder, capsys, f"no subcircuit {hand.CELL}")
 
 
 def test_missing_net(tmp_path, capsys):
     folder = write_case(tmp_path / "run", cell_text("Cw0 da b 1e-15", ports="da db gb s b"),
-                        (CASE / "run.log").read_text())
+                        PAIR_E_LOG)
     refused(folder, capsys, f"no port {hand.NET}")
 
 
 def test_net_without_wiring(tmp_path, capsys):
     folder = write_case(tmp_path / "run", cell_text("Cw0 da b 1e-15"),
-                        (CASE / "run.log").read_text())
+                        PAIR_E_LOG)
     refused(folder, capsys, f"no Cw capacitor on {hand.NET}")
 
 
