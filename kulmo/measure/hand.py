@@ -2,6 +2,8 @@ import re
 import sys
 from pathlib import Path
 
+from kulmo.measure import NUMBER
+
 CELL = "pair_e"
 NET = "ga"
 
@@ -35,9 +37,6 @@ FEMTOFARADS = 1e15
 
 RATIO_LOW = 0.7
 RATIO_HIGH = 1.43
-
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-
 
 class HandError(Exception):
     pass

@@ -9,9 +9,9 @@ import sys
 from pathlib import Path
 
 from kulmo.catalogue import PAIRS
+from kulmo.measure import NUMBER
 
 NODES = ("da", "db", "ga", "gb")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"^(\w+)_(da|db|ga|gb)_ff\s*=\s*(\S+)\s*$")
 
 
@@ -29,7 +29,7 @@ def read_caps(text, cells):
         cell, node, value = match.groups()
         if cell not in caps:
             raise MeasureError(f"{cell}_{node}_ff is not a pair cell of the catalogue")
-        if not re.fullmatch(NUMBER, value):
+        if not NUMBER.fullmatch(value):
             raise MeasureError(f"{cell}_{node}_ff = {value} is not a number")
         if node in caps[cell]:
             raise MeasureError(f"{cell}_{node}_ff is printed twice")

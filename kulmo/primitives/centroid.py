@@ -2,7 +2,7 @@ import klayout.db as kdb
 
 from kulmo.primitives.base import (STRAP, STRAP_MARGIN, Canvas, render, snap_down, strap, tap_reach, tap_row,
                                    to_count, to_nm)
-from kulmo.primitives.mos import BAR, BUS, FingerPlan, check_device
+from kulmo.primitives.mos import BAR, BUS, FingerPlan, check_device, implants
 from kulmo.sky130 import layers
 from kulmo.sky130.rules import nm, um
 
@@ -240,13 +240,7 @@ def centroid_rows(layout, name, device, w, l, fingers, rows, routes, dummies, ta
                 canvas.rect(layers.NPC, box.left - npc_margin, box.bottom - npc_margin,
                             box.right + npc_margin, box.top + npc_margin)
 
-        # implants
-        margin = nm("nsd.5a" if spec["type"] == "n" else "psd.5a")
-        canvas.rect(layers.NSDM if spec["type"] == "n" else layers.PSDM,
-                    -margin, base - margin, right + margin, top + margin)
-        if spec["lvt"]:
-            margin = nm("lvtn.4b")
-            canvas.rect(layers.LVTN, -margin, base - margin, right + margin, top + margin)
+        implants(canvas, spec, kdb.Box(0, base, right, top))
 
         buses.append(row_buses)
         gates.append(row_gates)

@@ -41,6 +41,17 @@ class FingerPlan:
         return self.gate_x(count - 1) + self.length + self.end
 
 
+def implants(canvas, spec, diffusion):
+    """The source-drain implant around a device's diffusion, and lvtn for a low-threshold one."""
+    margin = nm("nsd.5a" if spec["type"] == "n" else "psd.5a")
+    box = diffusion.enlarged(margin, margin)
+    canvas.rect(layers.NSDM if spec["type"] == "n" else layers.PSDM, box.left, box.bottom, box.right, box.top)
+    if spec["lvt"]:
+        margin = nm("lvtn.4b")
+        box = diffusion.enlarged(margin, margin)
+        canvas.rect(layers.LVTN, box.left, box.bottom, box.right, box.top)
+
+
 def check_device(device):
     if device not in DEVICES:
         raise ValueError(f"device = {device!r} is not one of {', '.join(DEVICES)}")
@@ -155,13 +166,7 @@ def mos_unit(layout, name, device, w, l, fingers, dummies=1, tap=True):
             canvas.rect(layers.POLY, gate_x(i), bar.bottom, gate_x(i) + length, width + nm("poly.8"))
 
     # implants and wells
-    implant = "nsd.5a" if spec["type"] == "n" else "psd.5a"
-    margin = nm(implant)
-    canvas.rect(layers.NSDM if spec["type"] == "n" else layers.PSDM,
-                -margin, -margin, diff_right + margin, width + margin)
-    if spec["lvt"]:
-        margin = nm("lvtn.4b")
-        canvas.rect(layers.LVTN, -margin, -margin, diff_right + margin, width + margin)
+    implants(canvas, spec, kdb.Box(0, 0, diff_right, width))
     well_bottom, well_top = -nm("difftap.8"), width + nm("difftap.8")
 
     # body taps, joined on met1 left of every other met1 shape
