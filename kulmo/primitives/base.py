@@ -215,6 +215,20 @@ def strap(canvas, x0, y0, x1, y1, horizontal, licon=True):
     return canvas.rect(layers.MET1, metal.left, metal.bottom, metal.right, metal.top)
 
 
+def join_straps(canvas, straps, edge, step):
+    """A met1 column STRAP wide, m1.2 outside x = edge (step -1 to the left, 1 to the right),
+    tied to the end of every strap."""
+    inner = edge + step * nm("m1.2")
+    outer = inner + step * STRAP
+    low, high = sorted((inner, outer))
+    for box in straps:
+        if step < 0:
+            canvas.rect(layers.MET1, low, box.bottom, box.left, box.top)
+        else:
+            canvas.rect(layers.MET1, box.right, box.bottom, high, box.top)
+    canvas.rect(layers.MET1, low, straps[0].bottom, high, straps[-1].top)
+
+
 def tap_row(canvas, right, bottom, implant):
     """A tap row STRAP high from x = 0 to right, contacted along its length. Returns its met1."""
     top = bottom + STRAP

@@ -1,7 +1,7 @@
 import klayout.db as kdb
 
-from kulmo.primitives.base import (STRAP, STRAP_MARGIN, Canvas, render, snap_down, strap, tap_reach, tap_row,
-                                   to_count, to_nm)
+from kulmo.primitives.base import (STRAP, STRAP_MARGIN, Canvas, join_straps, render, snap_down, strap, tap_reach,
+                                   tap_row, to_count, to_nm)
 from kulmo.primitives.mos import BAR, BUS, FingerPlan, check_device, implants
 from kulmo.sky130 import layers
 from kulmo.sky130.rules import nm, um
@@ -17,15 +17,10 @@ JOIN_PITCH = 2 * VIA_END + max(nm("m1.2"), nm("m2.2"))
 
 
 class Route:
-    """Where a letter's drains and gates leave the row, and the nets they carry."""
+    """Where a letter's drains and gates leave the row, and whether its drain is on its gate."""
 
-    def __init__(self, drain, gate, drain_side, gate_side):
-        self.drain, self.gate = drain, gate
-        self.drain_side, self.gate_side = drain_side, gate_side
-
-    @property
-    def diode(self):
-        return self.drain == self.gate
+    def __init__(self, drain_side, gate_side, diode=False):
+        self.drain_side, self.gate_side, self.diode = drain_side, gate_side, diode
 
 
 def parse_pattern(pattern):
@@ -279,15 +274,8 @@ def centroid_rows(layout, name, device, w, l, fingers, rows, routes, dummies, ta
         metal = kdb.Region(canvas.cell.shapes(canvas.index(layers.MET1))).bbox()
         taps = [tap_row(canvas, right, number * row_pitch - tap_far, implant)
                 for number in range(len(rows) + 1)]
-        for join_inner, join_outer, step in ((metal.left - space, metal.left - space - BUS, -1),
-                                             (metal.right + space, metal.right + space + BUS, 1)):
-            low, high = sorted((join_inner, join_outer))
-            for box in taps:
-                if step < 0:
-                    canvas.rect(layers.MET1, low, box.bottom, box.left, box.top)
-                else:
-                    canvas.rect(layers.MET1, box.right, box.bottom, high, box.top)
-            canvas.rect(layers.MET1, low, taps[0].bottom, high, taps[-1].top)
+        join_straps(canvas, taps, metal.left, -1)
+        join_straps(canvas, taps, metal.right, 1)
         well_bottom = -tap_far - nm("difftap.10")
         well_top = len(rows) * row_pitch - tap_far + STRAP + nm("difftap.10")
     if spec["type"] == "p":
@@ -305,7 +293,7 @@ def pair(layout, name, device, w, l, fingers, pattern="ABBA", dummies=1, tap=Tru
     bottom (ABBA, ABBA-BAAB). A unit is fingers fingers of w per finger.
     """
     rows = parse_pattern(pattern)
-    routes = {"A": Route("da", "ga", "top", "top"), "B": Route("db", "gb", "bottom", "bottom")}
+    routes = {"A": Route("top", "top"), "B": Route("bottom", "bottom")}
     canvas, drawn = centroid_rows(layout, name, device, w, l, fingers, rows, routes, dummies, tap)
 
     canvas.port("da", "met1", drawn["buses"][-1]["top"])
@@ -345,7 +333,7 @@ def mirror(layout, name, device, w, l, fingers, ratio=(1, 1), dummies=1, tap=Tru
     else:
         sequence = mirror_sequence(reference, output)
         drawn_fingers = fingers
-    routes = {"R": Route("ref", "ref", "top", "top"), "O": Route("out", "ref", "bottom", "top")}
+    routes = {"R": Route("top", "top", diode=True), "O": Route("bottom", "top")}
     canvas, drawn = centroid_rows(layout, name, device, w, l, drawn_fingers, [sequence], routes,
                                   dummies, tap)
 

@@ -1,6 +1,6 @@
 import klayout.db as kdb
 
-from kulmo.primitives.base import (STRAP, STRAP_MARGIN, Canvas, render, snap_down, snap_up, strap,
+from kulmo.primitives.base import (STRAP, STRAP_MARGIN, Canvas, join_straps, render, snap_down, snap_up, strap,
                                    strap_metal, tap_reach, tap_row, to_count, to_nm)
 from kulmo.sky130 import layers
 from kulmo.sky130.rules import DBU, nm, um
@@ -171,14 +171,11 @@ def mos_unit(layout, name, device, w, l, fingers, dummies=1, tap=True):
 
     # body taps, joined on met1 left of every other met1 shape
     if tap_rows:
-        join_right = kdb.Region(canvas.cell.shapes(canvas.index(layers.MET1))).bbox().left - space
+        metal = kdb.Region(canvas.cell.shapes(canvas.index(layers.MET1))).bbox()
         implant = layers.PSDM if spec["type"] == "n" else layers.NSDM
         straps = [tap_row(canvas, diff_right, bottom, implant) for bottom in tap_rows]
         if len(straps) > 1:
-            join_left = join_right - BUS
-            for box in straps:
-                canvas.rect(layers.MET1, join_left, box.bottom, box.left, box.top)
-            canvas.rect(layers.MET1, join_left, straps[0].bottom, join_right, straps[-1].top)
+            join_straps(canvas, straps, metal.left, -1)
         canvas.port("b", "met1", straps[0])
         well_bottom = tap_rows[0] - nm("difftap.10")
         well_top = max(well_top, tap_rows[-1] + BUS + nm("difftap.10"))
