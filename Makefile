@@ -26,9 +26,11 @@ signoff: build
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-# pair_e's gate capacitance in the last tt run against the hand calculation
+# pair_e's gate capacitance and caparray_a's group A capacitance in the last tt run against
+# their hand calculations
 hand: signoff
 	$(PYTHON) -m kulmo.measure.hand build/signoff/primitives/spec/pair/tt_27
+	$(PYTHON) -m kulmo.measure.hand_mim build/signoff/primitives/spec/caparray/tt_27
 
 pytest: deps
 	$(PYTHON) -m pytest -q

@@ -3,6 +3,7 @@
 import klayout.db as kdb
 
 from kulmo.primitives.centroid import mirror, pair
+from kulmo.primitives.mim import mim_array
 from kulmo.primitives.mos import mos_unit
 from kulmo.primitives.ring import guard_ring
 from kulmo.primitives.stitch import tap_stitching
@@ -58,7 +59,14 @@ MIRRORS = {
     "mirror_c": {**unit(device="pfet_01v8", w=4.0, l=1.0, fingers=2, dummies=2), "ratio": (2, 3)},
 }
 
-CELLS = list(MOS_UNITS) + list(RINGS) + list(STITCHES) + list(PAIRS) + list(MIRRORS)
+# caparray_c is one channel quad of the front end, eight groups of about 1 pF
+ARRAYS = {
+    "caparray_a": {"w": 10.0, "l": 10.0, "groups": (4, 4)},
+    "caparray_b": {"w": 7.75, "l": 7.75, "groups": (8, 8, 8, 8)},
+    "caparray_c": {"w": 9.0, "l": 9.0, "groups": (6,) * 8},
+}
+
+CELLS = list(MOS_UNITS) + list(RINGS) + list(STITCHES) + list(PAIRS) + list(MIRRORS) + list(ARRAYS)
 
 
 def new_layout():
@@ -89,4 +97,6 @@ def build(name):
         return pair(layout, name, **PAIRS[name])
     if name in MIRRORS:
         return mirror(layout, name, **MIRRORS[name])
+    if name in ARRAYS:
+        return mim_array(layout, name, **ARRAYS[name])
     raise ValueError(f"cell = {name!r} is not in the catalogue")

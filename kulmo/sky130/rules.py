@@ -60,6 +60,23 @@ RULES = {
     "m2.2": 0.14,          # met2 spacing
     "m2.4": 0.055,         # met2 enclosure of via
     "m2.5": 0.085,         # met2 enclosure of via, one direction
+    "m3.1": 0.3,           # met3 width
+    "m3.2": 0.3,           # met3 spacing
+    "via3.1": 0.2,         # via3 size
+    "via3.2": 0.2,         # via3 spacing
+    "via3.4": 0.06,        # met3 enclosure of via3
+    "via3.5": 0.09,        # met3 enclosure of via3 on two adjacent sides
+    "m4.1": 0.3,           # met4 width
+    "m4.2": 0.3,           # met4 spacing
+    "m4.3": 0.065,         # met4 enclosure of via3
+    "m4.4a": 0.24,         # met4 area, um2
+    "m4.5ab": 0.4,         # met4 spacing to met4 wider than 3 um
+    "capm.1": 1.0,         # capm width
+    "capm.2a": 0.84,       # capm spacing
+    "capm.2b": 1.2,        # bottom plate spacing to other met3 (capm.2b_a)
+    "capm.3": 0.14,        # met3 enclosure of capm
+    "capm.4": 0.14,        # capm enclosure of via3
+    "capm.5": 0.14,        # capm spacing to via3
     "LU.2": 15.0,          # n+ diff distance to a p+ tap
     "LU.3": 15.0,          # p+ diff distance to an n+ tap
 }
