@@ -6,6 +6,7 @@ import pytest
 
 from kulmo.catalogue import PAIRS
 from kulmo.measure import hand
+from tests.runs import write_case
 
 ROOT = Path(__file__).resolve().parent.parent
 LOG_NAME = f"{hand.CELL}_{hand.NET}_ff"
@@ -29,15 +30,6 @@ pair_e_gb_ff = 3.6988632849e+01
 def cell_text(*elements, cell=hand.CELL, ports="da db ga gb s b"):
     body = "\n".join(elements)
     return f"* {cell}, extracted by Magic\n.subckt {cell} {ports}\n{body}\n.ends {cell}\n"
-
-
-def write_case(folder, cells=None, log=None):
-    folder.mkdir(exist_ok=True)
-    if cells is not None:
-        (folder / "cells.spice").write_text(cells)
-    if log is not None:
-        (folder / "run.log").write_text(log)
-    return folder
 
 
 def pair_e_cells():

@@ -6,6 +6,7 @@ import pytest
 
 from kulmo.catalogue import ARRAYS
 from kulmo.measure import hand_mim
+from tests.runs import write_case
 
 ROOT = Path(__file__).resolve().parent.parent
 LOG_NAME = f"{hand_mim.CELL}_{hand_mim.GROUP}_ff"
@@ -61,15 +62,6 @@ def cell_text(body=CAPARRAY_A_BODY, cell=hand_mim.CELL, ports="ta tb bot"):
 def edited(old, new):
     assert old in CAPARRAY_A_BODY
     return cell_text(CAPARRAY_A_BODY.replace(old, new))
-
-
-def write_case(folder, cells=None, log=None):
-    folder.mkdir(exist_ok=True)
-    if cells is not None:
-        (folder / "cells.spice").write_text(cells)
-    if log is not None:
-        (folder / "run.log").write_text(log)
-    return folder
 
 
 @pytest.fixture

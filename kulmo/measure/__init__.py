@@ -1,4 +1,26 @@
+import os
 import re
+import sys
+from pathlib import Path
 
 # a plain or exponent number as ngspice prints it
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+class MeasureError(Exception):
+    pass
+
+
+def post(program, argv, report):
+    """Runs a bench's post script on the run.log of the folder in argv or SIGNOFF_DIR."""
+    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
+    log = folder / "run.log"
+    try:
+        if not folder.name or not log.is_file():
+            raise MeasureError(f"{log} is missing")
+        lines = report(log.read_text(errors="replace"))
+    except MeasureError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0

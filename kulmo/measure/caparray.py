@@ -4,20 +4,14 @@ Run by signoff after each run of benches/caparray.sp: python3 -m kulmo.measure.c
 """
 
 import math
-import os
 import re
 import sys
-from pathlib import Path
 
 from kulmo.catalogue import ARRAYS
-from kulmo.measure import NUMBER
+from kulmo.measure import NUMBER, MeasureError, post
 from kulmo.primitives.mim import group_letters
 
 VALUE = re.compile(r"^(\w+)_ff\s*=\s*(.*?)\s*$")
-
-
-class MeasureError(Exception):
-    pass
 
 
 def letters(arrays, cell):
@@ -79,17 +73,7 @@ def report(caps, arrays):
 
 
 def main(argv):
-    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
-    log = folder / "run.log"
-    try:
-        if not folder.name or not log.is_file():
-            raise MeasureError(f"{log} is missing")
-        caps = read_caps(log.read_text(errors="replace"), ARRAYS)
-    except MeasureError as error:
-        print(f"caparray: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(report(caps, ARRAYS)))
-    return 0
+    return post("caparray", argv, lambda text: report(read_caps(text, ARRAYS), ARRAYS))
 
 
 if __name__ == "__main__":

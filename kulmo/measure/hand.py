@@ -133,16 +133,19 @@ def read(folder, name):
     return path.read_text(errors="replace")
 
 
-def main(argv):
+def load(argv, program, cell, net, terms):
+    """Hand terms from cells.spice and the bench's value of one net, from the run folder in argv."""
     if len(argv) != 2:
-        print("usage: python3 -m kulmo.measure.hand FOLDER", file=sys.stderr)
-        return 2
+        raise HandError(f"usage: python3 -m kulmo.measure.{program} FOLDER")
     folder = Path(argv[1])
+    if not folder.is_dir():
+        raise HandError(f"{folder} is not a folder")
+    return terms(read(folder, "cells.spice")), measured(read(folder, "run.log"), cell, net)
+
+
+def main(argv):
     try:
-        if not folder.is_dir():
-            raise HandError(f"{folder} is not a folder")
-        terms = hand_terms(read(folder, "cells.spice"))
-        found = measured(read(folder, "run.log"), CELL, NET)
+        terms, found = load(argv, "hand", CELL, NET, hand_terms)
     except HandError as error:
         print(f"hand: {error}", file=sys.stderr)
         return 1

@@ -1,8 +1,7 @@
 import math
 import sys
-from pathlib import Path
 
-from kulmo.measure.hand import HandError, measured, number, read, subcircuit, wiring
+from kulmo.measure.hand import HandError, load, number, subcircuit, wiring
 
 CELL = "caparray_a"
 GROUP = "a"
@@ -89,15 +88,8 @@ def within_window(ratio):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m kulmo.measure.hand_mim FOLDER", file=sys.stderr)
-        return 2
-    folder = Path(argv[1])
     try:
-        if not folder.is_dir():
-            raise HandError(f"{folder} is not a folder")
-        terms = hand_terms(read(folder, "cells.spice"))
-        found = measured(read(folder, "run.log"), CELL, GROUP)
+        terms, found = load(argv, "hand_mim", CELL, GROUP, hand_terms)
     except HandError as error:
         print(f"hand_mim: {error}", file=sys.stderr)
         return 1

@@ -3,20 +3,14 @@
 Run by signoff after each run of benches/pair.sp: python3 -m kulmo.measure.pair
 """
 
-import os
 import re
 import sys
-from pathlib import Path
 
 from kulmo.catalogue import PAIRS
-from kulmo.measure import NUMBER
+from kulmo.measure import NUMBER, MeasureError, post
 
 NODES = ("da", "db", "ga", "gb")
 VALUE = re.compile(rf"^(\w+)_(da|db|ga|gb)_ff\s*=\s*(\S+)\s*$")
-
-
-class MeasureError(Exception):
-    pass
 
 
 def read_caps(text, cells):
@@ -67,17 +61,7 @@ def report(caps):
 
 
 def main(argv):
-    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
-    log = folder / "run.log"
-    try:
-        if not folder.name or not log.is_file():
-            raise MeasureError(f"{log} is missing")
-        caps = read_caps(log.read_text(errors="replace"), list(PAIRS))
-    except MeasureError as error:
-        print(f"pair: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(report(caps)))
-    return 0
+    return post("pair", argv, lambda text: report(read_caps(text, list(PAIRS))))
 
 
 if __name__ == "__main__":

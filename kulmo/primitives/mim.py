@@ -173,14 +173,11 @@ def generate(groups):
     centre unit.
     """
     letters = string.ascii_uppercase[:len(groups)]
-    candidates = shapes(sum(groups))
-    for rows, columns in candidates:
+    # a single row has every unit at depth 0, so the search always ends
+    for rows, columns in shapes(sum(groups)):
         table, spread = deal(groups, rows, columns)
         if spread == 0:
             break
-    else:
-        rows, columns = candidates[0]
-        table, _ = deal(groups, rows, columns)
 
     grid = [[None] * columns for _ in range(rows)]
     turn = max(1, len(groups) // 2)
@@ -428,7 +425,7 @@ def mim_array(layout, name, w, l, groups, pattern=None):
                 crossing(canvas, x, y)
 
     # ports: each group at the top of its left joint, the bottom plate on the outer shield
-    for index, letter in enumerate(letters):
+    for letter in letters:
         x, y = left[letter], bus_y[letter, True]
         canvas.port(f"t{letter.lower()}", "met4", kdb.Box(x, y, x + LINE, y + LINE))
     y = grid.edge_y(grid.lines - 1, True)
