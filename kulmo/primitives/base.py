@@ -96,6 +96,21 @@ def tap_reach(rule):
     return nm(rule) - MAGIC_REACH_SHORTFALL
 
 
+def interleave(counts):
+    """Letters of the given counts spread evenly along a row, the earlier letter first on a tie."""
+    total = sum(counts.values())
+    placed = {letter: 0 for letter in counts}
+    sequence = []
+    for step in range(total):
+        # the letter furthest behind its even share goes next
+        def lag(letter):
+            return (step + 1) * counts[letter] / total - placed[letter]
+        letter = max((letter for letter in counts if placed[letter] < counts[letter]), key=lag)
+        placed[letter] += 1
+        sequence.append(letter)
+    return sequence
+
+
 def fit(available, size, space):
     """Count and leading offset of cuts of one size and spacing centred in a span."""
     count = max(1, (available - size) // (size + space) + 1)

@@ -1,7 +1,7 @@
 import klayout.db as kdb
 
-from kulmo.primitives.base import (STRAP, STRAP_MARGIN, Canvas, join_straps, render, snap_down, strap, tap_reach,
-                                   tap_row, to_count, to_nm)
+from kulmo.primitives.base import (STRAP, STRAP_MARGIN, Canvas, interleave, join_straps, render, snap_down, strap,
+                                   tap_reach, tap_row, to_count, to_nm)
 from kulmo.primitives.mos import BAR, BUS, FingerPlan, check_device, implants
 from kulmo.sky130 import layers
 from kulmo.sky130.rules import nm, um
@@ -48,17 +48,8 @@ def mirror_sequence(reference, output):
     """A palindrome of R and O units, so that both groups are centred on the row."""
     if reference % 2 and output % 2:
         raise ValueError(f"ratio {reference}:{output} has two odd terms and no palindrome")
-    pairs = {"R": reference // 2, "O": output // 2}
-    total = sum(pairs.values())
-    half = []
-    placed = {"R": 0, "O": 0}
-    for step in range(total):
-        # the letter furthest behind its even share goes next, the output on a tie
-        def lag(letter):
-            return (step + 1) * pairs[letter] / total - placed[letter]
-        letter = max((letter for letter in "OR" if placed[letter] < pairs[letter]), key=lag)
-        placed[letter] += 1
-        half.append(letter)
+    # the output goes first on a tie
+    half = interleave({"O": output // 2, "R": reference // 2})
     middle = "R" if reference % 2 else "O" if output % 2 else ""
     return "".join(half) + middle + "".join(reversed(half))
 

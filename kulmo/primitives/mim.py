@@ -2,7 +2,7 @@ import string
 
 import klayout.db as kdb
 
-from kulmo.primitives.base import Canvas, render, snap_down, snap_up, to_nm
+from kulmo.primitives.base import Canvas, interleave, render, snap_down, snap_up, to_nm
 from kulmo.sky130 import layers
 from kulmo.sky130.rules import nm, um
 
@@ -85,21 +85,6 @@ def upper_half(rows, columns):
             if up and (rows - 1 - row, columns - 1 - column) != (row, column):
                 levels[depth].append((row, column))
     return levels
-
-
-def interleave(counts):
-    """Letters of the given counts spread evenly along a row."""
-    total = sum(counts.values())
-    placed = {letter: 0 for letter in counts}
-    sequence = []
-    for step in range(total):
-        # the letter furthest behind its even share goes next
-        def lag(letter):
-            return (step + 1) * counts[letter] / total - placed[letter]
-        letter = max((letter for letter in counts if placed[letter] < counts[letter]), key=lag)
-        placed[letter] += 1
-        sequence.append(letter)
-    return sequence
 
 
 def deal(groups, rows, columns):
