@@ -272,29 +272,36 @@ def crossing(canvas, x, y):
     canvas.rect(layers.VIA3, x + margin, y + margin, x + margin + nm("via3.1"), y + margin + nm("via3.1"))
 
 
-def mim_array(layout, name, w, l, groups, pattern=None):
-    """An array of cap_mim_m3_1 units in groups on a common centroid, inside a ring of dummies.
+class Drawing:
+    """The canvas of one array with the placement, grid and what the steps hand on to each other."""
 
-    groups gives the unit count of each group A, B, ... and pattern may give the
-    placement, rows joined by '-' from the bottom; by default it is generated. The bottom
-    plates are one met3 sheet. Each unit's top plate leaves on its own met4 track in the
-    channel beside it, to its group's met3 bus above or below the array, and each group's
-    two buses are joined by met4 at both sides.
-    """
-    width, length = check_unit(w, l)
-    groups = check_groups(groups)
-    rows = parse_placement(pattern, groups) if pattern is not None else generate(groups)
-    count = len(groups)
-    letters = string.ascii_uppercase[:count]
-    grid = Grid(width, length, len(rows), len(rows[0]), count)
-    canvas = Canvas(layout, name)
-    routes = {letter: 0 for letter in letters}
+    def __init__(self, layout, name, width, length, groups, rows):
+        self.groups = groups
+        self.rows = rows
+        self.letters = string.ascii_uppercase[:len(groups)]
+        self.grid = Grid(width, length, len(rows), len(rows[0]), len(groups))
+        self.canvas = Canvas(layout, name)
+        self.routes = {letter: 0 for letter in self.letters}
+        self.plate = None
+        self.bus_y = {}
+        self.left, self.right = {}, {}
+        self.far_left = self.far_right = None
+        self.outer_top = self.outer_bottom = None
+        self.shields_y = []
+        self.cuts = {}
 
-    # bottom plate
-    plate = kdb.Box(0, 0, grid.right, grid.top).enlarged(nm("capm.3"), nm("capm.3"))
+
+def draw_plate(drawing):
+    """The met3 sheet under every unit and dummy, the bottom plate of all of them."""
+    grid, canvas = drawing.grid, drawing.canvas
+    drawing.plate = kdb.Box(0, 0, grid.right, grid.top).enlarged(nm("capm.3"), nm("capm.3"))
+    plate = drawing.plate
     canvas.rect(layers.MET3, plate.left, plate.bottom, plate.right, plate.top)
 
-    # units and dummies, with the met4 over each and its via3 array
+
+def draw_units(drawing):
+    """Units and dummies, with the met4 over each and its via3 array."""
+    grid, canvas = drawing.grid, drawing.canvas
     for column in range(grid.columns + 2):
         for row in range(grid.rows + 2):
             box = grid.site(column, row)
@@ -303,34 +310,42 @@ def mim_array(layout, name, w, l, groups, pattern=None):
             canvas.rect(layers.MET4, inner.left, inner.bottom, inner.right, inner.top)
             via3(canvas, box.left, box.bottom, box.right, box.top, nm("capm.4"))
 
-    # edge lines: shields on even lines, group buses on odd ones, outward from the array
+
+def draw_edge_lines(drawing):
+    """Shields on even lines and group buses on odd ones, outward from the array above and below."""
+    grid, canvas, letters = drawing.grid, drawing.canvas, drawing.letters
+    count = len(letters)
     top_order = list(letters)
     bottom_order = list(reversed(letters))
-    left = {letter: grid.joint_x(2 * index + 1, True) for index, letter in enumerate(letters)}
-    right = {letter: grid.joint_x(2 * index + 1, False) for index, letter in enumerate(reversed(letters))}
-    far_left = grid.joint_x(2 * count, True) - LINE_END
-    far_right = grid.joint_x(2 * count, False) + LINE + LINE_END
-    bus_y = {}
+    drawing.left = {letter: grid.joint_x(2 * index + 1, True) for index, letter in enumerate(letters)}
+    drawing.right = {letter: grid.joint_x(2 * index + 1, False)
+                     for index, letter in enumerate(reversed(letters))}
+    drawing.far_left = grid.joint_x(2 * count, True) - LINE_END
+    drawing.far_right = grid.joint_x(2 * count, False) + LINE + LINE_END
     for top, order in ((True, top_order), (False, bottom_order)):
         for line in range(grid.lines):
             y = grid.edge_y(line, top)
             if line % 2 == 0:
-                canvas.rect(layers.MET3, far_left, y, far_right, y + LINE)
+                canvas.rect(layers.MET3, drawing.far_left, y, drawing.far_right, y + LINE)
                 continue
             letter = order[line // 2]
-            canvas.rect(layers.MET3, left[letter] - LINE_END, y, right[letter] + LINE + LINE_END, y + LINE)
-            bus_y[letter, top] = y
-    outer_top = grid.edge_y(grid.lines - 1, True) + LINE
-    outer_bottom = grid.edge_y(grid.lines - 1, False)
-    shields_y = [grid.edge_y(line, top) for top in (True, False) for line in range(0, grid.lines, 2)]
+            canvas.rect(layers.MET3, drawing.left[letter] - LINE_END, y,
+                        drawing.right[letter] + LINE + LINE_END, y + LINE)
+            drawing.bus_y[letter, top] = y
+    drawing.outer_top = grid.edge_y(grid.lines - 1, True) + LINE
+    drawing.outer_bottom = grid.edge_y(grid.lines - 1, False)
+    drawing.shields_y = [grid.edge_y(line, top) for top in (True, False) for line in range(0, grid.lines, 2)]
 
-    # side joints between each group's two buses, with shields between them
+
+def draw_joints(drawing):
+    """Side joints between each group's two buses, with shields between them."""
+    grid, canvas, letters, bus_y = drawing.grid, drawing.canvas, drawing.letters, drawing.bus_y
     for side in (True, False):
         for line in range(grid.lines):
             x = grid.joint_x(line, side)
             if line % 2 == 0:
-                canvas.rect(layers.MET4, x, outer_bottom, x + LINE, outer_top)
-                for y in shields_y:
+                canvas.rect(layers.MET4, x, drawing.outer_bottom, x + LINE, drawing.outer_top)
+                for y in drawing.shields_y:
                     crossing(canvas, x, y)
                 continue
             order = letters if side else list(reversed(letters))
@@ -339,11 +354,13 @@ def mim_array(layout, name, w, l, groups, pattern=None):
             canvas.rect(layers.MET4, x, y0, x + LINE, y1 + LINE)
             crossing(canvas, x, y0)
             crossing(canvas, x, y1)
-            routes[letter] += y1 + LINE - y0
+            drawing.routes[letter] += y1 + LINE - y0
 
-    # tracks and stubs of every unit, and the cuts they make in the channel shields
-    cuts = {}
-    for number, text in enumerate(rows):
+
+def draw_tracks(drawing):
+    """Tracks and stubs of every unit, and the cuts they make in the channel shields."""
+    grid, canvas, bus_y = drawing.grid, drawing.canvas, drawing.bus_y
+    for number, text in enumerate(drawing.rows):
         for column, letter in enumerate(text):
             up, depth = direction(number, column, grid.rows, grid.columns)
             site = grid.site(column + 1, number + 1)
@@ -367,11 +384,14 @@ def mim_array(layout, name, w, l, groups, pattern=None):
                 canvas.rect(layers.MET4, x, end, x + LINE, y + LINE)
                 track = y + LINE - end
             crossing(canvas, x, end)
-            routes[letter] += stub + track
+            drawing.routes[letter] += stub + track
             for line in crossed:
-                cuts.setdefault((channel, line), []).append(y)
+                drawing.cuts.setdefault((channel, line), []).append(y)
 
-    # dummies join the shield beside them, so their plates sit on the bottom plate
+
+def tie_dummies(drawing):
+    """Dummies join the shield beside them, so their plates sit on the bottom plate."""
+    grid, canvas = drawing.grid, drawing.canvas
     for column in range(grid.columns + 2):
         for row in range(grid.rows + 2):
             if 0 < column <= grid.columns and 0 < row <= grid.rows:
@@ -384,7 +404,10 @@ def mim_array(layout, name, w, l, groups, pattern=None):
                 x0, x1 = grid.line_x(column, 2 * grid.slots) + LINE, site.left + PLATE_INSET
             canvas.rect(layers.MET4, x0, y, x1, y + LINE)
 
-    # shields between the rows, because two units above each other face across the gap
+
+def draw_row_shields(drawing):
+    """Shields between the rows, because two units above each other face across the gap."""
+    grid, canvas = drawing.grid, drawing.canvas
     for column in range(1, grid.columns + 1):
         for row in range(grid.rows + 1):
             site = grid.site(column, row)
@@ -393,36 +416,72 @@ def mim_array(layout, name, w, l, groups, pattern=None):
             canvas.rect(layers.MET4, x0, y, x1, y + LINE)
             via3(canvas, site.left, y, site.right, y + LINE, (LINE - nm("via3.1")) // 2)
 
-    # channel shields, cut around each stub that crosses them
+
+def draw_channel_shields(drawing):
+    """Channel shields, cut around each stub that crosses them."""
+    grid, canvas, plate = drawing.grid, drawing.canvas, drawing.plate
     for channel in range(1, grid.columns + 2):
         for line in range(0, 2 * grid.slots + 1, 2):
             x = grid.line_x(channel, line)
-            edges = [outer_bottom]
-            for y in sorted(cuts.get((channel, line), [])):
+            edges = [drawing.outer_bottom]
+            for y in sorted(drawing.cuts.get((channel, line), [])):
                 edges += [y - WIDE_SPACE, y + LINE + WIDE_SPACE]
-            edges.append(outer_top)
+            edges.append(drawing.outer_top)
             for y0, y1 in zip(edges[::2], edges[1::2]):
                 canvas.rect(layers.MET4, x, y0, x + LINE, y1)
                 inside = max(y0, plate.bottom), min(y1, plate.top)
                 if inside[1] - inside[0] >= PIECE:
                     via3(canvas, x, inside[0], x + LINE, inside[1], (LINE - nm("via3.1")) // 2)
-            for y in shields_y:
+            for y in drawing.shields_y:
                 crossing(canvas, x, y)
 
-    # ports: each group at the top of its left joint, the bottom plate on the outer shield
-    for letter in letters:
-        x, y = left[letter], bus_y[letter, True]
+
+def label_ports(drawing):
+    """Each group at the top of its left joint, the bottom plate on the outer shield."""
+    grid, canvas = drawing.grid, drawing.canvas
+    for letter in drawing.letters:
+        x, y = drawing.left[letter], drawing.bus_y[letter, True]
         canvas.port(f"t{letter.lower()}", "met4", kdb.Box(x, y, x + LINE, y + LINE))
     y = grid.edge_y(grid.lines - 1, True)
-    canvas.port(BOTTOM, "met3", kdb.Box(far_left, y, far_left + 2 * LINE, y + LINE))
+    canvas.port(BOTTOM, "met3", kdb.Box(drawing.far_left, y, drawing.far_left + 2 * LINE, y + LINE))
 
-    pins = top_ports(count) + [BOTTOM]
+
+def netlist(drawing, name, w, l):
+    """The subcircuit from the parameters, one line a group and one for the dummies."""
+    grid, letters, rows = drawing.grid, drawing.letters, drawing.rows
+    pins = top_ports(len(letters)) + [BOTTOM]
     dummies = 2 * (grid.rows + grid.columns) + 4
-    devices = [(f"X{letter}", f"t{letter.lower()}", groups[index]) for index, letter in enumerate(letters)]
-    params = {"w": w, "l": l, "groups": groups, "pattern": "-".join(rows), "dummies": dummies,
-              "route_um": {letter: routes[letter] / 1000 for letter in letters}}
-    netlist = render("mim_array.spice.j2", name=name, pins=pins, model=MODEL, devices=devices,
-                     dummies=dummies, bottom=BOTTOM, w=w, l=l,
-                     title=f"cap_mim_m3_1 array {'-'.join(rows)}, units of w={w} l={l} um, "
-                           f"{dummies} dummies in a ring")
-    return canvas.built(netlist, pins, params)
+    devices = [(f"X{letter}", f"t{letter.lower()}", drawing.groups[index]) for index, letter in enumerate(letters)]
+    params = {"w": w, "l": l, "groups": drawing.groups, "pattern": "-".join(rows), "dummies": dummies,
+              "route_um": {letter: drawing.routes[letter] / 1000 for letter in letters}}
+    text = render("mim_array.spice.j2", name=name, pins=pins, model=MODEL, devices=devices,
+                  dummies=dummies, bottom=BOTTOM, w=w, l=l,
+                  title=f"cap_mim_m3_1 array {'-'.join(rows)}, units of w={w} l={l} um, "
+                        f"{dummies} dummies in a ring")
+    return text, pins, params
+
+
+def mim_array(layout, name, w, l, groups, pattern=None):
+    """An array of cap_mim_m3_1 units in groups on a common centroid, inside a ring of dummies.
+
+    groups gives the unit count of each group A, B, ... and pattern may give the
+    placement, rows joined by '-' from the bottom; by default it is generated. The bottom
+    plates are one met3 sheet. Each unit's top plate leaves on its own met4 track in the
+    channel beside it, to its group's met3 bus above or below the array, and each group's
+    two buses are joined by met4 at both sides.
+    """
+    width, length = check_unit(w, l)
+    groups = check_groups(groups)
+    rows = parse_placement(pattern, groups) if pattern is not None else generate(groups)
+    drawing = Drawing(layout, name, width, length, groups, rows)
+    draw_plate(drawing)
+    draw_units(drawing)
+    draw_edge_lines(drawing)
+    draw_joints(drawing)
+    draw_tracks(drawing)
+    tie_dummies(drawing)
+    draw_row_shields(drawing)
+    draw_channel_shields(drawing)
+    label_ports(drawing)
+    text, pins, params = netlist(drawing, name, w, l)
+    return drawing.canvas.built(text, pins, params)
