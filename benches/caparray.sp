@@ -39,6 +39,22 @@ vtf_caparray_c tf_caparray_c 0 dc 0 ac 1
 vtg_caparray_c tg_caparray_c 0 dc 0 ac 1
 vth_caparray_c th_caparray_c 0 dc 0 ac 1
 
+* caparray_d, units of 5.0 x 5.0 um in groups of 1, 2, 4, 8
+xta_caparray_d ta_caparray_d 0 0 0 0 caparray_d
+xtb_caparray_d 0 tb_caparray_d 0 0 0 caparray_d
+xtc_caparray_d 0 0 tc_caparray_d 0 0 caparray_d
+xtd_caparray_d 0 0 0 td_caparray_d 0 caparray_d
+vta_caparray_d ta_caparray_d 0 dc 0 ac 1
+vtb_caparray_d tb_caparray_d 0 dc 0 ac 1
+vtc_caparray_d tc_caparray_d 0 dc 0 ac 1
+vtd_caparray_d td_caparray_d 0 dc 0 ac 1
+
+* caparray_e, units of 8.0 x 8.0 um in groups of 2, 6
+xta_caparray_e ta_caparray_e 0 0 caparray_e
+xtb_caparray_e 0 tb_caparray_e 0 caparray_e
+vta_caparray_e ta_caparray_e 0 dc 0 ac 1
+vtb_caparray_e tb_caparray_e 0 dc 0 ac 1
+
 .control
 ac lin 1 10meg 10meg
 let caparray_a_a_ff = 1e15 * imag(-i(vta_caparray_a)) / (2 * pi * real(frequency))
@@ -55,8 +71,16 @@ let caparray_c_e_ff = 1e15 * imag(-i(vte_caparray_c)) / (2 * pi * real(frequency
 let caparray_c_f_ff = 1e15 * imag(-i(vtf_caparray_c)) / (2 * pi * real(frequency))
 let caparray_c_g_ff = 1e15 * imag(-i(vtg_caparray_c)) / (2 * pi * real(frequency))
 let caparray_c_h_ff = 1e15 * imag(-i(vth_caparray_c)) / (2 * pi * real(frequency))
+let caparray_d_a_ff = 1e15 * imag(-i(vta_caparray_d)) / (2 * pi * real(frequency))
+let caparray_d_b_ff = 1e15 * imag(-i(vtb_caparray_d)) / (2 * pi * real(frequency))
+let caparray_d_c_ff = 1e15 * imag(-i(vtc_caparray_d)) / (2 * pi * real(frequency))
+let caparray_d_d_ff = 1e15 * imag(-i(vtd_caparray_d)) / (2 * pi * real(frequency))
+let caparray_e_a_ff = 1e15 * imag(-i(vta_caparray_e)) / (2 * pi * real(frequency))
+let caparray_e_b_ff = 1e15 * imag(-i(vtb_caparray_e)) / (2 * pi * real(frequency))
 print caparray_a_a_ff caparray_a_b_ff
 print caparray_b_a_ff caparray_b_b_ff caparray_b_c_ff caparray_b_d_ff
 print caparray_c_a_ff caparray_c_b_ff caparray_c_c_ff caparray_c_d_ff caparray_c_e_ff caparray_c_f_ff caparray_c_g_ff caparray_c_h_ff
+print caparray_d_a_ff caparray_d_b_ff caparray_d_c_ff caparray_d_d_ff
+print caparray_e_a_ff caparray_e_b_ff
 .endc
 .end

@@ -17,3 +17,33 @@ def tap_contacts(cell):
 def beyond_reach(cell, reach=REACH):
     """Diffusion further than reach from every tap licon, measured as Magic grows it."""
     return region(cell, layers.DIFF) - tap_contacts(cell).sized(reach)
+
+
+def mim_nets(cell, ports):
+    """Met3, via3 and met4 of each named net of a MIM array, with via3 over capm left out because it
+    lands on a top plate and not on met3."""
+    layout = cell.layout()
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    capm = l2n.make_layer(layout.layer(*layers.CAPM), "capm")
+    met3 = l2n.make_layer(layout.layer(*layers.MET3), "met3")
+    met4 = l2n.make_layer(layout.layer(*layers.MET4), "met4")
+    via3 = l2n.make_layer(layout.layer(*layers.VIA3), "via3") - capm
+    l2n.register(via3, "via3_free")
+    labels = {metal: l2n.make_text_layer(layout.layer(*layers.TEXT[metal]), f"{metal}_text")
+              for metal in ("met3", "met4")}
+    for metal, text in (("met3", met3), ("met4", met4)):
+        l2n.connect(text)
+        l2n.connect(text, labels[metal])
+    l2n.connect(met3, via3)
+    l2n.connect(via3, met4)
+    l2n.extract_netlist()
+    circuit = l2n.netlist().circuit_by_name(cell.name)
+    nets = {}
+    for port in ports:
+        net = circuit.net_by_name(port)
+        if net is None:
+            nets[port] = None
+            continue
+        nets[port] = {name: l2n.shapes_of_net(net, layer, True)
+                      for name, layer in (("met3", met3), ("met4", met4), ("via3", via3))}
+    return nets

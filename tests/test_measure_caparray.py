@@ -22,13 +22,14 @@ def log(values):
     return "\n".join(lines) + "\n"
 
 
-def even(cell, value=100.0):
-    return {letter: value for letter in group_letters(len(ARRAYS[cell]["groups"]))}
+def exact(cell, unit=25.0):
+    groups = ARRAYS[cell]["groups"]
+    return {letter: unit * count for letter, count in zip(group_letters(len(groups)), groups)}
 
 
 def catalogue(cell=FIRST, caps=None):
-    """Every array cell of the catalogue at even groups, and one of them at these values."""
-    values = {name: even(name) for name in ARRAYS}
+    """Every array cell of the catalogue at its drawn shares, and one of them at these values."""
+    values = {name: exact(name) for name in ARRAYS}
     if caps is not None:
         values[cell] = dict(zip(group_letters(len(caps)), caps))
     return values

@@ -6,9 +6,10 @@ import klayout.db as kdb
 import pytest
 
 from kulmo.catalogue import ARRAYS, build
-from kulmo.primitives.mim import MODEL, check_unit, deal, direction, generate, mim_array
+from kulmo.primitives.mim import (MODEL, check_unit, generate, least_cells, mim_array, ring_pairs,
+                                  segments)
 from kulmo.sky130 import layers
-from tests.shapes import region
+from tests.shapes import mim_nets, region
 
 UNIT = {"w": 5.0, "l": 5.0, "groups": (2, 2)}
 
@@ -36,6 +37,16 @@ def unit_sets(seed, count):
     rng = random.Random(seed)
     return [(rng.randint(200, 2400) * 5 / 1000, rng.randint(200, 2400) * 5 / 1000, random_groups(rng))
             for _ in range(count)]
+
+
+def unequal_sets(seed, count):
+    rng = random.Random(seed)
+    found = []
+    while len(found) < count:
+        w, l, groups = rng.randint(200, 1600) * 5 / 1000, rng.randint(200, 1600) * 5 / 1000, random_groups(rng)
+        if len(set(groups)) > 1 and max(w, l) <= 20 * min(w, l):
+            found.append((w, l, groups))
+    return found
 
 
 def sites(rows, letter):
@@ -103,7 +114,7 @@ def test_aspect_of_exactly_20_is_drawn_off_whole_microns(layout, w, l):
 
 @pytest.mark.parametrize("groups", group_lists(130, 40), ids=str)
 def test_generated_placement_is_a_common_centroid(groups):
-    rows = generate(groups)
+    rows = generate(groups, 5000, 5000)
     height, width = len(rows), len(rows[0])
     letters = string.ascii_uppercase[:len(groups)]
     assert {len(row) for row in rows} == {width}
@@ -118,20 +129,35 @@ def test_generated_placement_is_a_common_centroid(groups):
     assert [row[::-1] for row in reversed(rows)] == rows
 
 
-@pytest.mark.parametrize("groups", [(count,) * number for number in range(1, 9) for count in range(1, 13)
-                                    if number == 1 or count % 2 == 0], ids=str)
-def test_equal_groups_have_equal_depth_sums(groups):
-    rows = generate(groups)
-    height, width = len(rows), len(rows[0])
-    assert deal(list(groups), height, width)[1] == 0
+@pytest.mark.parametrize("groups", group_lists(130, 40), ids=str)
+def test_every_track_lies_under_its_segment_and_cells_follow_the_counts(groups):
+    rows = generate(groups, 5000, 5000)
+    placed = segments(rows, groups)
+    for letter, (first, cells) in zip(string.ascii_uppercase, placed):
+        channels = {column + 1 for _, column in sites(rows, letter)}
+        assert first <= min(channels) and max(channels) < first + cells, letter
+    for (_, cells), count in zip(placed, groups):
+        assert cells * groups[0] == placed[0][1] * count
 
-    # a unit and its partner under a half turn lie at one depth, so summing over every
-    # unit counts the upper half twice and the centre once, as deal does
-    sums = Counter()
-    for number, row in enumerate(rows):
-        for column, letter in enumerate(row):
-            sums[letter] += direction(number, column, height, width)[1]
-    assert len(set(sums.values())) == 1
+
+@pytest.mark.parametrize("groups, rows, columns, least", [
+    pytest.param((1, 2, 4, 8), 3, 5, 1, id="binary"),
+    pytest.param((2, 6), 2, 4, 2, id="one-to-three"),
+    pytest.param((2, 2, 2, 3), 3, 3, 2, id="pairs-pushed-out"),
+    pytest.param((6,) * 8, 6, 8, 8, id="eight-equal"),
+])
+def test_least_cells(groups, rows, columns, least):
+    assert least_cells(groups, rows, columns)[0] == least
+
+
+def test_ring_pairs_cover_every_site_but_the_centre_once():
+    for rows, columns in [(3, 5), (2, 4), (4, 4), (1, 7), (5, 1)]:
+        found = [site for pairs in ring_pairs(rows, columns) for pair in pairs for site in pair]
+        centre = [(rows // 2, columns // 2)] if rows % 2 and columns % 2 else []
+        assert sorted(found + centre) == [(row, column) for row in range(rows) for column in range(columns)]
+        for pairs in ring_pairs(rows, columns):
+            for (row, column), other in pairs:
+                assert other == (rows - 1 - row, columns - 1 - column)
 
 
 # catalogue arrays
@@ -142,18 +168,20 @@ def array(request):
 
 
 def test_caparray_a_pattern():
-    assert generate(ARRAYS["caparray_a"]["groups"]) == ["BABA", "ABAB"]
+    assert generate(ARRAYS["caparray_a"]["groups"], 10000, 10000) == ["BABA", "ABAB"]
 
 
 def test_catalogue_pattern_is_the_generated_one(array):
-    groups = ARRAYS[array.name]["groups"]
-    assert array.params["pattern"] == "-".join(generate(groups))
+    entry = ARRAYS[array.name]
+    assert array.params["pattern"] == "-".join(generate(entry["groups"], round(entry["w"] * 1000),
+                                                        round(entry["l"] * 1000)))
 
 
-def test_every_group_has_the_same_route_length(array):
+def test_every_group_has_the_same_route_length_per_unit(array):
     routes = array.params["route_um"]
-    assert list(routes) == list(string.ascii_uppercase[:len(ARRAYS[array.name]["groups"])])
-    assert len(set(routes.values())) == 1
+    groups = ARRAYS[array.name]["groups"]
+    assert list(routes) == list(string.ascii_uppercase[:len(groups)])
+    assert len({round(length / count, 6) for length, count in zip(routes.values(), groups)}) == 1
 
 
 def test_ports_and_pin_order(array):
@@ -250,3 +278,52 @@ def test_random_arrays_keep_metal_spacing(layout, w, l, groups):
     built = mim_array(layout, "cell", w, l, groups)
     for layer in (layers.MET4, layers.MET3):
         assert region(built.cell, layer).space_check(300).is_empty(), layer
+
+
+# wiring in proportion to the unit count, read back from the drawn shapes
+
+def wiring_per_unit(built):
+    """Per unit of each group: met4 outside the capacitors, met3, met4 over foreign met3, met3 under
+    any met4, via3 off the plates, and the plates its met4 reaches."""
+    groups = built.params["groups"]
+    ports = [f"t{letter}" for letter in string.ascii_lowercase[:len(groups)]]
+    nets = mim_nets(built.cell, ports)
+    capacitors = region(built.cell, layers.CAPM)
+    met3, met4 = region(built.cell, layers.MET3), region(built.cell, layers.MET4)
+    figures = {}
+    for port, count in zip(ports, groups):
+        assert nets[port] is not None, port
+        net = nets[port]
+        wiring = net["met4"] - capacitors
+        figures[port] = (wiring.area() / count, net["met3"].area() / count,
+                         (wiring & (met3 - net["met3"])).area() / count, (net["met3"] & met4).area() / count,
+                         net["via3"].count() / count, capacitors.interacting(net["met4"]).count() / count)
+    return figures
+
+
+# every figure is a sum of the same shapes for each unit, so equal to the square nanometre
+def assert_proportional(built):
+    figures = wiring_per_unit(built)
+    assert len(set(figures.values())) == 1, figures
+    assert next(iter(figures.values()))[-1] == 1
+
+
+def test_catalogue_wiring_follows_the_unit_count(array):
+    assert_proportional(array)
+
+
+@pytest.mark.parametrize("w, l, groups", unequal_sets(2020, 12), ids=str)
+def test_random_unequal_wiring_follows_the_unit_count(layout, w, l, groups):
+    assert_proportional(mim_array(layout, "cell", w, l, groups))
+
+
+def test_given_pattern_wiring_follows_the_unit_count(layout):
+    assert_proportional(mim_array(layout, "cell", 4.0, 4.0, (4, 4), pattern="ABBA-BAAB"))
+
+
+def test_proportion_check_sees_a_longer_stub(layout):
+    built = mim_array(layout, "cell", 4.0, 4.0, (2, 6))
+    port = built.ports["ta"]
+    built.cell.shapes(layout.layer(*layers.MET4)).insert(port.box.enlarged(200, 0))
+    figures = wiring_per_unit(built)
+    assert figures["ta"][0] > figures["tb"][0]

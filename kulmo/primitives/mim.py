@@ -1,3 +1,4 @@
+import math
 import string
 
 import klayout.db as kdb
@@ -14,9 +15,6 @@ MODEL = "sky130_fd_pr__cap_mim_m3_1"
 LINE = nm("via3.1") + 2 * max(nm("via3.4"), nm("m4.3")) + 2 * 5
 LINE_SPACE = max(nm("m3.2"), nm("m4.2"))
 LINE_PITCH = LINE + LINE_SPACE
-
-# a met3 line runs on past a via3 at its end, for via3.5
-LINE_END = nm("via3.5") - (LINE - nm("via3.1")) // 2
 
 # the met4 over a unit is wide metal, so m4.5ab asks 0.4 um of everything near it
 WIDE_SPACE = nm("m4.5ab")
@@ -56,128 +54,142 @@ def check_groups(groups):
     return list(groups)
 
 
-def shapes(total):
-    """Rows and columns of every grid of a unit count, the most nearly square first, rows the fewer."""
-    rows = [divisor for divisor in range(1, total + 1) if total % divisor == 0 and divisor ** 2 <= total]
-    return [(count, total // count) for count in reversed(rows)]
+def grids(total):
+    """Rows and columns of every grid of a unit count."""
+    return [(rows, total // rows) for rows in range(1, total + 1) if total % rows == 0]
 
 
-def direction(row, column, rows, columns):
-    """Whether a unit's track leaves the array at the top, and its depth from that edge.
+def ring(column, columns):
+    """How many columns a column lies out from the middle one (or the middle two)."""
+    return abs(2 * column - (columns - 1)) // 2
 
-    Units above the middle leave at the top and those below it at the bottom. In a middle
-    row the left half goes up and the right half down, so a unit and its partner under a
-    half turn always leave at opposite edges, the same number of rows in.
+
+def ring_span(outer, columns):
+    """Channels from the first track to the last of a group whose outermost units lie in ring outer."""
+    return 2 * outer + 1 + (columns + 1) % 2
+
+
+def ring_pairs(rows, columns):
+    """The pairs of sites of each ring that turn into each other under a half turn.
+
+    A ring of two columns pairs row r of its left column with row rows - 1 - r of its right
+    one, and the pairs are listed by r. The middle column of an odd column count pairs its
+    lower half with its upper half, and its centre site has no partner.
     """
-    if 2 * row > rows - 1:
-        return True, rows - 1 - row
-    if 2 * row < rows - 1:
-        return False, row
-    return 2 * column <= columns - 1, row
+    rings = []
+    for outer in range((columns + 1) // 2):
+        left = (columns - 1) // 2 - outer
+        right = columns - 1 - left
+        count = rows if left != right else rows // 2
+        rings.append([((row, left), (rows - 1 - row, right)) for row in range(count)])
+    return rings
 
 
-def upper_half(rows, columns):
-    """Sites of the upper half by depth, each with its partner under a half turn left out."""
-    levels = [[] for _ in range((rows + 1) // 2)]
-    for row in range(rows - 1, -1, -1):
-        for column in range(columns):
-            up, depth = direction(row, column, rows, columns)
-            if up and (rows - 1 - row, columns - 1 - column) != (row, column):
-                levels[depth].append((row, column))
-    return levels
+def least_cells(groups, rows, columns):
+    """The smallest t for which segments of t * count / gcd cells can hold every group, and the
+    outermost ring that each group may then use.
 
-
-def deal(groups, rows, columns):
-    """Units of each group at each depth of the upper half, and how far the depth sums are from even.
-
-    A unit's stub and track both grow with its depth, so a group's wiring follows the sum
-    of its units' depths. The units are first shared out level by level in proportion,
-    then two units of different depth are exchanged between two groups while that brings
-    the groups' depth sums closer to their shares of the total.
+    A group's segment must cover its tracks, and tracks run in the channel left of their units,
+    so a group confined to the inner rings needs fewer cells. The rings are nested, so the
+    groups fit when, for every ring, the groups held inside it need no more pairs than it has.
     """
-    cells = [len(level) for level in upper_half(rows, columns)]
-    levels = len(cells)
-    halves = [count // 2 for count in groups]
-    total = sum(groups)
-    odd = [index for index, count in enumerate(groups) if count % 2]
+    share = math.gcd(*groups)
+    rings = ring_pairs(rows, columns)
+    need = [count // 2 for count in groups]
+    for t in range(1, ring_span(len(rings) - 1, columns) + 1):
+        cells = [t * count // share for count in groups]
+        allowed = [max([outer for outer in range(len(rings)) if ring_span(outer, columns) <= size],
+                       default=-1) for size in cells]
+        if any(pairs and outer < 0 for pairs, outer in zip(need, allowed)):
+            continue
+        inside = 0
+        for outer, pairs in enumerate(rings):
+            inside += len(pairs)
+            if sum(count for count, limit in zip(need, allowed) if limit <= outer) > inside:
+                break
+        else:
+            return t, allowed
+    raise AssertionError("a segment as wide as the array holds every group")
 
-    # level by level in proportion, the largest remainders first
-    table = [[0] * levels for _ in groups]
-    left = list(halves)
-    for level in range(levels):
-        want = [left[index] * cells[level] / max(1, sum(left)) for index in range(len(groups))]
-        share = [int(value) for value in want]
-        order = sorted(range(len(groups)), key=lambda index: share[index] - want[index])
-        for index in order[:cells[level] - sum(share)]:
+
+def assign(groups, rows, columns, allowed):
+    """Sites of each group, ring by ring from the outermost.
+
+    Each ring's pairs are shared out among the groups allowed in it, in proportion to the
+    pairs they still need, and spread up the ring, each ring turned by one place against the
+    next so that neighbours across the rings differ. A group held to the inner rings is left
+    the room it needs there. The group with an odd count takes the centre site.
+    """
+    need = [count // 2 for count in groups]
+    sites = [[] for _ in groups]
+    for outer, pairs in reversed(list(enumerate(ring_pairs(rows, columns)))):
+        if not pairs:
+            continue
+        eligible = [index for index in range(len(groups)) if allowed[index] >= outer and need[index]]
+        wanted = sum(need[index] for index in eligible)
+        exact = {index: need[index] * len(pairs) / wanted for index in eligible}
+        share = {index: int(exact[index]) for index in eligible}
+        for index in sorted(eligible, key=lambda index: share[index] - exact[index])[:len(pairs) - sum(share.values())]:
             share[index] += 1
-        for index in range(len(groups)):
-            table[index][level] = share[index]
-            left[index] -= share[index]
-
-    def spread():
-        sums = [2 * sum(level * count for level, count in enumerate(row)) for row in table]
-        if odd:
-            sums[odd[0]] += levels - 1
-        everything = sum(sums)
-        return sum(abs(total * value - count * everything) for value, count in zip(sums, groups))
-
-    def swap(first, second, deep, shallow, sign):
-        table[first][deep] -= sign
-        table[first][shallow] += sign
-        table[second][shallow] -= sign
-        table[second][deep] += sign
-
-    best = spread()
-    for _ in range(total * levels):
-        found = None
-        for first in range(len(groups)):
-            for second in range(len(groups)):
-                for deep in range(levels):
-                    for shallow in range(deep):
-                        if first == second or not table[first][deep] or not table[second][shallow]:
-                            continue
-                        swap(first, second, deep, shallow, 1)
-                        score = spread()
-                        swap(first, second, deep, shallow, -1)
-                        if score < best and (found is None or score < found[0]):
-                            found = (score, first, second, deep, shallow)
-        if found is None:
-            break
-        best = found[0]
-        swap(*found[1:], 1)
-    return table, best
+        sequence = interleave({index: share[index] for index in eligible if share[index]})
+        turn = outer % len(sequence)
+        for index, pair in zip(sequence[turn:] + sequence[:turn], pairs):
+            sites[index].extend(pair)
+            need[index] -= 1
+    odd = [index for index, count in enumerate(groups) if count % 2]
+    if odd:
+        sites[odd[0]].append((rows // 2, columns // 2))
+    return sites
 
 
-def generate(groups):
-    """A common-centroid placement, bottom row first.
+def generate(groups, width, length):
+    """A common-centroid placement, bottom row first, for units of width x length nm.
 
-    The grid is the most nearly square one on which every group's depth sum can be made
-    even. Half of each group's units go to the upper half, spread along each row, and each
-    row is turned by half the group count so that a group does not stay in one column.
-    The lower half is the upper half turned about the centre, and an odd group takes the
-    centre unit.
+    Every grid whose rows divide the unit count is laid out with the fewest segment cells,
+    and the one with the smallest outline (width plus height) is taken, the fewer rows on a tie.
     """
     letters = string.ascii_uppercase[:len(groups)]
-    # a single row has every unit at depth 0, so the search always ends
-    for rows, columns in shapes(sum(groups)):
-        table, spread = deal(groups, rows, columns)
-        if spread == 0:
-            break
+    best = None
+    for rows, columns in grids(sum(groups)):
+        _, allowed = least_cells(groups, rows, columns)
+        grid = [[None] * columns for _ in range(rows)]
+        for letter, sites in zip(letters, assign(groups, rows, columns, allowed)):
+            for row, column in sites:
+                grid[row][column] = letter
+        placement = ["".join(row) for row in grid]
+        size = sum(outline(width, length, placement, groups))
+        if best is None or size < best[0]:
+            best = size, placement
+    return best[1]
 
-    grid = [[None] * columns for _ in range(rows)]
-    turn = max(1, len(groups) // 2)
-    for level, places in enumerate(upper_half(rows, columns)):
-        counts = {letters[index]: table[index][level] for index in range(len(groups)) if table[index][level]}
-        sequence = interleave(counts)
-        shift = level * turn % max(1, len(sequence))
-        sequence = sequence[shift:] + sequence[:shift]
-        for (row, column), letter in zip(places, sequence):
-            grid[row][column] = letter
-            grid[rows - 1 - row][columns - 1 - column] = letter
-    odd = [letters[index] for index, count in enumerate(groups) if count % 2]
-    if odd:
-        grid[rows // 2][columns // 2] = odd[0]
-    return ["".join(row) for row in grid]
+
+def segments(rows, groups):
+    """First cell and number of cells of each group's segment above the array.
+
+    Cell k is the pitch of channel k, from the middle of the site column on its left to the
+    middle of the one on its right, and channel k lies left of site column k, so the first
+    unit column's tracks run in channel 1. Every group gets t cells for each gcd of the unit
+    counts, with the smallest t that covers the channels of its tracks.
+    """
+    columns = len(rows[0])
+    share = math.gcd(*groups)
+    spans = []
+    for letter in string.ascii_uppercase[:len(groups)]:
+        used = [column + 1 for row in rows for column, found in enumerate(row) if found == letter]
+        spans.append((min(used), max(used)))
+    t = max(-(-(high - low + 1) * share // count) for (low, high), count in zip(spans, groups))
+    placed = []
+    for (low, high), count in zip(spans, groups):
+        cells = t * count // share
+        first = min(max(1 + (columns + 1 - cells) // 2, high - cells + 1), low)
+        placed.append((first, cells))
+    return placed
+
+
+def outline(width, length, rows, groups):
+    """Width and height of an array in nm, with the edge lines and any cells beyond the array."""
+    grid = Grid(width, length, len(rows), len(rows[0]), len(groups), segments(rows, groups))
+    return grid.east - grid.west, grid.outer_top
 
 
 def parse_placement(pattern, groups):
@@ -217,45 +229,46 @@ def check_unit(w, l):
 class Grid:
     """Where the units, channels and edge lines of an array lie, in database units."""
 
-    def __init__(self, width, length, rows, columns, groups):
+    def __init__(self, width, length, rows, columns, groups, placed):
         self.width, self.length = width, length
         self.rows, self.columns, self.groups = rows, columns, groups
 
-        # one slot a depth, between shields
-        self.slots = (rows + 1) // 2
-        self.channel = 2 * (WIDE_SPACE - PLATE_INSET) + (2 * self.slots + 1) * LINE \
-            + 2 * self.slots * LINE_SPACE
+        # one track slot a row, between shields
+        self.channel = 2 * (WIDE_SPACE - PLATE_INSET) + (2 * rows + 1) * LINE + 2 * rows * LINE_SPACE
         self.gap = max(nm("capm.2a"), 2 * (WIDE_SPACE - PLATE_INSET) + LINE,
                        PIECE + LINE + 2 * WIDE_SPACE - length)
         self.pitch_x = width + self.channel
         self.pitch_y = length + self.gap
 
-        # sites with the dummy ring, and the edge lines above and below it
+        # sites with the dummy ring, and the edge lines above it
         self.top = (rows + 1) * self.pitch_y + length
+        self.right = (columns + 1) * self.pitch_x + width
         self.lines = 2 * groups + 1
         self.lines_bottom = self.top + UNRELATED_MET3
-        self.right = (columns + 1) * self.pitch_x + width
+        self.outer_top = self.edge_y(self.lines - 1) + LINE
+
+        # cells of the edge lines, those of the array's channels and any beyond it
+        self.placed = placed
+        self.first = min([1] + [first for first, _ in placed])
+        self.last = max([columns + 2] + [first + cells for first, cells in placed])
+        self.west, self.east = self.middle(self.first - 1), self.middle(self.last - 1)
 
     def site(self, column, row):
         """The capacitor of a site, the dummy ring included (0 and columns + 1)."""
         x0, y0 = column * self.pitch_x, row * self.pitch_y
         return kdb.Box(x0, y0, x0 + self.width, y0 + self.length)
 
+    def middle(self, column):
+        """x of the middle of a site column, where two cells meet."""
+        return column * self.pitch_x + snap_down(self.width // 2)
+
     def line_x(self, channel, line):
-        """Left edge of line 0 (a shield) to 2 * slots in the channel left of a site column."""
+        """Left edge of line 0 (a shield) to 2 * rows in the channel left of a site column."""
         return (channel - 1) * self.pitch_x + self.width + WIDE_SPACE - PLATE_INSET + line * LINE_PITCH
 
-    def edge_y(self, line, top):
-        """Bottom edge of an edge line counted outward from the array, above or below it."""
-        if top:
-            return self.lines_bottom + line * LINE_PITCH
-        return -UNRELATED_MET3 - line * LINE_PITCH - LINE
-
-    def joint_x(self, line, left):
-        """Left edge of a side line counted outward from the array, left or right of it."""
-        if left:
-            return PLATE_INSET - WIDE_SPACE - line * LINE_PITCH - LINE
-        return self.right - PLATE_INSET + WIDE_SPACE + line * LINE_PITCH
+    def edge_y(self, line):
+        """Bottom edge of an edge line counted outward from the array."""
+        return self.lines_bottom + line * LINE_PITCH
 
     def stub_y(self, row):
         """Bottom edge of the stub that leaves a site's row."""
@@ -279,15 +292,12 @@ class Drawing:
         self.groups = groups
         self.rows = rows
         self.letters = string.ascii_uppercase[:len(groups)]
-        self.grid = Grid(width, length, len(rows), len(rows[0]), len(groups))
+        self.grid = Grid(width, length, len(rows), len(rows[0]), len(groups), segments(rows, groups))
         self.canvas = Canvas(layout, name)
         self.routes = {letter: 0 for letter in self.letters}
         self.plate = None
-        self.bus_y = {}
-        self.left, self.right = {}, {}
-        self.far_left = self.far_right = None
-        self.outer_top = self.outer_bottom = None
-        self.shields_y = []
+        self.tracks = {letter: [] for letter in self.letters}
+        self.grounds = []
         self.cuts = {}
 
 
@@ -311,82 +321,26 @@ def draw_units(drawing):
             via3(canvas, box.left, box.bottom, box.right, box.top, nm("capm.4"))
 
 
-def draw_edge_lines(drawing):
-    """Shields on even lines and group buses on odd ones, outward from the array above and below."""
-    grid, canvas, letters = drawing.grid, drawing.canvas, drawing.letters
-    count = len(letters)
-    top_order = list(letters)
-    bottom_order = list(reversed(letters))
-    drawing.left = {letter: grid.joint_x(2 * index + 1, True) for index, letter in enumerate(letters)}
-    drawing.right = {letter: grid.joint_x(2 * index + 1, False)
-                     for index, letter in enumerate(reversed(letters))}
-    drawing.far_left = grid.joint_x(2 * count, True) - LINE_END
-    drawing.far_right = grid.joint_x(2 * count, False) + LINE + LINE_END
-    for top, order in ((True, top_order), (False, bottom_order)):
-        for line in range(grid.lines):
-            y = grid.edge_y(line, top)
-            if line % 2 == 0:
-                canvas.rect(layers.MET3, drawing.far_left, y, drawing.far_right, y + LINE)
-                continue
-            letter = order[line // 2]
-            canvas.rect(layers.MET3, drawing.left[letter] - LINE_END, y,
-                        drawing.right[letter] + LINE + LINE_END, y + LINE)
-            drawing.bus_y[letter, top] = y
-    drawing.outer_top = grid.edge_y(grid.lines - 1, True) + LINE
-    drawing.outer_bottom = grid.edge_y(grid.lines - 1, False)
-    drawing.shields_y = [grid.edge_y(line, top) for top in (True, False) for line in range(0, grid.lines, 2)]
-
-
-def draw_joints(drawing):
-    """Side joints between each group's two buses, with shields between them."""
-    grid, canvas, letters, bus_y = drawing.grid, drawing.canvas, drawing.letters, drawing.bus_y
-    for side in (True, False):
-        for line in range(grid.lines):
-            x = grid.joint_x(line, side)
-            if line % 2 == 0:
-                canvas.rect(layers.MET4, x, drawing.outer_bottom, x + LINE, drawing.outer_top)
-                for y in drawing.shields_y:
-                    crossing(canvas, x, y)
-                continue
-            order = letters if side else list(reversed(letters))
-            letter = order[line // 2]
-            y0, y1 = bus_y[letter, False], bus_y[letter, True]
-            canvas.rect(layers.MET4, x, y0, x + LINE, y1 + LINE)
-            crossing(canvas, x, y0)
-            crossing(canvas, x, y1)
-            drawing.routes[letter] += y1 + LINE - y0
-
-
 def draw_tracks(drawing):
-    """Tracks and stubs of every unit, and the cuts they make in the channel shields."""
-    grid, canvas, bus_y = drawing.grid, drawing.canvas, drawing.bus_y
+    """A stub and a track for every unit, up the channel on its left and over every edge line.
+
+    The slot of a unit's track is its row, so the stubs of lower units pass under the
+    tracks above them. Stub and track together shorten by one slot and one row pitch for
+    each row up, so the wiring of a group whose units are centred between top and bottom
+    is its unit count times that of the middle row.
+    """
+    grid, canvas = drawing.grid, drawing.canvas
     for number, text in enumerate(drawing.rows):
         for column, letter in enumerate(text):
-            up, depth = direction(number, column, grid.rows, grid.columns)
             site = grid.site(column + 1, number + 1)
             y = grid.stub_y(number + 1)
-            if up:
-                channel, slot = column + 1, grid.slots - 1 - depth
-                crossed = range(2 * slot + 2, 2 * grid.slots + 1, 2)
-                x = grid.line_x(channel, 2 * slot + 1)
-                canvas.rect(layers.MET4, x, y, site.left + PLATE_INSET, y + LINE)
-                stub = site.left + PLATE_INSET - x
-                end = bus_y[letter, True]
-                canvas.rect(layers.MET4, x, y, x + LINE, end + LINE)
-                track = end + LINE - y
-            else:
-                channel, slot = column + 2, depth
-                crossed = range(0, 2 * slot + 1, 2)
-                x = grid.line_x(channel, 2 * slot + 1)
-                canvas.rect(layers.MET4, site.right - PLATE_INSET, y, x + LINE, y + LINE)
-                stub = x + LINE - site.right + PLATE_INSET
-                end = bus_y[letter, False]
-                canvas.rect(layers.MET4, x, end, x + LINE, y + LINE)
-                track = y + LINE - end
-            crossing(canvas, x, end)
-            drawing.routes[letter] += stub + track
-            for line in crossed:
-                drawing.cuts.setdefault((channel, line), []).append(y)
+            x = grid.line_x(column + 1, 2 * number + 1)
+            canvas.rect(layers.MET4, x, y, site.left + PLATE_INSET, y + LINE)
+            canvas.rect(layers.MET4, x, y, x + LINE, grid.outer_top)
+            drawing.routes[letter] += site.left + PLATE_INSET - x + grid.outer_top - y
+            drawing.tracks[letter].append(x)
+            for line in range(2 * number + 2, 2 * grid.rows + 1, 2):
+                drawing.cuts.setdefault((column + 1, line), []).append(y)
 
 
 def tie_dummies(drawing):
@@ -401,7 +355,7 @@ def tie_dummies(drawing):
             if column == 0:
                 x0, x1 = site.right - PLATE_INSET, grid.line_x(1, 0)
             else:
-                x0, x1 = grid.line_x(column, 2 * grid.slots) + LINE, site.left + PLATE_INSET
+                x0, x1 = grid.line_x(column, 2 * grid.rows) + LINE, site.left + PLATE_INSET
             canvas.rect(layers.MET4, x0, y, x1, y + LINE)
 
 
@@ -412,38 +366,89 @@ def draw_row_shields(drawing):
         for row in range(grid.rows + 1):
             site = grid.site(column, row)
             y = site.top + snap_down((grid.gap - LINE) // 2)
-            x0, x1 = grid.line_x(column, 2 * grid.slots), grid.line_x(column + 1, 0) + LINE
+            x0, x1 = grid.line_x(column, 2 * grid.rows), grid.line_x(column + 1, 0) + LINE
             canvas.rect(layers.MET4, x0, y, x1, y + LINE)
             via3(canvas, site.left, y, site.right, y + LINE, (LINE - nm("via3.1")) // 2)
 
 
 def draw_channel_shields(drawing):
-    """Channel shields, cut around each stub that crosses them."""
+    """Channel shields, cut around each stub that crosses them.
+
+    The channel right of the last unit column has no tracks, so every one of its lines is
+    a shield, and the last column sees the same channel beside it as every other column.
+    """
     grid, canvas, plate = drawing.grid, drawing.canvas, drawing.plate
     for channel in range(1, grid.columns + 2):
-        for line in range(0, 2 * grid.slots + 1, 2):
+        step = 1 if channel == grid.columns + 1 else 2
+        for line in range(0, 2 * grid.rows + 1, step):
             x = grid.line_x(channel, line)
-            edges = [drawing.outer_bottom]
+            edges = [0]
             for y in sorted(drawing.cuts.get((channel, line), [])):
                 edges += [y - WIDE_SPACE, y + LINE + WIDE_SPACE]
-            edges.append(drawing.outer_top)
+            edges.append(grid.outer_top)
             for y0, y1 in zip(edges[::2], edges[1::2]):
                 canvas.rect(layers.MET4, x, y0, x + LINE, y1)
                 inside = max(y0, plate.bottom), min(y1, plate.top)
                 if inside[1] - inside[0] >= PIECE:
                     via3(canvas, x, inside[0], x + LINE, inside[1], (LINE - nm("via3.1")) // 2)
-            for y in drawing.shields_y:
+            drawing.grounds.append(x)
+
+
+def draw_outer_lines(drawing):
+    """Grounded lines at the track and shield places of every cell beyond the array.
+
+    A segment that reaches past the array then crosses as many lines in each cell as one
+    above the channels.
+    """
+    grid, canvas = drawing.grid, drawing.canvas
+    for channel in range(grid.first, grid.last):
+        if 1 <= channel <= grid.columns + 1:
+            continue
+        for line in range(2 * grid.rows + 1):
+            x = grid.line_x(channel, line)
+            canvas.rect(layers.MET4, x, grid.top, x + LINE, grid.outer_top)
+            drawing.grounds.append(x)
+
+
+def draw_edge_lines(drawing):
+    """Shields on the even edge lines, and on each odd line one group's segment between grounded fillers.
+
+    Each track has its via3 on its own group's segment and crosses every other line, and
+    the grounded lines have a via3 on every shield and filler they cross.
+    """
+    grid, canvas = drawing.grid, drawing.canvas
+    for line in range(grid.lines):
+        y = grid.edge_y(line)
+        if line % 2 == 0:
+            canvas.rect(layers.MET3, grid.west, y, grid.east, y + LINE)
+            for x in drawing.grounds:
                 crossing(canvas, x, y)
+            continue
+        letter = drawing.letters[line // 2]
+        first, cells = grid.placed[line // 2]
+        start, end = grid.middle(first - 1), grid.middle(first + cells - 1)
+        canvas.rect(layers.MET3, start, y, end, y + LINE)
+        drawing.routes[letter] += end - start
+        for x in drawing.tracks[letter]:
+            crossing(canvas, x, y)
+        fillers = [(grid.west, start - LINE_SPACE), (end + LINE_SPACE, grid.east)]
+        for left, right in fillers:
+            if right <= left:
+                continue
+            canvas.rect(layers.MET3, left, y, right, y + LINE)
+            for x in drawing.grounds:
+                if left <= x and x + LINE <= right:
+                    crossing(canvas, x, y)
 
 
 def label_ports(drawing):
-    """Each group at the top of its left joint, the bottom plate on the outer shield."""
+    """Each group on its first track over its segment, the bottom plate on the outer shield."""
     grid, canvas = drawing.grid, drawing.canvas
-    for letter in drawing.letters:
-        x, y = drawing.left[letter], drawing.bus_y[letter, True]
+    for index, letter in enumerate(drawing.letters):
+        x, y = min(drawing.tracks[letter]), grid.edge_y(2 * index + 1)
         canvas.port(f"t{letter.lower()}", "met4", kdb.Box(x, y, x + LINE, y + LINE))
-    y = grid.edge_y(grid.lines - 1, True)
-    canvas.port(BOTTOM, "met3", kdb.Box(drawing.far_left, y, drawing.far_left + 2 * LINE, y + LINE))
+    y = grid.edge_y(grid.lines - 1)
+    canvas.port(BOTTOM, "met3", kdb.Box(grid.west, y, grid.west + 2 * LINE, y + LINE))
 
 
 def netlist(drawing, name, w, l):
@@ -472,16 +477,16 @@ def mim_array(layout, name, w, l, groups, pattern=None):
     """
     width, length = check_unit(w, l)
     groups = check_groups(groups)
-    rows = parse_placement(pattern, groups) if pattern is not None else generate(groups)
+    rows = parse_placement(pattern, groups) if pattern is not None else generate(groups, width, length)
     drawing = Drawing(layout, name, width, length, groups, rows)
     draw_plate(drawing)
     draw_units(drawing)
-    draw_edge_lines(drawing)
-    draw_joints(drawing)
     draw_tracks(drawing)
     tie_dummies(drawing)
     draw_row_shields(drawing)
     draw_channel_shields(drawing)
+    draw_outer_lines(drawing)
+    draw_edge_lines(drawing)
     label_ports(drawing)
     text, pins, params = netlist(drawing, name, w, l)
     return drawing.canvas.built(text, pins, params)
