@@ -10,6 +10,17 @@ def region(cell, layer):
     return kdb.Region(cell.begin_shapes_rec(cell.layout().layer(*layer))).merged()
 
 
+def off_grid(cell):
+    """Every shape through the hierarchy, array members included, with a corner off the grid."""
+    found = []
+    for index in cell.layout().layer_indexes():
+        for item in cell.begin_shapes_rec(index).each():
+            box = item.shape().bbox().transformed(item.trans())
+            if any(value % 5 for value in (box.left, box.bottom, box.right, box.top)):
+                found.append((cell.layout().get_info(index), box))
+    return found
+
+
 def tap_contacts(cell):
     return region(cell, layers.TAP) & region(cell, layers.LICON)
 

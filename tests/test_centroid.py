@@ -5,7 +5,7 @@ import pytest
 
 from kulmo.primitives.centroid import mirror, mirror_sequence, pair, parse_pattern
 from kulmo.sky130 import layers
-from tests.shapes import REACH, beyond_reach, region
+from tests.shapes import REACH, beyond_reach, off_grid, region
 
 PAIR = {"device": "nfet_01v8", "w": 1.0, "l": 0.15, "fingers": 2, "pattern": "ABBA", "dummies": 1}
 MIRROR = {"device": "nfet_01v8", "w": 1.0, "l": 0.5, "fingers": 2, "ratio": (1, 4), "dummies": 1}
@@ -111,10 +111,7 @@ def test_wide_pair_without_tap_is_drawn(layout):
 
 def test_odd_width_puts_the_source_vias_on_the_grid(layout):
     built = pair(layout, "cell", **{**PAIR, "w": 1.005})
-    for index in layout.layer_indexes():
-        for shape in built.cell.shapes(index).each():
-            box = shape.bbox()
-            assert all(value % 5 == 0 for value in (box.left, box.bottom, box.right, box.top))
+    assert off_grid(built.cell) == []
 
 
 # drawn shapes

@@ -7,7 +7,7 @@ import pytest
 from kulmo.primitives.base import Canvas, strap
 from kulmo.primitives.mos import mos_unit
 from kulmo.sky130 import layers
-from tests.shapes import beyond_reach, region
+from tests.shapes import beyond_reach, off_grid, region
 
 GOOD = {"device": "nfet_01v8", "w": 1.0, "l": 0.15, "fingers": 2, "dummies": 1}
 
@@ -119,10 +119,7 @@ def test_unit_without_tap_has_no_body_port(layout):
 
 def test_every_coordinate_on_grid(layout):
     built = mos_unit(layout, "unit", "nfet_01v8_lvt", 0.42, 0.15, 1, 1)
-    for index in layout.layer_indexes():
-        for shape in built.cell.shapes(index).each():
-            box = shape.bbox()
-            assert all(value % 5 == 0 for value in (box.left, box.bottom, box.right, box.top))
+    assert off_grid(built.cell) == []
 
 
 @pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8"])

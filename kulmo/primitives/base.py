@@ -118,6 +118,21 @@ def fit(available, size, space):
     return count, snap_down((available - used) // 2)
 
 
+def cut_cell(layout, layer, size):
+    """The cell of one square cut, shared by every cell of the layout."""
+    name = f"cut_{layer[0]}_{layer[1]}_{size}"
+    index = layout.layer(*layer)
+    square = kdb.Box(0, 0, size, size)
+    cell = layout.cell(name)
+    if cell is None:
+        cell = layout.create_cell(name)
+        cell.shapes(index).insert(square)
+    elif (cell.child_cells() or [shape.box for shape in cell.shapes(index).each()] != [square]
+          or any(not cell.shapes(other).is_empty() for other in layout.layer_indexes() if other != index)):
+        raise ValueError(f"cell {name} is not a cut of {size} on layer {layer}")
+    return cell
+
+
 class Canvas:
     """Rectangles on one cell, in database units."""
 
@@ -125,6 +140,7 @@ class Canvas:
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.ports = {}
+        self.cut_cells = {}
 
     def index(self, layer):
         return self.layout.layer(*layer)
@@ -138,15 +154,18 @@ class Canvas:
 
     def cuts(self, layer, x0, y0, x1, y1, size, space, margin_x, margin_y):
         """An array of square cuts inside a box, each kept margin_x and margin_y inside it."""
-        nx, ox = fit(x1 - x0 - 2 * margin_x, size, space)
-        ny, oy = fit(y1 - y0 - 2 * margin_y, size, space)
-        boxes = []
-        for i in range(nx):
-            for j in range(ny):
-                cx = x0 + margin_x + ox + i * (size + space)
-                cy = y0 + margin_y + oy + j * (size + space)
-                boxes.append(self.rect(layer, cx, cy, cx + size, cy + size))
-        return boxes
+        count_x, offset_x = fit(x1 - x0 - 2 * margin_x, size, space)
+        count_y, offset_y = fit(y1 - y0 - 2 * margin_y, size, space)
+        left, bottom, pitch = x0 + margin_x + offset_x, y0 + margin_y + offset_y, size + space
+        if any(value % GRID_NM for value in (left, bottom, size, pitch)):
+            raise ValueError(f"cuts of {size} at ({left}, {bottom}) and pitch {pitch} on layer {layer} "
+                             f"are off the {GRID} um grid")
+        if (layer, size) not in self.cut_cells:
+            self.cut_cells[layer, size] = cut_cell(self.layout, layer, size)
+        array = kdb.CellInstArray(self.cut_cells[layer, size].cell_index(),
+                                  kdb.Trans(left, bottom), kdb.Vector(pitch, 0), kdb.Vector(0, pitch),
+                                  count_x, count_y)
+        return self.cell.insert(array)
 
     def port(self, name, metal, box):
         self.cell.shapes(self.index(layers.PIN[metal])).insert(box)

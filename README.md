@@ -37,6 +37,8 @@ On a fresh machine, from the repository's root:
 
 Layouts use a database unit of 1 nm, and every coordinate lies on the kit's 5 nm grid. A dimension off the grid or under its design rule raises ValueError naming the parameter, its value and the rule, before any cell is made. Layer numbers are in `kulmo/sky130/layers.py` and rule values in `kulmo/sky130/rules.py` under the kit's rule names.
 
+Contact and via cuts are placed as GDS arrays of one cut cell for each layer and size, named `cut_LAYER_DATATYPE_SIZE` with the size in nm (`cut_70_44_200` is a via3). Every cell of a layout shares these cells, and each written GDS holds the ones its top cell uses. Drawing cuts into a layout that has a cell of such a name holding anything other than that one cut raises ValueError, so these names must not be given to other cells. Layouts should be compared flattened, because the cuts belong to the cut cells and not to the cell that draws them.
+
 The MOS unit places its fingers in one row, source first, with the drains strapped on a met1 bus above the row, the sources on a bus below it and the gates on a met1 strap over a poly bar at the top. Dummies at both ends take the net of the diffusion next to them and have their gates on the source, so they are off and LVS drops them. With `tap=True` a body tap row lies below the source bus. Fingers wider than 14.17 µm get a second tap row above the gate strap, joined to the first by met1 on the left, and fingers wider than 28.045 µm are refused, because two rows cannot reach them. Ports d, g, s and b are labelled on met1 in the top cell.
 
 A unit drawn with `tap=False` is an inner cell, to be placed in a guard ring or a tap stitching. On its own it fails the latch-up rules (and nwell.4 for a pfet), and its body pin b is in the netlist but on no drawn shape.
