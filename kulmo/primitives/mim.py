@@ -360,13 +360,19 @@ def tie_dummies(drawing):
 
 
 def draw_row_shields(drawing):
-    """Shields between the rows, because two units above each other face across the gap."""
+    """Shields between the rows, because two units above each other face across the gap.
+
+    Each shield runs on left into the channel, under every slot whose track has not yet
+    started, so that no stub or track end sees the stub of the row below. Without it the
+    wiring of two units one above the other couples, which the extraction counts only when
+    they belong to different groups.
+    """
     grid, canvas = drawing.grid, drawing.canvas
     for column in range(1, grid.columns + 1):
         for row in range(grid.rows + 1):
             site = grid.site(column, row)
             y = site.top + snap_down((grid.gap - LINE) // 2)
-            x0, x1 = grid.line_x(column, 2 * grid.rows), grid.line_x(column + 1, 0) + LINE
+            x0, x1 = grid.line_x(column, 2 * row), grid.line_x(column + 1, 0) + LINE
             canvas.rect(layers.MET4, x0, y, x1, y + LINE)
             via3(canvas, site.left, y, site.right, y + LINE, (LINE - nm("via3.1")) // 2)
 
@@ -414,7 +420,10 @@ def draw_edge_lines(drawing):
     """Shields on the even edge lines, and on each odd line one group's segment between grounded fillers.
 
     Each track has its via3 on its own group's segment and crosses every other line, and
-    the grounded lines have a via3 on every shield and filler they cross.
+    the grounded lines have a via3 on every shield and filler they cross. The two ends of a
+    segment couple to what lies beyond them by the same amount in every group, so a filler
+    stops one space past the last track beside the segment, leaving the channel's shield
+    bare, and the ends face a gap of half a unit and more.
     """
     grid, canvas = drawing.grid, drawing.canvas
     for line in range(grid.lines):
@@ -431,7 +440,8 @@ def draw_edge_lines(drawing):
         drawing.routes[letter] += end - start
         for x in drawing.tracks[letter]:
             crossing(canvas, x, y)
-        fillers = [(grid.west, start - LINE_SPACE), (end + LINE_SPACE, grid.east)]
+        fillers = [(grid.west, grid.line_x(first - 1, 2 * grid.rows - 1) + LINE + LINE_SPACE),
+                   (grid.line_x(first + cells, 1) - LINE_SPACE, grid.east)]
         for left, right in fillers:
             if right <= left:
                 continue
