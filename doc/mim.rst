@@ -3,36 +3,60 @@ MIM unit-capacitor array
 
 The integration capacitors of the front end are drawn by
 ``kulmo.primitives.mim.mim_array`` as groups of identical cap_mim_m3_1 units on
-a common centroid. Every unit is a square or rectangle of capm over one met3
-sheet, which is the bottom plate of all units and of the ring of dummy units
-around them. The met4 over each unit covers it but for 75 nm at each edge and
-lands on it through an array of via3, so that the via3 keep capm.4 inside the
-capm and the met4 keeps m4.3 around the via3.
+a common centroid, and the same generator draws binary-weighted and other
+ratioed arrays. Every unit is a square or rectangle of capm over one met3 sheet,
+which is the bottom plate of all units and of the ring of dummy units around
+them. The met4 over each unit covers it but for 75 nm at each edge and lands on
+it through an array of via3, so that the via3 keep capm.4 inside the capm and
+the met4 keeps m4.3 around the via3.
 
-Each unit leaves on its own met4 track in the channel beside it, through a
-short stub from the unit's met4 to the track. Units above the middle of the
-array go up in the channel on their left, units below it go down in the channel
-on their right, and in a middle row the left half goes up and the right half
-down. A unit and its partner under a half turn therefore leave at opposite
-edges, the same number of rows in. The tracks of one channel are stacked by
-depth, the track of the unit nearest the edge closest to the unit, so no stub
-crosses another track. Grounded met4 shields run between all tracks and on both
-sides of each channel, and between the rows of units. They are tied to the met3
-sheet by via3 and are cut only where a stub crosses them. The dummies are tied
-to the shield beside them, which puts their top plates on the bottom plate, and
-LVS matches them to the netlist's dummy line (3, 5 and 9 devices match for the
-three catalogue arrays).
+The wiring of every group is drawn in proportion to its unit count, so that a
+group's share of the array's capacitance, wiring included, is its share of the
+units. Each unit leaves on its own met4 track in the channel on its left and
+runs up to the top edge, through a short stub from the unit's met4 to the track.
+A channel holds one track slot a row, and the slot of a unit's track is its row,
+so the stub of a lower unit passes under the slots whose tracks start higher
+up. Stub and track together shorten by one slot and one row pitch for each row
+up. A group whose units are centred between top and bottom, which every
+accepted placement is, therefore has exactly its unit count times the stub and
+track of the middle row.
 
-Above and below the array the tracks land on met3 buses, one a group, with
-grounded met3 lines between the buses. The groups' order from the array outward
-is A, B, C, ... above and the reverse below. Each group's two buses are joined
-by a met4 joint at the left and at the right, with grounded met4 lines between
-the joints, and the joints lie in the order A, B, C, ... outward at the left and
-the reverse at the right. With these orders every group has buses of the same
-length and joints of the same length, and the tracks of equal groups cross
-equally many buses of other groups. The first met3 line keeps 1.34 µm from the
-outermost capm (Magic's capm.11, and capm.2b_a of the KLayout deck). The cell
-uses no met5.
+Grounded met4 shields run between all tracks and on both sides of each channel.
+They are tied to the met3 sheet by via3 and are cut only where a stub crosses
+them. Between the rows of units runs a grounded met4 shield, and it continues
+into the channel on the left under every slot whose track has not started yet,
+so that no stub or track end sees the stub of the row below. Without it the
+wiring of two units one above the other couples, and the extraction counts that
+capacitance only when the two units belong to different groups. The dummies are
+tied to the shield beside them, which puts their top plates on the bottom
+plate, and LVS matches them to the netlist's dummy line.
+
+Edge lines
+----------
+
+Above the array lie 2 n + 1 met3 edge lines for n groups, the first 1.34 µm
+from the outermost capm (Magic's capm.11 and capm.2b_a of the KLayout deck).
+The even lines are grounded shields, and each odd line holds one group's
+segment. Every track runs on over every edge line to the outermost one and has
+its via3 only on its own group's segment, so each track crosses the same lines.
+
+The edge lines are divided into cells of one channel pitch, from the middle of
+one unit column to the middle of the next. A group's segment covers t cells for
+every g units, where g is the greatest common divisor of the unit counts and t
+is the smallest whole number for which every segment covers the channels of its
+own tracks. Since the segment ends lie over the middle of a unit column, where
+no track passes, every segment is crossed by the same number of lines in each
+of its cells. The rest of each odd line is a grounded filler, so every track
+crosses a line at every height. A filler stops one space past the last track
+beside the segment and leaves that channel's shield bare, because the two ends
+of a segment couple to what lies beyond them by the same amount in every
+group. A segment that reaches past the array crosses grounded met4 lines drawn
+at the slots and shields of the channels it would have there. The channel right
+of the last unit column holds no tracks, and all its lines are grounded shields.
+
+Each group has one segment, so the centre unit of a group with an odd count
+reaches its group's only segment. Its stub and track are those of the middle
+row, half of what a pair of units has.
 
 .. list-table::
    :header-rows: 1
@@ -43,10 +67,10 @@ uses no met5.
      - Where
    * - ta, tb, ...
      - met4
-     - top end of each group's left joint, over the group's upper bus
+     - on the group's first track from the left, over its segment
    * - bot
      - met3
-     - left end of the outermost grounded line above the array
+     - left end of the outermost edge line
 
 The netlist has one line a group, top plate first as the kit's model expects,
 with ``m`` equal to the group's unit count, and one line for all dummies with
@@ -55,34 +79,27 @@ both plates on bot.
 Placement
 ---------
 
-Without a ``pattern``, the generator picks the grid. Each unit's stub and
-track grow by one step with each row of depth, so a group's wiring follows the
-sum of its units' depths. Of the grids whose rows divide the unit count, the
-most nearly square one is taken on which the groups' depth sums can be made
-proportional to their unit counts. Half of each group's units are shared out
-over the upper half of the grid, level by level, then exchanged between groups
-until the depth sums are even. Along each row the groups are spread evenly, and
-each row is turned by half the group count so that a group does not keep to
-one column. The lower half is the upper half turned about the centre, and a
-group with an odd unit count takes the centre unit. The catalogue's arrays get
-these placements, written as rows from the bottom:
+Without a ``pattern``, the generator places the units in pairs that turn into
+each other under a half turn, so that every group is centred on the array. A
+ring is a pair of columns equally far from the middle (the middle column of an
+odd column count is a ring of its own), and a pair always lies in one ring. A
+group's tracks span the channels of its outermost ring, so a group held to the
+inner rings needs fewer cells. For each grid whose rows divide the unit count,
+the generator finds the smallest t for which the groups fit in the rings their
+segments allow, then shares out each ring's pairs from the outermost inward
+among the groups allowed there, in proportion to the pairs they still need. The
+pairs of a ring are spread up its columns, each ring turned by one place
+against the next. A group with an odd unit count takes the centre site. Of all
+grids, the one with the smallest outline (width plus height) is taken, the
+fewer rows on a tie.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 16 84
-
-   * - Cell
-     - Placement
-   * - caparray_a
-     - BABA-ABAB
-   * - caparray_b
-     - DCBADCBA-BADCBADC-CDABCDAB-ABCDABCD
-   * - caparray_c
-     - HGFEDCBA-DCBAHGFE-HGFEDCBA-ABCDEFGH-EFGHABCD-ABCDEFGH
+Equal groups can then spread over the whole array. In a ratioed array the small
+groups sit in the middle columns and the large ones around them, and the
+segments of the large groups can reach past the array.
 
 A ``pattern`` given by the caller, rows joined by ``-`` from the bottom, is used
-as it is once each group's units are found centred on the array. Its depth sums
-are not balanced.
+as it is once each group's units are found centred on the array. Its segments
+follow its spans in the same way.
 
 .. list-table::
    :header-rows: 1
@@ -106,33 +123,41 @@ Catalogue arrays
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 34 16 16 18
+   :widths: 14 30 26 14 16
 
    * - Cell
      - Groups and unit
-     - Model part of a group at tt
-     - Group after extraction
+     - Placement, rows from the bottom
+     - Cells of each segment
      - Size
    * - caparray_a
      - 2 groups of 4 units of 10 × 10 µm
-     - 824.2 fF
-     - 955.1 fF
-     - 77.8 × 51.5 µm
+     - BABA-ABAB
+     - 4
+     - 78.0 × 47.4 µm
    * - caparray_b
      - 4 groups of 8 units of 7.75 × 7.75 µm
-     - 998.6 fF
-     - 1199.2 to 1199.4 fF
-     - 121.1 × 65.1 µm
+     - DCBADABC-ADCBCDAB-BADCBCDA-CBADABCD
+     - 8
+     - 132.8 × 58.4 µm
    * - caparray_c
      - 8 groups of 6 units of 9 × 9 µm, one channel quad of the front end
-     - 1004.7 fF
-     - 1236.6 to 1237.0 fF
-     - 155.3 × 102.8 µm
+     - DCBCHABC-EDEDGHAB-FGFEFGHA-AHGFEFGF-BAHGDEDE-CBAHCBCD
+     - 8
+     - 168.3 × 91.0 µm
+   * - caparray_d
+     - groups of 1, 2, 4 and 8 units of 5 × 5 µm, binary-weighted
+     - DDBCD-DCACD-DCBDD
+     - 1, 2, 4, 8
+     - 78.6 × 35.9 µm
+   * - caparray_e
+     - groups of 2 and 6 units of 8 × 8 µm
+     - BABB-BBAB
+     - 2, 6
+     - 73.4 × 39.4 µm
 
-The model part is 2 fF/µm² times (w + 0.15 µm)(l + 0.15 µm) a unit, as the
-kit's combined models give it. The extracted groups are 16 % to 23 % larger,
-and for caparray_a the hand check below accounts for the difference to the last
-printed digit.
+The segment of group D of caparray_d covers 8 cells, one more on each side than
+the 6 channels of the array.
 
 Ratio of the groups
 -------------------
@@ -144,48 +169,57 @@ is grounded, so the current into that plate is the group's whole capacitance
 to the rest of the extracted cell. The plates sit at 0 V because the MIM model
 is linear. ``kulmo.measure.caparray`` prints ``ratio_error_pct`` for each
 group, the difference between its share of the array's capacitance and its
-share of the units, in percent of the drawn share. For eight groups this is
-eight times stricter than the difference of the shares in percentage points,
-which the post script prints on each group's comment line. The limit of the
-specification is 0.5 %.
+share of the units, in percent of the drawn share. For a group of one unit in
+fifteen this is fifteen times stricter than the difference of the shares in
+percentage points, which the post script prints on each group's comment line.
+The limit of the specification is 0.5 %.
 
-The figures below come from ``taskset -c 0,1 bash .ci/run`` on a clean clone of
-commit 3a74e90 with an empty HOME, and the mismatch column from
-``signoff sim signoff/primitives.toml caparray --corner tt_27 --samples 30`` in
-the same clone.
+The figures below come from ``signoff run signoff/primitives.toml`` on commit
+f25f4ed, and the mismatch column from ``signoff sim signoff/primitives.toml
+caparray --corner tt_27 --samples 30`` on the same tree. The model part is
+2 fF/µm² times (w + 0.15 µm)(l + 0.15 µm) a unit, as the kit's combined models
+give it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 30 22 34
+   :widths: 13 29 30 28
 
    * - Cell
+     - Model part of each group at tt
      - Groups after extraction
      - Worst group error
-     - Worst of 30 mismatch samples at tt
    * - caparray_a
-     - A and B 955.070 fF
-     - 0.0000 %
-     - 0.0522 % over the three cells, with a sigma of 0.0117 %
+     - 824.2 fF
+     - 918.99 and 919.03 fF
+     - 0.0022 %
    * - caparray_b
-     - A and D 1199.429 fF, B and C 1199.238 fF
-     - 0.0080 %
-     -
+     - 998.6 fF
+     - 1171.97 to 1172.06 fF
+     - 0.0049 % (A)
    * - caparray_c
-     - A and H 1236.987 fF, the others 1236.593 to 1236.671 fF
-     - 0.0221 % (A and H)
-     -
+     - 1004.7 fF
+     - 1196.79 to 1196.91 fF
+     - 0.0076 % (A)
+   * - caparray_d
+     - 53.0, 106.1, 212.2 and 424.4 fF
+     - 66.22, 132.40, 264.77 and 529.50 fF
+     - 0.0418 % (A)
+   * - caparray_e
+     - 265.7 and 797.1 fF
+     - 302.04 and 906.01 fF
+     - 0.0081 % (A)
 
-Groups that are mirror images of each other in the placement have the same
-capacitance to the last printed digit. A and H of caparray_c, whose buses and
-joints lie at the ends of the orders, are about 0.4 fF (0.03 %) above the other
-groups. That difference was not traced further. The kit's MIM mismatch is 0.47 % µm
-divided by the square root of a unit's area, 0.05 % for one 9 µm unit, so
-mismatch moves the shares by less than the limit by a factor of about ten.
+Over 30 mismatch samples at tt the worst group error of the five arrays was
+0.1777 %, with a sigma of 0.0196 %. The kit's MIM mismatch is 0.47 % µm divided
+by the square root of a unit's area, 0.09 % for a single 5 µm unit such as
+caparray_d's group A.
 
 The three corners of the specification leave the capacitors typical (signoff
 notes that no corner sets cap), so the figures are the same at every corner.
-With equal groups a change of the MIM's capacitance per area moves every group
-alike.
+
+The wiring is 11 % to 25 % of the model part. What remains out of proportion is
+the two ends of each segment, about 0.05 fF a group in Magic's extraction, which
+matters only for groups of very small units (see Random probes).
 
 Hand check
 ----------
@@ -199,37 +233,56 @@ checks their size and plate order, and fails outside 0.97 to 1.03.
    :header-rows: 1
    :widths: 60 40
 
-   * - Term, caparray_a group A at tt
+   * - Term, caparray_a group A at tt, run of f25f4ed
      - Value
    * - model, 4 × 2 fF/µm² × 10.15 µm × 10.15 µm
      - 824.180 fF
    * - wiring on ta in the extracted netlist (sum of Cw)
-     - 130.890 fF
+     - 94.854 fF
    * - hand total
-     - 955.070 fF
+     - 919.034 fF
    * - measured by the bench
-     - 955.070 fF
+     - 919.034 fF
 
-The ratio is 1.0000, and the measured value is 1.1588 times the model part
+The ratio is 1.0000, and the measured value is 1.1151 times the model part
 alone. The ngspice tree of the kit (camimc 2 fF/µm², cpmimc 0.19 fF/µm, m3_dw
-−0.025 µm) would give 826.33 fF for the model part, 0.26 % more.
+−0.025 µm) would give 826.33 fF for the model part, 0.26 % more. A factor of 2
+in the model part would put the ratio at 0.53 or 1.81, and a bench that missed
+the wiring at 0.90.
 
-In a scratch extraction with the met3 under the units removed, the wiring on ta
-fell by 27.8 fF. Magic counts that much met4 over the met3 sheet as if the capm
-between them were absent, and the rest of the wiring part is the met4 of ta
-against the met3 sheet and the grounded shields. A factor of 2 in the model
-part would put the ratio at 0.57 or 1.86, and a bench that missed the wiring at
-0.86.
+A scratch extraction of the layout of commit 3a74e90, whose units and plates
+are drawn as they are now, showed that Magic counts 27.8 fF of the wiring of
+caparray_a's group A as met4 over the met3 sheet under the units, as if the
+capm between them were absent. The rest of the wiring part is the met4 of ta
+against the met3 sheet and the grounded shields. That extraction was not
+repeated on the present layout.
+
+Tests
+-----
+
+``tests/test_mim.py`` reads every catalogue array and twelve random ratioed
+arrays (seed 2020) back with klayout's LayoutToNetlist and checks, for each
+group, that the met4 outside the capacitors, the met3, the met4 over other
+met3, the met3 under any met4 and the via3 off the plates, each divided by the
+unit count, are the same for every group to the square nanometre, and that the
+met4 of a group reaches exactly its own units. A case with 0.2 µm of metal
+added to one port shows that the check sees such a change. Other tests check
+the refusals, the centring and half-turn symmetry of 40 random placements
+(seed 130), that every segment covers its tracks with cells in proportion to
+the unit counts, the least t of four grids, the catalogue's ports, netlists,
+capacitor boxes and enclosures, the 5 nm grid, and the met3 and met4 spacing of
+random arrays.
 
 Limits of the design
 --------------------
 
-The buses and joints of every group are of the same length, so groups of
-unequal unit counts carry the same fixed wiring and their shares miss by far
-more than 0.5 %. A random probe (below) measured 7.6 % for 2 and 6 units of
-8 µm and up to 61 % for groups of 2 to 8 units of 1.88 × 4.455 µm. Unequal
-groups are built clean in DRC and LVS, and their ratio is not met. A group
-with an odd count also has its centre unit on the upper bus only.
+The two ends of a segment add the same capacitance to every group. For units
+of 1 × 1 µm a single-unit group is then 0.41 % over its share, near the limit,
+and a 2 µm unit keeps it at 0.20 % (the second probe below).
+
+A unit count with no divisor but itself gives a single row, and a ratioed
+array whose small groups cannot all sit in the middle rings needs a larger t,
+with segments that reach past the array.
 
 The lines are 0.34 µm wide, the width that holds a via3 with its enclosures,
 and are not sized for current.
@@ -237,10 +290,9 @@ and are not sized for current.
 Random probes
 -------------
 
-Three probes were built outside the repository from the working tree that
-became commit 3a74e90 (the generator's layout code is the same) and run with
-``signoff run`` on drc, lvs, pex and the caparray bench with its post script.
-Every cell passed DRC, LVS and extraction.
+Two probes were built outside the repository from the generator of commit
+f25f4ed and run with ``signoff run`` on drc, lvs, pex and the caparray bench
+with its post script. Every cell passed DRC, LVS and extraction.
 
 .. list-table::
    :header-rows: 1
@@ -250,22 +302,19 @@ Every cell passed DRC, LVS and extraction.
      - Cells
      - Worst group error at tt
    * - seed 20261220
-     - 12 arrays of 2 to 12 equal groups of 2 to 12 units, w and l from 2 to
-       10 µm
-     - 0.0619 % (12 groups of 2 units of 6.85 × 7.6 µm)
-   * - seed 20261219
-     - 14 arrays of 1 to 8 groups of 1 to 8 units, w and l from 1 to 12 µm,
-       and 7 more: 1 × 1 µm units, a 1 × 20 µm unit, a single unit, a single
-       row with an odd group, unequal groups 2:6 and 2:2:4:8, and the pattern
-       ABBA-BAAB
-     - 0.0000 % for every array of one group or of equal groups, 0.0434 % for
-       the 1 × 1 µm units, 1.7 % to 61 % for the unequal groups
-   * - edge sizes
-     - 1.005 × 20.1 µm, 40 × 39 µm and 20.1 × 1.005 µm units, 8 groups of 12
-       units of 1 × 1 µm
-     - not simulated
+     - 16 arrays of 2 to 6 groups of 1 to 12 units with at least two
+       different counts, w and l from 1 to 10 µm
+     - 0.0437 % (group A of 4 among 4, 3, 8 and 2 units of 3.535 × 2.27 µm)
+   * - seed 20261221
+     - 6 such arrays, and units of 1 × 1 µm in groups 1, 2, 4, 8 and in
+       groups 2, 6, units of 2 × 2 µm in groups 1 to 32 binary-weighted and in
+       26 groups, 1.005 × 20.1, 20.1 × 1.005 and 40 × 39 µm units, a single
+       unit, and the pattern ABBA-BAAB
+     - 0.4067 % (the single unit of the 1 × 1 µm binary array), 0.2039 % for
+       the 2 µm binary array, 0.0179 % at most for the six random arrays
 
-An earlier run of the first two probes, before the grid search on depth sums
-and the shields between rows, found equal groups up to 0.90 % apart. Their
-units sat at different depths, and two units above each other coupled across
-the gap between rows when they belonged to different groups.
+An earlier form of this design, with the fillers reaching to the middle of the
+unit column beside each segment and the row shields stopping at the channel,
+gave 1.28 % and then 0.73 % for the single unit of the 1 × 1 µm binary array.
+The design before it, with buses of one length for every group and joints at
+both sides, missed unequal groups by 1.7 % to 159 %.

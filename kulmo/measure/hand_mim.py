@@ -24,7 +24,7 @@ WIDENING = 0.15
 
 # Magic counts the met4 over each unit against the met3 plate as if the capm between them were
 # absent, about 28 fF of the wiring part. Most of the rest couples the met4 of ta to the met3
-# plate and to the grounded met4 shields beside it, so the wiring adds about 15 % to the model.
+# plate and to the grounded met4 shields beside it, so the wiring adds about 12 % to the model.
 
 RATIO_LOW = 0.97
 RATIO_HIGH = 1.03

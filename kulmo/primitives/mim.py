@@ -1,3 +1,4 @@
+import itertools
 import math
 import string
 
@@ -10,7 +11,7 @@ from kulmo.sky130.rules import nm, um
 BOTTOM = "bot"
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
-# every track, shield, bus and joint is one width, wide enough to hold a via3 with the
+# every track, shield, segment and filler is one width, wide enough to hold a via3 with the
 # met3 and met4 enclosures on both sides
 LINE = nm("via3.1") + 2 * max(nm("via3.4"), nm("m4.3")) + 2 * 5
 LINE_SPACE = max(nm("m3.2"), nm("m4.2"))
@@ -96,7 +97,8 @@ def least_cells(groups, rows, columns):
     share = math.gcd(*groups)
     rings = ring_pairs(rows, columns)
     need = [count // 2 for count in groups]
-    for t in range(1, ring_span(len(rings) - 1, columns) + 1):
+    # at t = the widest span every group may use every ring, so the search ends there
+    for t in itertools.count(1):
         cells = [t * count // share for count in groups]
         allowed = [max([outer for outer in range(len(rings)) if ring_span(outer, columns) <= size],
                        default=-1) for size in cells]
@@ -109,7 +111,6 @@ def least_cells(groups, rows, columns):
                 break
         else:
             return t, allowed
-    raise AssertionError("a segment as wide as the array holds every group")
 
 
 def assign(groups, rows, columns, allowed):
@@ -189,7 +190,7 @@ def segments(rows, groups):
 def outline(width, length, rows, groups):
     """Width and height of an array in nm, with the edge lines and any cells beyond the array."""
     grid = Grid(width, length, len(rows), len(rows[0]), len(groups), segments(rows, groups))
-    return grid.east - grid.west, grid.outer_top
+    return max(grid.right, grid.east) - min(0, grid.west), grid.outer_top
 
 
 def parse_placement(pattern, groups):

@@ -37,7 +37,7 @@ On a fresh machine, from the repository's root:
 
 Layouts use a database unit of 1 nm, and every coordinate lies on the kit's 5 nm grid. A dimension off the grid or under its design rule raises ValueError naming the parameter, its value and the rule, before any cell is made. Layer numbers are in `kulmo/sky130/layers.py` and rule values in `kulmo/sky130/rules.py` under the kit's rule names.
 
-Contact and via cuts are placed as GDS arrays of one cut cell for each layer and size, named `cut_LAYER_DATATYPE_SIZE` with the size in nm (`cut_70_44_200` is a via3). Every cell of a layout shares these cells, and each written GDS holds the ones its top cell uses. Drawing cuts into a layout that has a cell of such a name holding anything other than that one cut raises ValueError, so these names must not be given to other cells. Layouts should be compared flattened, because the cuts belong to the cut cells and not to the cell that draws them.
+Contact and via cuts are placed as GDS arrays of one cut cell for each layer and size, named `cut_LAYER_DATATYPE_SIZE` with the size in nm (`cut_70_44_200` is a via3), which every cell of a layout shares. These names must not be given to other cells. Layouts are compared flattened, because the cuts belong to the cut cells.
 
 The MOS unit places its fingers in one row, source first, with the drains strapped on a met1 bus above the row, the sources on a bus below it and the gates on a met1 strap over a poly bar at the top. Dummies at both ends take the net of the diffusion next to them and have their gates on the source, so they are off and LVS drops them. With `tap=True` a body tap row lies below the source bus. Fingers wider than 14.17 µm get a second tap row above the gate strap, joined to the first by met1 on the left, and fingers wider than 28.045 µm are refused, because two rows cannot reach them. Ports d, g, s and b are labelled on met1 in the top cell.
 
@@ -51,7 +51,7 @@ A common-centroid pair places units of an even number of fingers on one diffusio
 
 A current mirror is the same row with the reference units (R) leaving at the top and the output units (O) at the bottom, one gate bar at the top for all units, and every reference drain column carried up into the gate strap. The units form a palindrome (1:4 is OOROO and 2:3 is ORORO), so both groups are centred on the row. A ratio with two odd terms has no such palindrome, so every unit is then split into two halves, which needs a multiple of 4 fingers per unit (1:1 is ORRO of half units). Ports ref (the gate and the reference drain), out, s and b.
 
-A MIM unit-capacitor array places cap_mim_m3_1 units of groups A, B, ... on a common centroid over one met3 sheet, the common bottom plate, inside a ring of dummy units whose top plates are tied to it. Each unit's top plate leaves on its own met4 track in the channel beside it, to its group's met3 bus above or below the array, and each group's two buses are joined by met4 at both sides, in orders that give every group buses and joints of the same length. Grounded met4 shields run between all tracks and between the rows of units. By default the generator picks the most nearly square grid on which every group's tracks add up to the same length for equal groups, and a given pattern is used once each group is found centred. Two groups with odd unit counts, a unit under 1 µm (capm.1) and a dimension off the grid are refused. Ports ta, tb, ... on met4 and bot on met3. Groups of unequal unit counts are built clean but share the same fixed wiring, so their ratio is not held; doc/mim.rst gives the figures.
+A MIM unit-capacitor array places cap_mim_m3_1 units of groups A, B, ... on a common centroid over one met3 sheet, the common bottom plate, inside a ring of dummy units whose top plates are tied to it. The wiring of every group is drawn in proportion to its unit count, so that groups of unequal counts (binary-weighted or other ratios) keep their drawn shares with the wiring included. Each unit's top plate leaves on its own met4 track in the channel on its left, in the slot of its row, and runs up over every edge line above the array. Each group has one met3 segment on an edge line, whose length in channel pitches is in proportion to its unit count, with grounded fillers beside it and grounded shields between the lines. Grounded met4 shields run between all tracks, between the rows of units and under the slots whose tracks start higher up. By default the generator places the units in pairs that turn into each other under a half turn, with the small groups in the middle columns, and takes the grid with the smallest outline. A given pattern is used once each group is found centred. Two groups with odd unit counts, a unit under 1 µm (capm.1) and a dimension off the grid are refused. Ports ta, tb, ... on met4 and bot on met3. doc/mim.rst gives the design and the figures.
 
 ## Signed-off cells
 
@@ -69,6 +69,7 @@ A MIM unit-capacitor array places cap_mim_m3_1 units of groups A, B, ... on a co
 | pair_d, pair_e, pair_f | ABBA-BAAB nfet_01v8 pairs with units of 2 × 1 µm / 0.15 µm, 2 × 2 µm / 0.25 µm (the front end's input pair, 16 µm a side) and 4 × 5 µm / 1 µm |
 | mirror_a, mirror_b, mirror_c | nfet_01v8 1:1 with units of 4 × 2 µm / 1 µm, nfet_01v8 1:4 with units of 2 × 1 µm / 0.5 µm, pfet_01v8 2:3 with units of 2 × 4 µm / 1 µm |
 | caparray_a, caparray_b, caparray_c | MIM arrays of 2 groups of 4 units of 10 × 10 µm, 4 groups of 8 units of 7.75 × 7.75 µm, and 8 groups of 6 units of 9 × 9 µm (one channel quad of the front end, about 1 pF a group) |
+| caparray_d, caparray_e | MIM arrays of groups of 1, 2, 4 and 8 units of 5 × 5 µm (binary-weighted) and of groups of 2 and 6 units of 8 × 8 µm |
 
 Sizes are fingers × width per finger / length. Units of 1 and 2 dummies a side are both among them, and pair_c, pair_f and mirror_c have 2 dummies at each row end.
 
