@@ -9,7 +9,7 @@ from kulmo.catalogue import ARRAYS, build
 from kulmo.primitives.mim import (MODEL, check_unit, generate, least_cells, mim_array, ring_pairs,
                                   segments)
 from kulmo.sky130 import layers
-from tests.shapes import mim_nets, region
+from tests.shapes import mim_nets, off_grid, region
 
 UNIT = {"w": 5.0, "l": 5.0, "groups": (2, 2)}
 
@@ -253,16 +253,6 @@ def test_capacitors_turn_into_themselves(array):
 
 
 # grid and spacing
-
-def off_grid(cell):
-    found = []
-    for index in cell.layout().layer_indexes():
-        for item in cell.begin_shapes_rec(index).each():
-            box = item.shape().bbox().transformed(item.trans())
-            if any(value % 5 for value in (box.left, box.bottom, box.right, box.top)):
-                found.append((cell.layout().get_info(index), box))
-    return found
-
 
 def test_catalogue_array_is_on_the_grid(array):
     assert off_grid(array.cell) == []
