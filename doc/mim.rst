@@ -292,7 +292,9 @@ Random probes
 
 Two probes were built outside the repository from the generator of commit
 f25f4ed and run with ``signoff run`` on drc, lvs, pex and the caparray bench
-with its post script. Every cell passed DRC, LVS and extraction.
+with its post script. Every cell passed DRC, LVS and extraction. Both were run
+again on the next commit, which changed how a grid's outline is measured, and
+gave the same placements and figures.
 
 .. list-table::
    :header-rows: 1
