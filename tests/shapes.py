@@ -42,9 +42,9 @@ def mim_nets(cell, ports):
     l2n.register(via3, "via3_free")
     labels = {metal: l2n.make_text_layer(layout.layer(*layers.TEXT[metal]), f"{metal}_text")
               for metal in ("met3", "met4")}
-    for metal, text in (("met3", met3), ("met4", met4)):
-        l2n.connect(text)
-        l2n.connect(text, labels[metal])
+    for metal, layer in (("met3", met3), ("met4", met4)):
+        l2n.connect(layer)
+        l2n.connect(layer, labels[metal])
     l2n.connect(met3, via3)
     l2n.connect(via3, met4)
     l2n.extract_netlist()

@@ -7,7 +7,7 @@ import pytest
 
 from kulmo.catalogue import ARRAYS, build
 from kulmo.primitives.mim import (MODEL, check_unit, generate, least_cells, mim_array, ring_pairs,
-                                  segments)
+                                  segments, top_ports)
 from kulmo.sky130 import layers
 from tests.shapes import mim_nets, off_grid, region
 
@@ -276,7 +276,7 @@ def wiring_per_unit(built):
     """Per unit of each group: met4 outside the capacitors, met3, met4 over foreign met3, met3 under
     any met4, via3 off the plates, and the plates its met4 reaches."""
     groups = built.params["groups"]
-    ports = [f"t{letter}" for letter in string.ascii_lowercase[:len(groups)]]
+    ports = top_ports(len(groups))
     nets = mim_nets(built.cell, ports)
     capacitors = region(built.cell, layers.CAPM)
     met3, met4 = region(built.cell, layers.MET3), region(built.cell, layers.MET4)

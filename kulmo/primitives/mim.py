@@ -60,11 +60,6 @@ def grids(total):
     return [(rows, total // rows) for rows in range(1, total + 1) if total % rows == 0]
 
 
-def ring(column, columns):
-    """How many columns a column lies out from the middle one (or the middle two)."""
-    return abs(2 * column - (columns - 1)) // 2
-
-
 def ring_span(outer, columns):
     """Channels from the first track to the last of a group whose outermost units lie in ring outer."""
     return 2 * outer + 1 + (columns + 1) % 2
@@ -244,6 +239,7 @@ class Grid:
         # sites with the dummy ring, and the edge lines above it
         self.top = (rows + 1) * self.pitch_y + length
         self.right = (columns + 1) * self.pitch_x + width
+        self.plate = kdb.Box(0, 0, self.right, self.top).enlarged(nm("capm.3"), nm("capm.3"))
         self.lines = 2 * groups + 1
         self.lines_bottom = self.top + UNRELATED_MET3
         self.outer_top = self.edge_y(self.lines - 1) + LINE
@@ -296,7 +292,6 @@ class Drawing:
         self.grid = Grid(width, length, len(rows), len(rows[0]), len(groups), segments(rows, groups))
         self.canvas = Canvas(layout, name)
         self.routes = {letter: 0 for letter in self.letters}
-        self.plate = None
         self.tracks = {letter: [] for letter in self.letters}
         self.grounds = []
         self.cuts = {}
@@ -304,10 +299,8 @@ class Drawing:
 
 def draw_plate(drawing):
     """The met3 sheet under every unit and dummy, the bottom plate of all of them."""
-    grid, canvas = drawing.grid, drawing.canvas
-    drawing.plate = kdb.Box(0, 0, grid.right, grid.top).enlarged(nm("capm.3"), nm("capm.3"))
-    plate = drawing.plate
-    canvas.rect(layers.MET3, plate.left, plate.bottom, plate.right, plate.top)
+    plate = drawing.grid.plate
+    drawing.canvas.rect(layers.MET3, plate.left, plate.bottom, plate.right, plate.top)
 
 
 def draw_units(drawing):
@@ -384,7 +377,7 @@ def draw_channel_shields(drawing):
     The channel right of the last unit column has no tracks, so every one of its lines is
     a shield, and the last column sees the same channel beside it as every other column.
     """
-    grid, canvas, plate = drawing.grid, drawing.canvas, drawing.plate
+    grid, canvas, plate = drawing.grid, drawing.canvas, drawing.grid.plate
     for channel in range(1, grid.columns + 2):
         step = 1 if channel == grid.columns + 1 else 2
         for line in range(0, 2 * grid.rows + 1, step):
