@@ -1,11 +1,14 @@
 """The primitive cells that are built and signed off."""
 
+import random
+
 import klayout.db as kdb
 
 from kulmo.primitives.centroid import mirror, pair
 from kulmo.primitives.mim import mim_array
 from kulmo.primitives.mos import mos_unit
 from kulmo.primitives.ring import guard_ring
+from kulmo.primitives.rows import routed_rows
 from kulmo.primitives.stitch import tap_stitching
 from kulmo.sky130.rules import DBU
 
@@ -69,7 +72,59 @@ ARRAYS = {
     "caparray_e": {"w": 8.0, "l": 8.0, "groups": (2, 6)},
 }
 
-CELLS = list(MOS_UNITS) + list(RINGS) + list(STITCHES) + list(PAIRS) + list(MIRRORS) + list(ARRAYS)
+
+
+def scrambled_nets(seed):
+    """Two-port nets over the ports of four nmos_b and four pmos_b units left once vdd and vss are taken."""
+    ports = [(row, index, port) for row in ("bottom", "top") for index in range(4) for port in "dgsb"]
+    nets = {"vdd": [("top", index, "s") for index in range(4)],
+            "vss": [("bottom", index, "b") for index in range(4)]}
+    rest = [port for port in ports if port not in nets["vdd"] + nets["vss"]]
+    random.Random(seed).shuffle(rest)
+    for index in range(0, len(rest), 2):
+        nets[f"n{index // 2}"] = rest[index:index + 2]
+    return nets
+
+
+def every(row, count, port):
+    return [(row, index, port) for index in range(count)]
+
+
+# route_a is two inverters in parallel; route_b is a differential pair on a 2 mA tail with
+# current-source loads, its outputs a mirrored pair; route_c has nets scrambled at random
+# with a fixed seed, which gives a constraint chain four deep
+ROUTES = {
+    "route_a": {
+        "units": {"bottom": [("nmos_a", False)] * 2, "top": [("pmos_a", False)] * 2},
+        "layers": ("met1", "met2"),
+        "nets": {"in": every("bottom", 2, "g") + every("top", 2, "g"),
+                 "out": every("bottom", 2, "d") + every("top", 2, "d"),
+                 "vss": every("bottom", 2, "s") + every("bottom", 2, "b"),
+                 "vdd": every("top", 2, "s") + every("top", 2, "b")},
+    },
+    "route_b": {
+        "units": {"bottom": [("nmos_c", False), ("nmos_c", False), ("nmos_c", True)],
+                  "top": [("pmos_c", False), ("pmos_c", True)]},
+        "layers": ("met1", "met2"),
+        "nets": {"outp": [("bottom", 0, "d"), ("top", 0, "d")],
+                 "outn": [("bottom", 2, "d"), ("top", 1, "d")],
+                 "tail": [("bottom", 0, "s"), ("bottom", 2, "s"), ("bottom", 1, "d")],
+                 "vss": every("bottom", 3, "b") + [("bottom", 1, "s")],
+                 "vdd": every("top", 2, "s") + every("top", 2, "b"),
+                 "pbias": every("top", 2, "g")},
+        "pairs": [("outp", "outn")],
+        "currents": {"tail": 2.0, "vss": 2.0, "vdd": 2.0, "outp": 1.0, "outn": 1.0},
+        "labels": {("bottom", 0, "g"): "inp", ("bottom", 2, "g"): "inn", ("bottom", 1, "g"): "nbias"},
+    },
+    "route_c": {
+        "units": {"bottom": [("nmos_b", False)] * 4, "top": [("pmos_b", False)] * 4},
+        "layers": ("met2", "met3"),
+        "nets": scrambled_nets(61),
+        "currents": {"vdd": 2.0},
+    },
+}
+
+CELLS = list(MOS_UNITS) + list(RINGS) + list(STITCHES) + list(PAIRS) + list(MIRRORS) + list(ARRAYS) + list(ROUTES)
 
 
 def new_layout():
@@ -102,4 +157,14 @@ def build(name):
         return mirror(layout, name, **MIRRORS[name])
     if name in ARRAYS:
         return mim_array(layout, name, **ARRAYS[name])
+    if name in ROUTES:
+        entry = dict(ROUTES[name])
+        built = {}
+        rows = {}
+        for row, units in entry.pop("units").items():
+            for unit, _ in units:
+                if unit not in built:
+                    built[unit] = mos_unit(layout, f"{name}_{unit}", **MOS_UNITS[unit])
+            rows[row] = [(built[unit], mirrored) for unit, mirrored in units]
+        return routed_rows(layout, name, rows, layers_pair=entry.pop("layers"), **entry)
     raise ValueError(f"cell = {name!r} is not in the catalogue")

@@ -31,7 +31,7 @@ def test_every_pin_is_labelled_on_metal_in_the_top_cell(name):
 
 
 def test_cell_names_are_unique():
-    assert len(CELLS) == len(set(CELLS)) == 31
+    assert len(CELLS) == len(set(CELLS)) == 34
 
 
 def test_signoff_judges_the_catalogue():

@@ -156,7 +156,11 @@ class Canvas:
         """An array of square cuts inside a box, each kept margin_x and margin_y inside it."""
         count_x, offset_x = fit(x1 - x0 - 2 * margin_x, size, space)
         count_y, offset_y = fit(y1 - y0 - 2 * margin_y, size, space)
-        left, bottom, pitch = x0 + margin_x + offset_x, y0 + margin_y + offset_y, size + space
+        left, bottom = x0 + margin_x + offset_x, y0 + margin_y + offset_y
+        return self.cut_array(layer, left, bottom, size, size + space, count_x, count_y)
+
+    def cut_array(self, layer, left, bottom, size, pitch, count_x, count_y):
+        """count_x by count_y square cuts from (left, bottom) at one pitch, as one array."""
         if any(value % GRID_NM for value in (left, bottom, size, pitch)):
             raise ValueError(f"cuts of {size} at ({left}, {bottom}) and pitch {pitch} on layer {layer} "
                              f"are off the {GRID} um grid")

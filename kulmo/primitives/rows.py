@@ -1,0 +1,243 @@
+import itertools
+
+import klayout.db as kdb
+
+from kulmo.primitives.base import GRID_NM, Canvas, snap_down, to_nm, wrap
+from kulmo.route import draw, lef
+from kulmo.route.channel import branch_widths, clearance, layer_pair, plan
+from kulmo.sky130 import layers
+from kulmo.sky130.rules import DBU, nm, um
+
+ROWS = ("bottom", "top")
+# met1 under a via1, enclosed by via.4a across and via.5a along the port
+LANDING = nm("via.1a") + 2 * nm("via.4a")
+LANDING_END = max(nm("via.5a"), nm("m2.5"))
+FLIPS = {(False, False): kdb.Trans.R0, (True, False): kdb.Trans.M90,
+         (False, True): kdb.Trans.M0, (True, True): kdb.Trans.R180}
+
+
+def placements(rows, gap):
+    """The transformation of every unit, the bottom row from x = 0 and the top row centred over it.
+
+    A mirrored unit is flipped about its own vertical centre line, and the top row is turned
+    upside down so that its units face the channel. Both rows are kept whole 10 nm steps wide,
+    so that their common centre line lies on the grid.
+    """
+    spots, widths = {}, {}
+    for row in ROWS:
+        boxes = [unit.cell.bbox().transformed(kdb.Trans(FLIPS[mirrored, row == "top"]))
+                 for unit, mirrored in rows[row]]
+        total = sum(box.width() for box in boxes) + gap * (len(boxes) - 1)
+        widths[row] = total + total % (2 * GRID_NM)
+    width = max(widths.values())
+    for row in ROWS:
+        x = (width - widths[row]) // 2
+        spots[row] = []
+        for index, (unit, mirrored) in enumerate(rows[row]):
+            base = kdb.Trans(FLIPS[mirrored, row == "top"])
+            box = unit.cell.bbox().transformed(base)
+            if index == len(rows[row]) - 1:
+                x = (width + widths[row]) // 2 - box.width()
+            spots[row].append(kdb.Trans(x - box.left, -box.bottom) * base)
+            x += box.width() + gap
+    return spots, width
+
+
+def landing(port, x, width, outward):
+    """The met1 under a row of via1 at x on a port, grown outward where the port is lower than a via needs."""
+    box = kdb.Box(x - width // 2, port.bottom, x + width // 2, port.top)
+    if port.height() < LANDING:
+        if outward > 0:
+            box.top = port.bottom + LANDING
+        else:
+            box.bottom = port.top - LANDING
+    return box
+
+
+def slots(ports, widths, reach):
+    """Centre x of a stub on each port box, in the first left-to-right order in which all fit.
+
+    reach[i] is how far stub i keeps others off its centre. Returns None if no order fits.
+    """
+    for order in itertools.permutations(range(len(ports))):
+        centres, edge = {}, None
+        for index in order:
+            port, half = ports[index], widths[index] // 2
+            centre = port.left + half
+            if edge is not None:
+                centre = max(centre, edge + reach[index])
+            if centre + half > port.right:
+                break
+            centres[index] = centre
+            edge = centre + reach[index]
+        else:
+            slack = min(ports[index].right - widths[index] // 2 - centres[index] for index in order)
+            shift = snap_down(slack // 2)
+            return [centres[index] + shift for index in range(len(ports))]
+    return None
+
+
+def check_units(layout, rows):
+    """Units whose every pin is a met1 port and which hold no met2, which the stubs cross."""
+    for row in ROWS:
+        if not isinstance(rows.get(row), (list, tuple)) or not rows[row]:
+            raise ValueError(f"rows: the {row} row holds no unit")
+        for entry in rows[row]:
+            if not isinstance(entry, (tuple, list)) or len(entry) != 2 or not isinstance(entry[1], bool):
+                raise ValueError(f"rows: {entry!r} in the {row} row is not (built unit, mirrored)")
+            unit = entry[0]
+            if unit.cell.layout() is not layout:
+                raise ValueError(f"unit {unit.name} is not in this layout")
+            for pin in unit.pins:
+                if pin not in unit.ports or unit.ports[pin].layer != "met1":
+                    raise ValueError(f"unit {unit.name}: pin {pin} is not a met1 port")
+            if not unit.cell.begin_shapes_rec(layout.layer(*layers.MET2)).at_end():
+                raise ValueError(f"unit {unit.name} holds met2, which the stubs would cross")
+
+
+def check_substrate(rows, taken):
+    """nfet bodies meet in the substrate, so they must all be on one net."""
+    bodies = {}
+    for row in ROWS:
+        for index, (unit, _) in enumerate(rows[row]):
+            if unit.params.get("device", "").startswith("nfet") and "b" in unit.pins:
+                bodies[row, index] = taken.get((row, index, "b"))
+    if len(bodies) > 1 and (None in bodies.values() or len(set(bodies.values())) > 1):
+        found = ", ".join(f"{row} {index}: {net or 'open'}" for (row, index), net in bodies.items())
+        raise ValueError(f"the nfet bodies share the substrate and must be on one net ({found})")
+
+
+def port_names(rows, nets, taken, labels):
+    """The net of every unit port, open ports named by labels or after their unit."""
+    for key in labels:
+        if key in taken or not any(key == (row, index, pin) for row in ROWS
+                                   for index, (unit, _) in enumerate(rows[row]) for pin in unit.pins):
+            raise ValueError(f"labels: {key!r} is not an open port of a unit in the rows")
+    names, owners = {}, {net: "a routed net" for net in nets}
+    for row in ROWS:
+        for index, (unit, _) in enumerate(rows[row]):
+            for pin in unit.pins:
+                key = (row, index, pin)
+                if key in taken:
+                    names[key] = taken[key]
+                    continue
+                name = labels.get(key, f"{row[0]}{index}_{pin}")
+                if not isinstance(name, str) or not name:
+                    raise ValueError(f"labels: {key!r} = {name!r} is not a name")
+                if name in owners:
+                    raise ValueError(f"open port {key!r} would be named {name}, which is already {owners[name]}")
+                owners[name] = f"the name of open port {key!r}"
+                names[key] = name
+    return names
+
+
+def routed_rows(layout, name, rows, nets, layers_pair=("met1", "met2"), pairs=(), currents=None, gap=1.27,
+                labels=None, technology=None):
+    """Two rows of built units with a routed channel between them.
+
+    rows maps "bottom" and "top" to lists of (built unit, mirrored). nets maps each net to its
+    (row, unit index, port) connections, pairs lists nets routed as mirror images about the
+    cell's centre line, and currents gives mA by net. Each connected port is reached by a met2
+    stub from the channel edge with one row of via1 on the port. Every port left unconnected
+    becomes a pin of the cell, named by labels (keyed like a connection) or else after its
+    unit (b0_d is port d of the first bottom unit).
+    """
+    technology = technology or lef.read()
+    spacing = to_nm("gap", gap, um("nwell.2a"), "nwell.2a")
+    check_units(layout, rows)
+    trunk, branch, _ = layer_pair(layers_pair, technology)
+    if branch.name != "met2":
+        raise ValueError(f"layers = {layers_pair!r}: the stubs to the units are met2, so the branches must be")
+    taken = {}
+    for net, connections in nets.items():
+        for connection in connections:
+            if not isinstance(connection, (tuple, list)) or len(connection) != 3:
+                raise ValueError(f"net {net}: {connection!r} is not (row, unit index, port)")
+            row, index, port = connection = tuple(connection)
+            if (row not in ROWS or isinstance(index, bool) or not isinstance(index, int)
+                    or not 0 <= index < len(rows[row]) or port not in rows[row][index][0].pins):
+                raise ValueError(f"net {net}: {connection!r} is not a port of a unit in the rows")
+            if connection in taken:
+                raise ValueError(f"nets {taken[connection]} and {net} both take {connection!r}")
+            taken[connection] = net
+    check_substrate(rows, taken)
+    names = port_names(rows, nets, taken, labels or {})
+    widths = branch_widths({net: (currents or {}).get(net, 0.0) for net in nets}, layers_pair,
+                           [tuple(pair) for pair in pairs], technology)
+    spots, width = placements(rows, spacing)
+
+    # stub positions, unit by unit
+    stubs = []
+    for row in ROWS:
+        for index, (unit, _) in enumerate(rows[row]):
+            trans = spots[row][index]
+            used = [(port, net) for (side, number, port), net in taken.items() if side == row and number == index]
+            used.sort(key=lambda item: unit.pins.index(item[0]))
+            if not used:
+                continue
+            # slots are found on the unit as drawn, so that a mirrored unit has mirrored stubs
+            sizes = [widths[net] for _, net in used]
+            reach = [size // 2 + clearance(branch, size) for size in sizes]
+            centres = slots([unit.ports[port].box for port, _ in used], sizes, reach)
+            if centres is None:
+                raise ValueError(f"unit {index} of the {row} row ({unit.name}) is too narrow for stubs to "
+                                 f"{', '.join(port for port, _ in used)}")
+            centres = [trans * kdb.Point(centre, 0) for centre in centres]
+            centres = [point.x for point in centres]
+            boxes = [unit.ports[port].box.transformed(trans) for port, _ in used]
+            diffusion = kdb.Region(unit.cell.begin_shapes_rec(layout.layer(*layers.DIFF))).bbox().transformed(trans)
+            for (port, net), box, centre, size in zip(used, boxes, centres, sizes):
+                outward = box.center().y - diffusion.center().y
+                stubs.append((row, index, port, net, centre, size, landing(box, centre, size, outward)))
+
+    # the channel from the top of the bottom row
+    base = max((spots["bottom"][index] * unit.cell.bbox()).top for index, (unit, _) in enumerate(rows["bottom"]))
+    pins = [(net, centre * DBU, row) for row, _, _, net, centre, _, _ in stubs]
+    axis = width // 2
+    channel = plan(pins, 0, width * DBU, layers_pair, [(first, second, axis * DBU) for first, second in pairs],
+                   currents, technology)
+    lift = base + channel.height
+    spots["top"] = [kdb.Trans(0, lift) * trans for trans in spots["top"]]
+
+    canvas = Canvas(layout, name)
+    draw(canvas, channel, technology.cuts[channel.cut], base)
+    for row in ROWS:
+        for index, (unit, _) in enumerate(rows[row]):
+            canvas.cell.insert(kdb.CellInstArray(unit.cell.cell_index(), spots[row][index]))
+
+    # stubs and their landings
+    labelled = set()
+    for row, index, port, net, centre, size, pad in stubs:
+        if row == "top":
+            pad = pad.moved(kdb.Vector(0, lift))
+            stub = kdb.Box(centre - size // 2, lift, centre + size // 2, pad.top)
+        else:
+            stub = kdb.Box(centre - size // 2, pad.bottom, centre + size // 2, base)
+        canvas.rect(layers.MET1, pad.left, pad.bottom, pad.right, pad.top)
+        canvas.rect(layers.MET2, stub.left, stub.bottom, stub.right, stub.top)
+        canvas.cuts(layers.VIA, pad.left, pad.bottom, pad.right, pad.top, nm("via.1a"), nm("via.2"),
+                    LANDING_END, nm("via.4a"))
+        if net not in labelled:
+            canvas.port(net, "met2", stub)
+            labelled.add(net)
+
+    # ports left open become pins of the cell
+    for (row, index, pin), net in names.items():
+        if (row, index, pin) not in taken:
+            unit = rows[row][index][0]
+            canvas.port(net, unit.ports[pin].layer, unit.ports[pin].box.transformed(spots[row][index]))
+
+    units = []
+    for unit, _ in rows["bottom"] + rows["top"]:
+        if unit not in units:
+            units.append(unit)
+    instances = [(unit.name, [names[row, index, pin] for pin in unit.pins])
+                 for row in ROWS for index, (unit, _) in enumerate(rows[row])]
+    pins = list(nets) + [net for net in names.values() if net not in nets]
+    params = {"layers": list(layers_pair), "nets": len(nets), "tracks": len(channel.tracks),
+              "density": channel.density, "depth": channel.depth, "channel_height": channel.height * DBU}
+    netlist = wrap(name, pins, instances, units,
+                   f"{len(instances)} units in two rows, {len(nets)} nets routed on {' and '.join(layers_pair)}")
+    built = canvas.built(netlist, tuple(pins), params)
+    built.channel = channel
+    return built
