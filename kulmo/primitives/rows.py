@@ -131,6 +131,80 @@ def port_names(rows, nets, taken, labels):
     return names
 
 
+def connections(rows, nets):
+    """The net that takes each connected port, keyed (row, unit index, port)."""
+    if not isinstance(nets, dict):
+        raise ValueError(f"nets = {nets!r} is not a mapping of net names to ports")
+    taken = {}
+    for net, ports in nets.items():
+        if not isinstance(net, str) or not net or not isinstance(ports, (list, tuple)):
+            raise ValueError(f"nets: {net!r} = {ports!r} is not a net name and its ports")
+        for connection in ports:
+            if not isinstance(connection, (tuple, list)) or len(connection) != 3:
+                raise ValueError(f"net {net}: {connection!r} is not (row, unit index, port)")
+            row, index, port = connection = tuple(connection)
+            if (row not in ROWS or isinstance(index, bool) or not isinstance(index, int)
+                    or not 0 <= index < len(rows[row]) or port not in rows[row][index][0].pins):
+                raise ValueError(f"net {net}: {connection!r} is not a port of a unit in the rows")
+            if connection in taken:
+                raise ValueError(f"nets {taken[connection]} and {net} both take {connection!r}")
+            taken[connection] = net
+    return taken
+
+
+def check_pairs(pairs, nets):
+    for pair in pairs:
+        if not isinstance(pair, (tuple, list)) or len(pair) != 2 or any(net not in nets for net in pair):
+            raise ValueError(f"pairs: {pair!r} is not two of the nets")
+    return [tuple(pair) for pair in pairs]
+
+
+def place_stubs(layout, rows, spots, taken, widths, branch):
+    """(row, unit index, port, net, centre x, width, landing) of every stub, the top row not yet lifted."""
+    stubs = []
+    for row in ROWS:
+        for index, (unit, _) in enumerate(rows[row]):
+            trans = spots[row][index]
+            used = [(port, net) for (side, number, port), net in taken.items() if side == row and number == index]
+            used.sort(key=lambda item: unit.pins.index(item[0]))
+            if not used:
+                continue
+
+            # slots are found on the unit as drawn, so that a mirrored unit has mirrored stubs
+            sizes = [widths[net] for _, net in used]
+            reach = [size // 2 + clearance(branch, size) for size in sizes]
+            centres = slots([unit.ports[port].box for port, _ in used], sizes, reach)
+            if centres is None:
+                raise ValueError(f"unit {index} of the {row} row ({unit.name}) is too narrow for stubs to "
+                                 f"{', '.join(port for port, _ in used)}")
+            centres = [(trans * kdb.Point(centre, 0)).x for centre in centres]
+
+            diffusion = kdb.Region(unit.cell.begin_shapes_rec(layout.layer(*layers.DIFF))).bbox().transformed(trans)
+            for (port, net), centre, size in zip(used, centres, sizes):
+                box = unit.ports[port].box.transformed(trans)
+                outward = box.center().y - diffusion.center().y
+                stubs.append((row, index, port, net, centre, size, landing(box, centre, size, outward)))
+    return stubs
+
+
+def draw_stubs(canvas, stubs, base, lift):
+    """Each stub from its landing to the channel edge, the first of each net labelled with the net."""
+    labelled = set()
+    for row, _, _, net, centre, size, pad in stubs:
+        if row == "top":
+            pad = pad.moved(kdb.Vector(0, lift))
+            stub = kdb.Box(centre - size // 2, lift, centre + size // 2, pad.top)
+        else:
+            stub = kdb.Box(centre - size // 2, pad.bottom, centre + size // 2, base)
+        canvas.rect(layers.MET1, pad.left, pad.bottom, pad.right, pad.top)
+        canvas.rect(layers.MET2, stub.left, stub.bottom, stub.right, stub.top)
+        canvas.cuts(layers.VIA, pad.left, pad.bottom, pad.right, pad.top, nm("via.1a"), nm("via.2"),
+                    LANDING_END, nm("via.4a"))
+        if net not in labelled:
+            canvas.port(net, "met2", stub)
+            labelled.add(net)
+
+
 def routed_rows(layout, name, rows, nets, layers_pair=("met1", "met2"), pairs=(), currents=None, gap=1.27,
                 labels=None, technology=None):
     """Two rows of built units with a routed channel between them.
@@ -145,56 +219,22 @@ def routed_rows(layout, name, rows, nets, layers_pair=("met1", "met2"), pairs=()
     technology = technology or lef.read()
     spacing = to_nm("gap", gap, um("nwell.2a"), "nwell.2a")
     check_units(layout, rows)
-    trunk, branch, _ = layer_pair(layers_pair, technology)
+    _, branch, _ = layer_pair(layers_pair, technology)
     if branch.name != "met2":
         raise ValueError(f"layers = {layers_pair!r}: the stubs to the units are met2, so the branches must be")
-    taken = {}
-    for net, connections in nets.items():
-        for connection in connections:
-            if not isinstance(connection, (tuple, list)) or len(connection) != 3:
-                raise ValueError(f"net {net}: {connection!r} is not (row, unit index, port)")
-            row, index, port = connection = tuple(connection)
-            if (row not in ROWS or isinstance(index, bool) or not isinstance(index, int)
-                    or not 0 <= index < len(rows[row]) or port not in rows[row][index][0].pins):
-                raise ValueError(f"net {net}: {connection!r} is not a port of a unit in the rows")
-            if connection in taken:
-                raise ValueError(f"nets {taken[connection]} and {net} both take {connection!r}")
-            taken[connection] = net
+    taken = connections(rows, nets)
+    pairs = check_pairs(pairs, nets)
     check_substrate(rows, taken)
     names = port_names(rows, nets, taken, labels or {})
-    widths = branch_widths({net: (currents or {}).get(net, 0.0) for net in nets}, layers_pair,
-                           [tuple(pair) for pair in pairs], technology)
+
+    # stubs, then the channel from the top of the bottom row
+    widths = branch_widths({net: (currents or {}).get(net, 0.0) for net in nets}, layers_pair, pairs, technology)
     spots, width = placements(rows, spacing)
-
-    # stub positions, unit by unit
-    stubs = []
-    for row in ROWS:
-        for index, (unit, _) in enumerate(rows[row]):
-            trans = spots[row][index]
-            used = [(port, net) for (side, number, port), net in taken.items() if side == row and number == index]
-            used.sort(key=lambda item: unit.pins.index(item[0]))
-            if not used:
-                continue
-            # slots are found on the unit as drawn, so that a mirrored unit has mirrored stubs
-            sizes = [widths[net] for _, net in used]
-            reach = [size // 2 + clearance(branch, size) for size in sizes]
-            centres = slots([unit.ports[port].box for port, _ in used], sizes, reach)
-            if centres is None:
-                raise ValueError(f"unit {index} of the {row} row ({unit.name}) is too narrow for stubs to "
-                                 f"{', '.join(port for port, _ in used)}")
-            centres = [trans * kdb.Point(centre, 0) for centre in centres]
-            centres = [point.x for point in centres]
-            boxes = [unit.ports[port].box.transformed(trans) for port, _ in used]
-            diffusion = kdb.Region(unit.cell.begin_shapes_rec(layout.layer(*layers.DIFF))).bbox().transformed(trans)
-            for (port, net), box, centre, size in zip(used, boxes, centres, sizes):
-                outward = box.center().y - diffusion.center().y
-                stubs.append((row, index, port, net, centre, size, landing(box, centre, size, outward)))
-
-    # the channel from the top of the bottom row
+    stubs = place_stubs(layout, rows, spots, taken, widths, branch)
     base = max((spots["bottom"][index] * unit.cell.bbox()).top for index, (unit, _) in enumerate(rows["bottom"]))
     pins = [(net, centre * DBU, row) for row, _, _, net, centre, _, _ in stubs]
-    axis = width // 2
-    channel = plan(pins, 0, width * DBU, layers_pair, [(first, second, axis * DBU) for first, second in pairs],
+    axis = width // 2 * DBU
+    channel = plan(pins, 0, width * DBU, layers_pair, [(first, second, axis) for first, second in pairs],
                    currents, technology)
     lift = base + channel.height
     spots["top"] = [kdb.Trans(0, lift) * trans for trans in spots["top"]]
@@ -204,22 +244,7 @@ def routed_rows(layout, name, rows, nets, layers_pair=("met1", "met2"), pairs=()
     for row in ROWS:
         for index, (unit, _) in enumerate(rows[row]):
             canvas.cell.insert(kdb.CellInstArray(unit.cell.cell_index(), spots[row][index]))
-
-    # stubs and their landings
-    labelled = set()
-    for row, index, port, net, centre, size, pad in stubs:
-        if row == "top":
-            pad = pad.moved(kdb.Vector(0, lift))
-            stub = kdb.Box(centre - size // 2, lift, centre + size // 2, pad.top)
-        else:
-            stub = kdb.Box(centre - size // 2, pad.bottom, centre + size // 2, base)
-        canvas.rect(layers.MET1, pad.left, pad.bottom, pad.right, pad.top)
-        canvas.rect(layers.MET2, stub.left, stub.bottom, stub.right, stub.top)
-        canvas.cuts(layers.VIA, pad.left, pad.bottom, pad.right, pad.top, nm("via.1a"), nm("via.2"),
-                    LANDING_END, nm("via.4a"))
-        if net not in labelled:
-            canvas.port(net, "met2", stub)
-            labelled.add(net)
+    draw_stubs(canvas, stubs, base, lift)
 
     # ports left open become pins of the cell
     for (row, index, pin), net in names.items():
@@ -235,7 +260,7 @@ def routed_rows(layout, name, rows, nets, layers_pair=("met1", "met2"), pairs=()
                  for row in ROWS for index, (unit, _) in enumerate(rows[row])]
     pins = list(nets) + [net for net in names.values() if net not in nets]
     params = {"layers": list(layers_pair), "nets": len(nets), "tracks": len(channel.tracks),
-              "density": channel.density, "depth": channel.depth, "channel_height": channel.height * DBU}
+              "density": channel.density, "depth": channel.depth, "channel_height": round(channel.height * DBU, 3)}
     netlist = wrap(name, pins, instances, units,
                    f"{len(instances)} units in two rows, {len(nets)} nets routed on {' and '.join(layers_pair)}")
     built = canvas.built(netlist, tuple(pins), params)

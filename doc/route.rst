@@ -1,0 +1,147 @@
+Channel router
+==============
+
+The front end's pair drains, demultiplexer branches, clock lines and supplies
+are routed by ``kulmo.route.route``, a channel router on two metal layers. A
+channel is a horizontal strip between two rows of cells. Its pins lie on the
+bottom and top edges, each given as a net, an x position and an edge. Every net
+gets one trunk along the channel on the horizontal layer of the pair and one
+branch across it on the vertical layer from each pin to the trunk, with a via
+array at every junction. The trunk layer is the one that the kit's technology
+LEF marks HORIZONTAL.
+
+=============== ============ ============= ======
+Layer pair      Trunks       Branches      Cuts
+=============== ============ ============= ======
+met1 and met2   met1         met2          via
+met2 and met3   met3         met2          via2
+=============== ============ ============= ======
+
+The router plans the whole channel before it draws anything, so an input that
+cannot be routed raises ValueError with the cell left untouched. The channel's
+height follows from the tracks and is returned with every net's shapes.
+
+Track assignment
+----------------
+
+A top pin whose branch would come within spacing of another net's bottom
+branch must have its trunk above that net's trunk. These vertical constraints
+form a directed graph. A cycle in it cannot be routed without doglegs, which
+the router does not draw, so it is refused with the names of the nets in the
+cycle. Tracks are then filled from the top by the left-edge algorithm. Each
+track takes, in order of their left ends, the nets whose upper neighbours in
+the graph are already placed and whose spans clear the nets already on the
+track. Without constraints this gives as many tracks as the channel density,
+and with them at least as many as the longest chain of the graph.
+
+Each trunk runs over its outermost branches and is lengthened symmetrically
+where it would fall under the layer's minimum area. A span is the trunk with
+half a spacing added at each end. Half a spacing is the layer's normal spacing
+over two for a narrow trunk and the wide-metal spacing less that for a trunk
+wider than 3 µm, so two spans that do not overlap always keep the spacing that
+the wider of the two needs. Branches keep their spacing the same way, and so
+do tracks across the channel. The outermost tracks keep the widest spacing of
+the trunk layer from the channel edges, because the cells beyond the edges may
+hold wide metal on that layer.
+
+Mirrored pairs
+--------------
+
+A differential pair is given as two nets and an axis. The pins of one net,
+reflected about the axis, must be exactly the pins of the other, and each net
+must stay on its own side of the axis, or the call is refused naming the pair.
+Both nets take the larger of their two widths and share one track, and the
+second net's trunk, branches and via arrays are drawn as the reflection of the
+first net's, so their shapes and lengths are equal. The pair takes the span
+from the left end of one net to the right end of the other on its track.
+
+Widths and vias
+---------------
+
+The DC current-density limits are read from the standard-cell library's
+technology LEF under ``PDK_ROOT``
+(``sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef``), which
+gives ``DCCURRENTDENSITY AVERAGE`` for every metal in mA per µm and for every
+cut in mA per cut, at a junction temperature of 90 °C. The block runs to
+125 °C, so the router derates them by Black's equation for the same lifetime,
+
+.. math::
+
+   J_{125} = J_{90} \exp\left(\frac{E_a}{n k}\left(\frac{1}{398.15\,\mathrm{K}}
+   - \frac{1}{363.15\,\mathrm{K}}\right)\right),
+
+with the current exponent n = 2 and the activation energy E_a = 0.9 eV, the
+upper end quoted for aluminium-copper lines, so that the derated limit errs
+towards wider wires. The factor is 0.2825.
+
+====== ================= ================== =====================
+Layer  LEF limit, 90 °C  Derated, 125 °C    2 mA needs
+====== ================= ================== =====================
+met1   2.8 mA/µm         0.791 mA/µm        2.53 µm
+met2   2.8 mA/µm         0.791 mA/µm        2.53 µm
+met3   6.8 mA/µm         1.921 mA/µm        1.05 µm
+via    0.29 mA           0.0819 mA          25 cuts
+via2   0.48 mA           0.1356 mA          15 cuts
+====== ================= ================== =====================
+
+A net's width on each layer is the largest of the layer's minimum width, its
+current over the derated limit (rounded up to 10 nm, so that a wire centred on
+a grid point keeps its edges on the grid) and the pad of one cut. The cuts of a
+junction keep the larger of their two enclosures from every edge of the
+junction, and a junction that holds fewer cuts than the current needs makes
+the trunk wider by one cut pitch at a time. The 2 mA vdd of route_c is 2.53 µm
+wide on met2 and 1.05 µm on met3 by its current, and its met3 trunk grows to
+1.45 µm, because a junction of 2.53 µm by 1.05 µm holds 12 via2 and 15 are
+needed. Its junctions hold 18.
+
+Routed unit rows
+----------------
+
+``kulmo.primitives.rows.routed_rows`` places MOS units in a bottom row from
+the left and a top row turned upside down, centred over it, so that both rows
+face the channel with their gates. A unit may be mirrored about its own centre
+line, and the units of a mirrored pair's two sides are mirrored so that their
+stubs are too. Each connected port is reached by a met2 stub from the channel
+edge, with one row of via1 on the port's met1. The stubs of a unit are placed
+on the unit as drawn, in the first order from the left in which every stub
+lies over its own port and keeps its branch spacing from the next, and a unit
+too narrow for its stubs is refused. Ports left open become pins of the cell.
+The netlist is written from the units' netlists and the requested nets, never
+from the drawn routes, so LVS shows that the router made exactly the
+connections asked for.
+
+The nfet bodies of all units meet in the substrate, so they must all be on one
+net. Units whose pins are not all met1 ports, or which hold met2 that the stubs
+would cross, are refused, and so is a unit spacing under nwell.2a.
+
+Catalogue cells
+---------------
+
+The three cells were built at commit a1e1284 and pass drc, lvs and pex in
+``signoff run signoff/primitives.toml`` (run of that commit, SIGNOFF PASS).
+
+======== ============= ======== ================ ====== ======= ===== ==========
+Cell     Layers        Nets     Size             Tracks Density Depth Channel
+======== ============= ======== ================ ====== ======= ===== ==========
+route_a  met1, met2    4        6.01 × 8.205 µm  4      4       3     2.26 µm
+route_b  met1, met2    6        50.24 × 23.885 µm 5     5       2     10.94 µm
+route_c  met2, met3    14       25.13 × 14.58 µm 6      6       4     5.60 µm
+======== ============= ======== ================ ====== ======= ===== ==========
+
+Benchmark
+---------
+
+``python3 -m kulmo.route.benchmark`` routes random channels on met2 and met3
+with fixed seeds. Each net has two to four pins, two pins share a column and
+the net of lower random rank takes the top one, so the constraint graph has no
+cycle. The time includes planning and drawing.
+
+Limits
+------
+
+The stubs of ``routed_rows`` land on a unit's met1 bus with one row of via1,
+and neither that row nor the units' own buses are sized for the current, so
+the current-density rule holds in the channel and the stubs but not in the
+landings or inside the units. A net has one trunk and no doglegs, so a cyclic
+constraint is refused rather than routed. A mirrored pair holds the whole
+track between its two nets.
