@@ -404,9 +404,7 @@ def test_layer_order_is_free(technology):
     pytest.param([("sense", 1, "bottom"), ("sense", 3, "top")], {"currents": {"sense": "2"}},
                  "sense = '2'", id="current-as-text"),
     pytest.param([("sense", 1, "bottom"), ("sense", 3, "top")], {"currents": {"sense": math.inf}},
-                 "sense = inf", id="infinite-current", marks=pytest.mark.xfail(
-                     strict=True, reason="listed miss: an infinite current passes the check and raises "
-                                         "OverflowError in the width sum instead of a ValueError naming the net")),
+                 "sense = inf", id="infinite-current"),
 ])
 def test_bad_input_is_refused_before_drawing(layout, technology, pins, options, text):
     message = refused(layout, technology, pins, **options)

@@ -170,7 +170,8 @@ def check_inputs(pins, left, right, layers, pairs, currents, technology):
     for name, current in currents.items():
         if name not in nets:
             raise ValueError(f"currents: net {name!r} has no pin")
-        if isinstance(current, bool) or not isinstance(current, (int, float)) or not current >= 0:
+        if (isinstance(current, bool) or not isinstance(current, (int, float)) or not math.isfinite(current)
+                or current < 0):
             raise ValueError(f"currents: {name} = {current!r} is not a current of 0 mA or more")
         nets[name].current = float(current)
 
@@ -213,6 +214,9 @@ def branch_widths(currents, layers, pairs, technology):
     """Branch width in nm of each named net, for a caller that lays out pins before routing."""
     trunk, branch, cut = layer_pair(layers, technology)
     nets = {name: Net(name, [], float(current)) for name, current in currents.items()}
+    for pair in pairs:
+        if any(name not in nets for name in pair):
+            raise ValueError(f"pair {pair!r} names a net that has no current given")
     size_nets(nets, [(first, second, 0) for first, second in pairs], trunk, branch, cut)
     return {name: net.branch_width for name, net in nets.items()}
 

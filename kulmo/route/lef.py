@@ -83,6 +83,10 @@ def to_dbu(path, number, value):
 
 
 BLOCKS = {"LAYER", "END", "VIA", "VIARULE", "SITE", "MACRO", "UNITS", "PROPERTYDEFINITIONS"}
+# keywords that may begin a line inside a statement begun on an earlier line
+CONTINUED = {"SPACINGTABLE": {"PARALLELRUNLENGTH", "WIDTH"},
+             "DCCURRENTDENSITY": {"WIDTH", "CUTAREA", "TABLEENTRIES"},
+             "ACCURRENTDENSITY": {"FREQUENCY", "WIDTH", "CUTAREA", "TABLEENTRIES"}}
 
 
 def statements(path):
@@ -90,6 +94,8 @@ def statements(path):
 
     A statement ends at ';' (closed) or, for block keywords such as LAYER and END, at the end
     of its line (not closed), so a layer definition is told from a LAYER statement in a via.
+    A line that begins with a keyword while an earlier line's statement is still open is
+    refused, because a lost ';' would otherwise swallow the next statement unseen.
     """
     try:
         text = Path(path).read_text()
@@ -98,6 +104,11 @@ def statements(path):
     words, start = [], None
     for number, line in enumerate(text.splitlines(), 1):
         code = line.split("#", 1)[0]
+        first = code.split()[0] if code.split() else ""
+        if (words and first.isupper() and first.replace("_", "").isalnum()
+                and first not in CONTINUED.get(words[0], ())):
+            raise ValueError(f"{path}:{start}: statement '{' '.join(words)}' is not closed by ';' "
+                             f"before line {number}")
         for word in code.replace(";", " ; ").split():
             if start is None:
                 start = number
@@ -111,6 +122,10 @@ def statements(path):
             words, start = [], None
     if words:
         raise ValueError(f"{path}:{start}: statement '{' '.join(words)}' is not closed by ';'")
+
+
+# word counts of the statements read inside a layer
+WORDS = {"TYPE": 2, "DIRECTION": 2, "WIDTH": 2, "SPACING": 2, "AREA": 2, "ENCLOSURE": 4}
 
 
 def number(path, line, word):
@@ -134,13 +149,15 @@ def read(path=None):
             current = None
         elif current is None:
             continue
+        elif head in WORDS and len(words) != WORDS[head]:
+            raise ValueError(f"{path}:{line}: '{' '.join(words)}' is not read here")
         elif head == "TYPE":
             current["type"] = words[1]
         elif head == "DIRECTION":
             current["direction"] = words[1]
-        elif head == "WIDTH" and len(words) == 2:
+        elif head == "WIDTH":
             current["width"] = to_dbu(path, line, number(path, line, words[1]))
-        elif head == "SPACING" and len(words) == 2:
+        elif head == "SPACING":
             current["space"] = to_dbu(path, line, number(path, line, words[1]))
         elif head == "SPACINGTABLE":
             rows = []
@@ -154,7 +171,9 @@ def read(path=None):
             current["spacing"] = rows
         elif head == "AREA":
             current["area"] = number(path, line, words[1])
-        elif head == "ENCLOSURE" and len(words) == 4:
+        elif head == "ENCLOSURE":
+            if words[1] not in ("BELOW", "ABOVE"):
+                raise ValueError(f"{path}:{line}: '{' '.join(words)}' is not read here")
             current[words[1].lower()] = tuple(to_dbu(path, line, number(path, line, word)) for word in words[2:])
         elif head == "DCCURRENTDENSITY":
             if len(words) != 3 or words[1] != "AVERAGE":
