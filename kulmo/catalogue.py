@@ -86,16 +86,26 @@ def scrambled_nets(seed):
     return nets
 
 
+def with_ports(nets, **more):
+    """The nets with more ports added to some of them, and new nets where none of that name exists."""
+    joined = {net: list(ports) for net, ports in nets.items()}
+    for net, ports in more.items():
+        joined.setdefault(net, []).extend(ports)
+    return joined
+
+
 def every(row, count, port):
     return [(row, index, port) for index in range(count)]
 
 
-# route_a is two inverters in parallel; route_b is a differential pair on a 2 mA tail with
-# current-source loads, its outputs a mirrored pair; route_c has nets scrambled at random
-# with a fixed seed, which gives a constraint chain four deep
+# route_a is two inverters in parallel. route_b is a differential pair on a 2 mA tail with
+# current-source loads, its outputs a mirrored pair and its bodies on their own nets, so that
+# only the tail, vdd and the outputs carry current. route_c has nets scrambled with a fixed
+# seed, which gives a constraint chain seven deep, and a 2 mA net on its own pair of units.
 ROUTES = {
     "route_a": {
-        "units": {"bottom": [("nmos_a", False)] * 2, "top": [("pmos_a", False)] * 2},
+        "cells": {"n": MOS_UNITS["nmos_a"], "p": MOS_UNITS["pmos_a"]},
+        "units": {"bottom": [("n", False)] * 2, "top": [("p", False)] * 2},
         "layers": ("met1", "met2"),
         "nets": {"in": every("bottom", 2, "g") + every("top", 2, "g"),
                  "out": every("bottom", 2, "d") + every("top", 2, "d"),
@@ -103,24 +113,34 @@ ROUTES = {
                  "vdd": every("top", 2, "s") + every("top", 2, "b")},
     },
     "route_b": {
-        "units": {"bottom": [("nmos_c", False), ("nmos_c", False), ("nmos_c", True)],
-                  "top": [("pmos_c", False), ("pmos_c", True)]},
+        "cells": {"pair": MOS_UNITS["nmos_c"], "tail": MOS_UNITS["nmos_c"],
+                  "load": unit(device="pfet_01v8", w=4.0, l=1.0, fingers=8, dummies=2)},
+        "units": {"bottom": [("pair", False), ("tail", False), ("pair", True)],
+                  "top": [("load", False), ("load", True)]},
         "layers": ("met1", "met2"),
         "nets": {"outp": [("bottom", 0, "d"), ("top", 0, "d")],
                  "outn": [("bottom", 2, "d"), ("top", 1, "d")],
                  "tail": [("bottom", 0, "s"), ("bottom", 2, "s"), ("bottom", 1, "d")],
-                 "vss": every("bottom", 3, "b") + [("bottom", 1, "s")],
-                 "vdd": every("top", 2, "s") + every("top", 2, "b"),
-                 "pbias": every("top", 2, "g")},
+                 "vdd": every("top", 2, "s"),
+                 "pbias": every("top", 2, "g"),
+                 "sub": every("bottom", 3, "b"),
+                 "nwell": every("top", 2, "b")},
         "pairs": [("outp", "outn")],
-        "currents": {"tail": 2.0, "vss": 2.0, "vdd": 2.0, "outp": 1.0, "outn": 1.0},
-        "labels": {("bottom", 0, "g"): "inp", ("bottom", 2, "g"): "inn", ("bottom", 1, "g"): "nbias"},
+        "currents": {"tail": 2.0, "vdd": 2.0, "outp": 1.0, "outn": 1.0},
+        "labels": {("bottom", 0, "g"): "inp", ("bottom", 2, "g"): "inn", ("bottom", 1, "g"): "nbias",
+                   ("bottom", 1, "s"): "vss"},
     },
     "route_c": {
-        "units": {"bottom": [("nmos_b", False)] * 4, "top": [("pmos_b", False)] * 4},
+        "cells": {"n": MOS_UNITS["nmos_b"], "p": MOS_UNITS["pmos_b"],
+                  "sink": unit(device="nfet_01v8", w=2.0, l=0.5, fingers=12, dummies=1),
+                  "source": unit(device="pfet_01v8", w=3.0, l=0.5, fingers=12, dummies=1)},
+        "units": {"bottom": [("n", False)] * 4 + [("sink", False)], "top": [("p", False)] * 4 + [("source", False)]},
         "layers": ("met2", "met3"),
-        "nets": scrambled_nets(61),
-        "currents": {"vdd": 2.0},
+        "nets": with_ports(scrambled_nets(101), vss=[("bottom", 4, "b")],
+                           drive=[("bottom", 4, "d"), ("top", 4, "d")]),
+        "currents": {"drive": 2.0},
+        "labels": {("bottom", 4, "g"): "sink_g", ("bottom", 4, "s"): "sink_s",
+                   ("top", 4, "g"): "source_g", ("top", 4, "s"): "source_s", ("top", 4, "b"): "source_b"},
     },
 }
 
@@ -159,12 +179,7 @@ def build(name):
         return mim_array(layout, name, **ARRAYS[name])
     if name in ROUTES:
         entry = dict(ROUTES[name])
-        built = {}
-        rows = {}
-        for row, units in entry.pop("units").items():
-            for unit, _ in units:
-                if unit not in built:
-                    built[unit] = mos_unit(layout, f"{name}_{unit}", **MOS_UNITS[unit])
-            rows[row] = [(built[unit], mirrored) for unit, mirrored in units]
+        cells = {key: mos_unit(layout, f"{name}_{key}", **params) for key, params in entry.pop("cells").items()}
+        rows = {row: [(cells[key], mirrored) for key, mirrored in units] for row, units in entry.pop("units").items()}
         return routed_rows(layout, name, rows, layers_pair=entry.pop("layers"), **entry)
     raise ValueError(f"cell = {name!r} is not in the catalogue")

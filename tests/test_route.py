@@ -11,7 +11,7 @@ import pytest
 from kulmo.catalogue import MOS_UNITS, ROUTES, build, new_layout
 from kulmo.primitives.base import Canvas
 from kulmo.primitives.mos import mos_unit
-from kulmo.primitives.rows import routed_rows
+from kulmo.primitives.rows import routed_rows, stub_widths
 from kulmo.route import lef, plan, route
 from kulmo.route.channel import branch_widths
 from kulmo.sky130 import layers
@@ -221,8 +221,8 @@ def test_catalogue_tracks_cover_density_and_depth(name):
     assert len(channel.tracks) >= max(channel.density, channel.depth)
 
 
-def test_catalogue_scrambled_channel_is_four_deep():
-    assert build("route_c").channel.depth == 4
+def test_catalogue_scrambled_channel_is_seven_deep():
+    assert build("route_c").channel.depth == 7
 
 
 # mirrored pairs
@@ -562,7 +562,7 @@ def test_catalogue_nets_are_connected(name):
     built = build(name)
     extraction = Extraction(built.cell)
     scratch = new_layout()
-    units = {unit: mos_unit(scratch, unit, **MOS_UNITS[unit]) for row in entry["units"].values() for unit, _ in row}
+    units = {key: mos_unit(scratch, key, **params) for key, params in entry["cells"].items()}
 
     # every unit port, open or routed
     ports = {}
@@ -583,13 +583,7 @@ def test_catalogue_nets_are_connected(name):
     assert not {ports[key] for key in ports if key not in routed} & set(clusters.values())
 
 
-LANDING_MISS = pytest.mark.xfail(strict=True, reason=(
-    "listed miss: each stub lands on its port through one row of via1, 7 cuts on a 2 mA net and 3 on a 1 mA net, "
-    "where the current needs 25 and 13 as the channel junctions have"))
-
-
-@pytest.mark.parametrize("name", ["route_a", pytest.param("route_b", marks=LANDING_MISS),
-                                  pytest.param("route_c", marks=LANDING_MISS)])
+@pytest.mark.parametrize("name", ROUTES)
 def test_stub_landings_hold_the_cuts_of_their_current(name):
     built = build(name)
     channel = built.channel
@@ -607,6 +601,21 @@ def test_stub_landings_hold_the_cuts_of_their_current(name):
 
 
 # routed rows
+
+@pytest.mark.parametrize("current, cuts, width", [(2.0, 25, 8000), (1.0, 13, 4160), (0.0, 1, 320)])
+def test_stub_is_as_wide_as_its_landing_row(technology, current, cuts, width):
+    # one row of via1, 0.15 um cuts at 0.17 um spacing with 0.085 um of met1 and met2 at each end
+    assert (math.ceil(current / (DENSITY["via"] * DERATE)) if current else 1) == cuts
+    assert round((cuts * 0.15 + (cuts - 1) * 0.17 + 2 * 0.085) * 1000) == width
+    nets = {"tail": [("bottom", 0, "s"), ("bottom", 1, "s")]}
+    assert stub_widths(nets, [], {"tail": current}, ("met1", "met2"), technology) == {"tail": width}
+
+
+@pytest.mark.parametrize("currents", [{"outp": 1.0, "outn": 2.0}, {"outp": 2.0, "outn": 1.0}])
+def test_pair_stubs_take_the_larger_landing(technology, currents):
+    nets = {"outp": [], "outn": []}
+    assert stub_widths(nets, [("outp", "outn")], currents, ("met2", "met3"), technology) == {"outp": 8000, "outn": 8000}
+
 
 def inverter_rows(layout):
     nmos = mos_unit(layout, "nmos", **MOS_UNITS["nmos_a"])

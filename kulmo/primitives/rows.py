@@ -4,7 +4,7 @@ import klayout.db as kdb
 
 from kulmo.primitives.base import GRID_NM, Canvas, snap_down, to_nm, wrap
 from kulmo.route import draw, lef
-from kulmo.route.channel import branch_widths, clearance, layer_pair, plan
+from kulmo.route.channel import branch_widths, clearance, cut_count, layer_pair, plan
 from kulmo.sky130 import layers
 from kulmo.sky130.rules import DBU, nm, um
 
@@ -159,6 +159,20 @@ def check_pairs(pairs, nets):
     return [tuple(pair) for pair in pairs]
 
 
+def stub_widths(nets, pairs, currents, layers_pair, technology):
+    """Each net's stub, as wide as its branch or as the row of via1 that its current needs on a port."""
+    flowing = {net: currents.get(net, 0.0) for net in nets}
+    widths = branch_widths(flowing, layers_pair, pairs, technology)
+    for first, second in pairs:
+        flowing[first] = flowing[second] = max(flowing[first], flowing[second])
+    via = technology.cuts[technology.between["met1", "met2"]]
+    for net in nets:
+        count = cut_count(via, flowing[net])
+        row = count * nm("via.1a") + (count - 1) * nm("via.2") + 2 * LANDING_END
+        widths[net] = max(widths[net], row)
+    return widths
+
+
 def place_stubs(layout, rows, spots, taken, widths, branch):
     """(row, unit index, port, net, centre x, width, landing) of every stub, the top row not yet lifted."""
     stubs = []
@@ -212,7 +226,8 @@ def routed_rows(layout, name, rows, nets, layers_pair=("met1", "met2"), pairs=()
     rows maps "bottom" and "top" to lists of (built unit, mirrored). nets maps each net to its
     (row, unit index, port) connections, pairs lists nets routed as mirror images about the
     cell's centre line, and currents gives mA by net. Each connected port is reached by a met2
-    stub from the channel edge with one row of via1 on the port. Every port left unconnected
+    stub from the channel edge with one row of via1 on the port, the stub as wide as the net's
+    branch or as the row of via1 that its current needs. Every port left unconnected
     becomes a pin of the cell, named by labels (keyed like a connection) or else after its
     unit (b0_d is port d of the first bottom unit).
     """
@@ -228,7 +243,7 @@ def routed_rows(layout, name, rows, nets, layers_pair=("met1", "met2"), pairs=()
     names = port_names(rows, nets, taken, labels or {})
 
     # stubs, then the channel from the top of the bottom row
-    widths = branch_widths({net: (currents or {}).get(net, 0.0) for net in nets}, layers_pair, pairs, technology)
+    widths = stub_widths(nets, pairs, currents or {}, layers_pair, technology)
     spots, width = placements(rows, spacing)
     stubs = place_stubs(layout, rows, spots, taken, widths, branch)
     base = max((spots["bottom"][index] * unit.cell.bbox()).top for index, (unit, _) in enumerate(rows["bottom"]))

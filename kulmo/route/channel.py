@@ -120,6 +120,13 @@ def junction_cuts(cut, across, along):
     return count_x * count_y
 
 
+def check_current(name, current):
+    if (isinstance(current, bool) or not isinstance(current, (int, float)) or not math.isfinite(current)
+            or current < 0):
+        raise ValueError(f"currents: {name} = {current!r} is not a current of 0 mA or more")
+    return float(current)
+
+
 def layer_pair(layers, technology):
     """Trunk and branch metals of a layer pair, and the cut between them."""
     if not isinstance(layers, (tuple, list)) or len(layers) != 2:
@@ -170,10 +177,7 @@ def check_inputs(pins, left, right, layers, pairs, currents, technology):
     for name, current in currents.items():
         if name not in nets:
             raise ValueError(f"currents: net {name!r} has no pin")
-        if (isinstance(current, bool) or not isinstance(current, (int, float)) or not math.isfinite(current)
-                or current < 0):
-            raise ValueError(f"currents: {name} = {current!r} is not a current of 0 mA or more")
-        nets[name].current = float(current)
+        nets[name].current = check_current(name, current)
 
     checked = []
     paired = set()
@@ -213,7 +217,7 @@ def size_nets(nets, pairs, trunk, branch, cut):
 def branch_widths(currents, layers, pairs, technology):
     """Branch width in nm of each named net, for a caller that lays out pins before routing."""
     trunk, branch, cut = layer_pair(layers, technology)
-    nets = {name: Net(name, [], float(current)) for name, current in currents.items()}
+    nets = {name: Net(name, [], check_current(name, current)) for name, current in currents.items()}
     for pair in pairs:
         if any(name not in nets for name in pair):
             raise ValueError(f"pair {pair!r} names a net that has no current given")
