@@ -89,10 +89,10 @@ current over the derated limit (rounded up to 10 nm, so that a wire centred on
 a grid point keeps its edges on the grid) and the pad of one cut. The cuts of a
 junction keep the larger of their two enclosures from every edge of the
 junction, and a junction that holds fewer cuts than the current needs makes
-the trunk wider by one cut pitch at a time. The 2 mA vdd of route_c is 2.53 µm
-wide on met2 and 1.05 µm on met3 by its current, and its met3 trunk grows to
-1.45 µm, because a junction of 2.53 µm by 1.05 µm holds 12 via2 and 15 are
-needed. Its junctions hold 18.
+the trunk wider by one cut pitch at a time. The 2 mA net drive of route_c is
+2.53 µm wide on met2 and 1.05 µm on met3 by its current, and its met3 trunk
+grows to 1.45 µm, because a junction of 2.53 µm by 1.05 µm holds 12 via2 and
+15 are needed. Its one junction, where its two pins face each other, holds 21.
 
 Routed unit rows
 ----------------
@@ -102,12 +102,15 @@ the left and a top row turned upside down, centred over it, so that both rows
 face the channel with their gates. A unit may be mirrored about its own centre
 line, and the units of a mirrored pair's two sides are mirrored so that their
 stubs are too. Each connected port is reached by a met2 stub from the channel
-edge, with one row of via1 on the port's met1. The stubs of a unit are placed
-on the unit as drawn, in the first order from the left in which every stub
-lies over its own port and keeps its branch spacing from the next, and a unit
-too narrow for its stubs is refused. Ports left open become pins of the cell.
-The netlist is written from the units' netlists and the requested nets, never
-from the drawn routes, so LVS shows that the router made exactly the
+edge, which lands on the port's met1 with one row of via1. The port is one
+via1 high, so the row holds as many cuts as the net's current needs at
+0.0819 mA a cut, and the stub is as wide as that row or as the net's branch,
+whichever is wider (8.0 µm for 2 mA, 4.16 µm for 1 mA). The stubs of a unit are
+placed on the unit as drawn, in the first order from the left in which every
+stub lies over its own port and keeps its branch spacing from the next, and a
+unit too narrow for its stubs is refused. Ports left open become pins of the
+cell. The netlist is written from the units' netlists and the requested nets,
+never from the drawn routes, so LVS shows that the router made exactly the
 connections asked for.
 
 The nfet bodies of all units meet in the substrate, so they must all be on one
@@ -117,16 +120,39 @@ would cross, are refused, and so is a unit spacing under nwell.2a.
 Catalogue cells
 ---------------
 
-The three cells were built at commit a1e1284 and pass drc, lvs and pex in
-``signoff run signoff/primitives.toml`` (run of that commit, SIGNOFF PASS).
+The three cells were built at commit a199686, whose ``signoff run
+signoff/primitives.toml`` passed drc, lvs and pex for all of them and ended in
+SIGNOFF PASS. The areas are those that signoff reports.
 
-======== ============= ======== ================ ====== ======= ===== ==========
-Cell     Layers        Nets     Size             Tracks Density Depth Channel
-======== ============= ======== ================ ====== ======= ===== ==========
-route_a  met1, met2    4        6.01 × 8.205 µm  4      4       3     2.26 µm
-route_b  met1, met2    6        50.24 × 23.885 µm 5     5       2     10.94 µm
-route_c  met2, met3    14       25.13 × 14.58 µm 6      6       4     5.60 µm
-======== ============= ======== ================ ====== ======= ===== ==========
+======== ============ ===== ================== ======== ====== ======= ===== ========
+Cell     Layers       Nets  Size               Area     Tracks Density Depth Channel
+======== ============ ===== ================== ======== ====== ======= ===== ========
+route_a  met1, met2   4     6.01 × 8.205 µm    49.3 µm² 4      4       3     2.26 µm
+route_b  met1, met2   7     50.24 × 22.135 µm  1112 µm² 6      6       2     9.19 µm
+route_c  met2, met3   15    37.97 × 15.92 µm   604 µm²  8      8       7     6.94 µm
+======== ============ ===== ================== ======== ====== ======= ===== ========
+
+route_a is two inverters in parallel. route_b is a differential pair of
+nfet_01v8 units (8 × 5 µm / 1 µm) on a tail of the same size, with pfet_01v8
+loads (8 × 4 µm / 1 µm) on a common bias. Its outputs outp and outn are a
+mirrored pair at 1 mA each, and the tail and vdd carry 2 mA. The bodies are on
+their own nets, sub and nwell, so that their stubs are not sized for a current
+that they do not carry. route_c has 14 nets over four nmos_b and four pmos_b
+units, drawn once by shuffling the open ports with a fixed seed (101), which
+gives a vertical-constraint chain seven deep, and the 2 mA net drive between a
+fifth pair of units.
+
+========= ====== ============= ============ =======
+Net       mA     Branch (met2) Trunk        Cuts
+========= ====== ============= ============ =======
+outp      1      1.27 µm       1.91 µm met1 13
+tail      2      2.53 µm       2.53 µm met1 25
+vdd       2      2.53 µm       2.53 µm met1 25
+drive     2      2.53 µm       1.45 µm met3 15
+========= ====== ============= ============ =======
+
+The outputs' met1 trunks grow from 1.27 µm to 1.91 µm, because a junction of
+1.27 µm by 1.27 µm holds 9 via and 13 are needed.
 
 Benchmark
 ---------
@@ -134,14 +160,22 @@ Benchmark
 ``python3 -m kulmo.route.benchmark`` routes random channels on met2 and met3
 with fixed seeds. Each net has two to four pins, two pins share a column and
 the net of lower random rank takes the top one, so the constraint graph has no
-cycle. The time includes planning and drawing.
+cycle. The time includes planning and drawing. The figures below are from a
+run at commit a199686 on one core of the development machine.
+
+===== ==== ===== ====== ====== ======= =====
+Nets  Seed Pins  Time   Tracks Density Depth
+===== ==== ===== ====== ====== ======= =====
+50    1    162   0.02 s 38     38      7
+200   2    588   0.06 s 142    141     8
+800   3    2342  0.32 s 546    540     8
+===== ==== ===== ====== ====== ======= =====
 
 Limits
 ------
 
-The stubs of ``routed_rows`` land on a unit's met1 bus with one row of via1,
-and neither that row nor the units' own buses are sized for the current, so
-the current-density rule holds in the channel and the stubs but not in the
-landings or inside the units. A net has one trunk and no doglegs, so a cyclic
-constraint is refused rather than routed. A mirrored pair holds the whole
-track between its two nets.
+The units' own met1 buses are drawn by the MOS unit generator and are not
+sized for current, so the current-density rule holds in the channel, the
+stubs and the landings but not inside the units. A net has one trunk and no
+doglegs, so a cyclic constraint is refused rather than routed. A mirrored pair
+holds the whole track between its two nets.

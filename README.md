@@ -76,8 +76,8 @@ A MIM unit-capacitor array places cap_mim_m3_1 units of groups A, B, ... on a co
 | caparray_a, caparray_b, caparray_c | MIM arrays of 2 groups of 4 units of 10 × 10 µm, 4 groups of 8 units of 7.75 × 7.75 µm, and 8 groups of 6 units of 9 × 9 µm (one channel quad of the front end, about 1 pF a group) |
 | caparray_d, caparray_e | MIM arrays of groups of 1, 2, 4 and 8 units of 5 × 5 µm (binary-weighted) and of groups of 2 and 6 units of 8 × 8 µm |
 | route_a | two nmos_a and two pmos_a units wired as two inverters in parallel, 4 nets on met1 and met2 |
-| route_b | a differential pair of nmos_c units on an nmos_c tail with pmos_c loads, 6 nets on met1 and met2, the outputs a mirrored pair, 2 mA in the tail, vss and vdd and 1 mA in each output |
-| route_c | four nmos_b and four pmos_b units with 14 nets on met2 and met3, vdd at 2 mA and the other nets drawn at random with a fixed seed, which gives a vertical-constraint chain four deep |
+| route_b | a differential pair of nmos_c units on an nmos_c tail with 8 × 4 µm / 1 µm pfet_01v8 loads, 7 nets on met1 and met2, the outputs a mirrored pair at 1 mA each, 2 mA in the tail and vdd |
+| route_c | four nmos_b and four pmos_b units with 14 nets on met2 and met3 drawn at random with a fixed seed, which gives a vertical-constraint chain seven deep, and a 2 mA net between a fifth pair of units |
 
 Sizes are fingers × width per finger / length. Units of 1 and 2 dummies a side are both among them, and pair_c, pair_f and mirror_c have 2 dummies at each row end.
 
