@@ -676,3 +676,29 @@ def test_open_port_named_like_a_net_is_refused(layout):
     nets = {**INVERTERS, "in": [("top", 0, "g"), ("top", 1, "g")], "b0_g": [("bottom", 1, "g"), ("top", 1, "d")]}
     nets["out"] = [("bottom", 0, "d"), ("bottom", 1, "d"), ("top", 0, "d")]
     rows_refused(layout, inverter_rows(layout), nets, "would be named b0_g")
+
+
+@pytest.mark.parametrize("nets, labels, text", [
+    ({"out": [("bottom", 0, "d"), ("top", 0, "d")], "OUT": [("bottom", 1, "d"), ("top", 1, "d")]}, None,
+     "differ only in case"),
+    ({"in": [("bottom", 0, "g"), ("top", 0, "g")]}, {("bottom", 1, "g"): "IN"}, "would be named IN"),
+])
+def test_names_that_differ_only_in_case_are_refused(layout, nets, labels, text):
+    rows = {"bottom": [(mos_unit(layout, "nmos", **MOS_UNITS["nmos_a"]), False)] * 2,
+            "top": [(mos_unit(layout, "nmos_top", **MOS_UNITS["nmos_a"]), False)] * 2}
+    nets = {**nets, "vss": [("bottom", 0, "b"), ("bottom", 1, "b"), ("top", 0, "b"), ("top", 1, "b")]}
+    with pytest.raises(ValueError, match=text):
+        routed_rows(layout, "rows", rows, nets, labels=labels)
+    assert layout.cell("rows") is None
+
+
+@pytest.mark.parametrize("layers_pair", PAIRS)
+def test_rows_keep_nwell_spacing_across_a_low_channel(layout, layers_pair):
+    # a pfet wide enough for a second tap row has nwell up to its edge, and one track is under 1.27 um
+    unit = mos_unit(layout, "pfet", "pfet_01v8", 14.175, 0.15, 1, 0)
+    built = routed_rows(layout, "rows", {"bottom": [(unit, False)], "top": [(unit, False)]},
+                        {"out": [("bottom", 0, "d"), ("top", 0, "d")]}, layers_pair)
+    assert built.channel.height < 1270
+    nwell = kdb.Region(built.cell.begin_shapes_rec(layout.layer(*layers.NWELL)))
+    assert nwell.space_check(1270).is_empty()
+    assert nwell.merged().count() == 2

@@ -113,7 +113,13 @@ def port_names(rows, nets, taken, labels):
         if key in taken or not any(key == (row, index, pin) for row in ROWS
                                    for index, (unit, _) in enumerate(rows[row]) for pin in unit.pins):
             raise ValueError(f"labels: {key!r} is not an open port of a unit in the rows")
-    names, owners = {}, {net: "a routed net" for net in nets}
+    # LVS takes names without case, so owners are keyed in lower case
+    names, owners = {}, {}
+    for net in nets:
+        if net.lower() in owners:
+            raise ValueError(f"nets {owners[net.lower()]} and {net} differ only in case")
+        owners[net.lower()] = net
+    owners = {key: f"the routed net {net}" for key, net in owners.items()}
     for row in ROWS:
         for index, (unit, _) in enumerate(rows[row]):
             for pin in unit.pins:
@@ -124,9 +130,10 @@ def port_names(rows, nets, taken, labels):
                 name = labels.get(key, f"{row[0]}{index}_{pin}")
                 if not isinstance(name, str) or not name:
                     raise ValueError(f"labels: {key!r} = {name!r} is not a name")
-                if name in owners:
-                    raise ValueError(f"open port {key!r} would be named {name}, which is already {owners[name]}")
-                owners[name] = f"the name of open port {key!r}"
+                if name.lower() in owners:
+                    raise ValueError(f"open port {key!r} would be named {name}, which is already "
+                                     f"{owners[name.lower()]} (LVS takes names without case)")
+                owners[name.lower()] = f"the name of open port {key!r}"
                 names[key] = name
     return names
 
@@ -201,13 +208,13 @@ def place_stubs(layout, rows, spots, taken, widths, branch):
     return stubs
 
 
-def draw_stubs(canvas, stubs, base, lift):
-    """Each stub from its landing to the channel edge, the first of each net labelled with the net."""
+def draw_stubs(canvas, stubs, base, top, lift):
+    """Each stub from its landing to the channel edge (base or top), the first of each net labelled with the net."""
     labelled = set()
     for row, _, _, net, centre, size, pad in stubs:
         if row == "top":
             pad = pad.moved(kdb.Vector(0, lift))
-            stub = kdb.Box(centre - size // 2, lift, centre + size // 2, pad.top)
+            stub = kdb.Box(centre - size // 2, top, centre + size // 2, pad.top)
         else:
             stub = kdb.Box(centre - size // 2, pad.bottom, centre + size // 2, base)
         canvas.rect(layers.MET1, pad.left, pad.bottom, pad.right, pad.top)
@@ -251,7 +258,8 @@ def routed_rows(layout, name, rows, nets, layers_pair=("met1", "met2"), pairs=()
     axis = width // 2 * DBU
     channel = plan(pins, 0, width * DBU, layers_pair, [(first, second, axis) for first, second in pairs],
                    currents, technology)
-    lift = base + channel.height
+    # the rows keep the unit spacing across a low channel, because both may hold nwell up to their edges
+    lift = base + max(channel.height, spacing)
     spots["top"] = [kdb.Trans(0, lift) * trans for trans in spots["top"]]
 
     canvas = Canvas(layout, name)
@@ -259,7 +267,7 @@ def routed_rows(layout, name, rows, nets, layers_pair=("met1", "met2"), pairs=()
     for row in ROWS:
         for index, (unit, _) in enumerate(rows[row]):
             canvas.cell.insert(kdb.CellInstArray(unit.cell.cell_index(), spots[row][index]))
-    draw_stubs(canvas, stubs, base, lift)
+    draw_stubs(canvas, stubs, base, base + channel.height, lift)
 
     # ports left open become pins of the cell
     for (row, index, pin), net in names.items():
