@@ -119,7 +119,7 @@ def port_names(rows, nets, taken, labels):
         if net.lower() in owners:
             raise ValueError(f"nets {owners[net.lower()]} and {net} differ only in case")
         owners[net.lower()] = net
-    owners = {key: f"the routed net {net}" for key, net in owners.items()}
+    owners = {key: "a routed net" for key in owners}
     for row in ROWS:
         for index, (unit, _) in enumerate(rows[row]):
             for pin in unit.pins:
@@ -132,7 +132,7 @@ def port_names(rows, nets, taken, labels):
                     raise ValueError(f"labels: {key!r} = {name!r} is not a name")
                 if name.lower() in owners:
                     raise ValueError(f"open port {key!r} would be named {name}, which is already "
-                                     f"{owners[name.lower()]} (LVS takes names without case)")
+                                     f"{owners[name.lower()]}, as LVS takes names without case")
                 owners[name.lower()] = f"the name of open port {key!r}"
                 names[key] = name
     return names
