@@ -114,10 +114,11 @@ def cut_count(cut, current):
     return max(1, math.ceil(current / cut.current - 1e-9)) if current else 1
 
 
-def junction_cuts(cut, across, along):
-    count_x, _ = fit(across - 2 * cut.margin, cut.size, cut.space)
-    count_y, _ = fit(along - 2 * cut.margin, cut.size, cut.space)
-    return count_x * count_y
+def junction_array(cut, box):
+    """The cuts of a junction box, each the cut's margin inside it."""
+    count_x, offset_x = fit(box.width() - 2 * cut.margin, cut.size, cut.space)
+    count_y, offset_y = fit(box.height() - 2 * cut.margin, cut.size, cut.space)
+    return Array(box.left + cut.margin + offset_x, box.bottom + cut.margin + offset_y, count_x, count_y)
 
 
 def check_current(name, current):
@@ -204,7 +205,10 @@ def size_nets(nets, pairs, trunk, branch, cut):
         net.trunk_width = wire_width(trunk, net.current, cut.pad)
         net.cuts = cut_count(cut, net.current)
         # a junction short of cuts grows the trunk by whole cut pitches
-        while junction_cuts(cut, net.branch_width, net.trunk_width) < net.cuts:
+        while True:
+            array = junction_array(cut, kdb.Box(0, 0, net.branch_width, net.trunk_width))
+            if array.count_x * array.count_y >= net.cuts:
+                break
             net.trunk_width += cut.size + cut.space
     for first, second, _ in pairs:
         a, b = nets[first], nets[second]
@@ -251,8 +255,8 @@ def check_pins(nets, left, right, branch):
                                  f"on the {edge} edge are closer than {branch.name} spacing allows")
 
 
-def extend_trunks(nets, trunk):
-    """Each trunk over its outermost branches, lengthened to the layer's minimum area."""
+def extend_trunks(nets, trunk, left, right):
+    """Each trunk over its outermost branches, lengthened to the layer's minimum area inside the channel."""
     area = round(trunk.area / DBU**2)
     for net in nets.values():
         half = net.branch_width // 2
@@ -263,6 +267,9 @@ def extend_trunks(nets, trunk):
             grow = snap_up(-(-short // 2))
             net.left -= grow
             net.right += grow
+        if net.left < left or net.right > right:
+            raise ValueError(f"net {net.name}: its trunk, lengthened to the {trunk.name} area rule, runs from "
+                             f"{net.left * DBU:g} to {net.right * DBU:g} um, outside the channel")
 
 
 def check_pairs(nets, pairs, trunk):
@@ -447,23 +454,17 @@ def shapes(net, height, branch, cut):
             merged.append([low, high])
     junctions = [kdb.Box(low, net.bottom, high, net.top) for low, high in merged]
     net.fills = [box for box in junctions if box.width() > net.branch_width]
-    net.arrays = []
-    for box in junctions:
-        count_x, offset_x = fit(box.width() - 2 * cut.margin, cut.size, cut.space)
-        count_y, offset_y = fit(box.height() - 2 * cut.margin, cut.size, cut.space)
-        net.arrays.append(Array(box.left + cut.margin + offset_x, box.bottom + cut.margin + offset_y,
-                                count_x, count_y))
+    net.arrays = [junction_array(cut, box) for box in junctions]
 
 
-def mirror_shapes(source, target, axis):
+def mirror_shapes(source, target, axis, cut):
     """target's shapes as source's reflected about x = axis."""
-    axis2 = 2 * axis
-    flip = kdb.Trans(kdb.Trans.M90, axis2, 0)
+    flip = kdb.Trans(kdb.Trans.M90, 2 * axis, 0)
     target.trunk = source.trunk.transformed(flip)
     target.branches = sorted((box.transformed(flip) for box in source.branches), key=lambda box: box.left)
     target.fills = [box.transformed(flip) for box in source.fills]
-    target.left, target.right = target.trunk.left, target.trunk.right
-    return axis2
+    target.arrays = sorted((array.reflected(2 * axis, cut.size, cut.size + cut.space) for array in source.arrays),
+                           key=lambda array: array.left)
 
 
 def plan(pins, left, right, layers, pairs, currents, technology):
@@ -472,7 +473,7 @@ def plan(pins, left, right, layers, pairs, currents, technology):
                                                                 technology)
     size_nets(nets, pairs, trunk, branch, cut)
     check_pins(nets, left, right, branch)
-    extend_trunks(nets, trunk)
+    extend_trunks(nets, trunk, left, right)
     check_pairs(nets, pairs, trunk)
     nodes, owner = build_nodes(nets, pairs, trunk)
     constrain(nets, owner, branch)
@@ -482,20 +483,12 @@ def plan(pins, left, right, layers, pairs, currents, technology):
     tracks = left_edge(nodes)
     height = place_tracks(tracks, trunk, branch)
 
-    pitch = cut.size + cut.space
     mirrored = {second: (first, axis) for first, second, axis in pairs}
     for net in nets.values():
         if net.name not in mirrored:
             shapes(net, height, branch, cut)
     for name, (first, axis) in mirrored.items():
-        source, target = nets[first], nets[name]
-        axis2 = mirror_shapes(source, target, axis)
-        target.arrays = sorted((array.reflected(axis2, cut.size, pitch) for array in source.arrays),
-                               key=lambda array: array.left)
-    for net in nets.values():
-        if net.left < left or net.right > right:
-            raise ValueError(f"net {net.name}: its trunk, lengthened to the {trunk.name} area rule, runs from "
-                             f"{net.left * DBU:g} to {net.right * DBU:g} um, outside the channel")
+        mirror_shapes(nets[first], nets[name], axis, cut)
     return Channel(left, right, height, trunk.name, branch.name, cut.name, nets,
                    [[net.name for node in track for net in node.nets] for track in tracks],
                    density(nodes), chain_depth(nodes), pairs)

@@ -75,10 +75,10 @@ def default_path():
     return Path(root) / LEF
 
 
-def to_dbu(path, number, value):
+def to_dbu(path, line, value):
     units = value / DBU
     if abs(units - round(units)) > 1e-6:
-        raise ValueError(f"{path}:{number}: {value} um is not a whole number of database units")
+        raise ValueError(f"{path}:{line}: {value} um is not a whole number of database units")
     return round(units)
 
 
