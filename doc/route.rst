@@ -113,9 +113,19 @@ cell. The netlist is written from the units' netlists and the requested nets,
 never from the drawn routes, so LVS shows that the router made exactly the
 connections asked for.
 
+The rows are kept at least the unit spacing apart, also across a channel
+lower than that, because a pfet with a second tap row has nwell up to its edge.
 The nfet bodies of all units meet in the substrate, so they must all be on one
 net. Units whose pins are not all met1 ports, or which hold met2 that the stubs
-would cross, are refused, and so is a unit spacing under nwell.2a.
+would cross, are refused, and so are a unit spacing under nwell.2a and names
+that differ only in case, which LVS takes as one.
+
+A random probe outside the repository (140 routed cells of random units, nets,
+currents and layer pairs, and 60 bare channels, fixed seeds) was judged by
+``signoff run --only drc,lvs,pex`` at commit 8470521. Every routed cell passed
+drc, lvs and pex, and every bare channel passed drc and pex. signoff does not
+run LVS on a cell without devices, so the bare channels were checked for opens
+and shorts with klayout.db's LayoutToNetlist instead, and all passed.
 
 Catalogue cells
 ---------------
