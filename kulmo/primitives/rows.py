@@ -23,22 +23,21 @@ def placements(rows, gap):
     upside down so that its units face the channel. Both rows are kept whole 10 nm steps wide,
     so that their common centre line lies on the grid.
     """
-    spots, widths = {}, {}
+    flips, spots, widths = {}, {}, {}
     for row in ROWS:
-        boxes = [unit.cell.bbox().transformed(kdb.Trans(FLIPS[mirrored, row == "top"]))
-                 for unit, mirrored in rows[row]]
-        total = sum(box.width() for box in boxes) + gap * (len(boxes) - 1)
+        flips[row] = [kdb.Trans(FLIPS[mirrored, row == "top"]) for _, mirrored in rows[row]]
+        total = sum(unit.cell.bbox().transformed(flip).width() for (unit, _), flip in zip(rows[row], flips[row]))
+        total += gap * (len(rows[row]) - 1)
         widths[row] = total + total % (2 * GRID_NM)
     width = max(widths.values())
     for row in ROWS:
         x = (width - widths[row]) // 2
         spots[row] = []
-        for index, (unit, mirrored) in enumerate(rows[row]):
-            base = kdb.Trans(FLIPS[mirrored, row == "top"])
-            box = unit.cell.bbox().transformed(base)
+        for index, ((unit, _), flip) in enumerate(zip(rows[row], flips[row])):
+            box = unit.cell.bbox().transformed(flip)
             if index == len(rows[row]) - 1:
                 x = (width + widths[row]) // 2 - box.width()
-            spots[row].append(kdb.Trans(x - box.left, -box.bottom) * base)
+            spots[row].append(kdb.Trans(x - box.left, -box.bottom) * flip)
             x += box.width() + gap
     return spots, width
 
@@ -254,9 +253,9 @@ def routed_rows(layout, name, rows, nets, layers_pair=("met1", "met2"), pairs=()
     spots, width = placements(rows, spacing)
     stubs = place_stubs(layout, rows, spots, taken, widths, branch)
     base = max((spots["bottom"][index] * unit.cell.bbox()).top for index, (unit, _) in enumerate(rows["bottom"]))
-    pins = [(net, centre * DBU, row) for row, _, _, net, centre, _, _ in stubs]
+    edge_pins = [(net, centre * DBU, row) for row, _, _, net, centre, _, _ in stubs]
     axis = width // 2 * DBU
-    channel = plan(pins, 0, width * DBU, layers_pair, [(first, second, axis) for first, second in pairs],
+    channel = plan(edge_pins, 0, width * DBU, layers_pair, [(first, second, axis) for first, second in pairs],
                    currents, technology)
     # the rows keep the unit spacing across a low channel, because both may hold nwell up to their edges
     lift = base + max(channel.height, spacing)
@@ -275,10 +274,8 @@ def routed_rows(layout, name, rows, nets, layers_pair=("met1", "met2"), pairs=()
             unit = rows[row][index][0]
             canvas.port(net, unit.ports[pin].layer, unit.ports[pin].box.transformed(spots[row][index]))
 
-    units = []
-    for unit, _ in rows["bottom"] + rows["top"]:
-        if unit not in units:
-            units.append(unit)
+    # wrap writes each unit's subcircuit once
+    units = [unit for unit, _ in rows["bottom"] + rows["top"]]
     instances = [(unit.name, [names[row, index, pin] for pin in unit.pins])
                  for row in ROWS for index, (unit, _) in enumerate(rows[row])]
     pins = list(nets) + [net for net in names.values() if net not in nets]

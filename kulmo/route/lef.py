@@ -160,15 +160,12 @@ def read(path=None):
         elif head == "SPACING":
             current["space"] = to_dbu(path, line, number(path, line, words[1]))
         elif head == "SPACINGTABLE":
-            rows = []
-            if words[1:3] != ["PARALLELRUNLENGTH", "0"] or (len(words) - 3) % 3:
+            starts = range(3, len(words), 3)
+            if (words[1:3] != ["PARALLELRUNLENGTH", "0"] or (len(words) - 3) % 3
+                    or any(words[index] != "WIDTH" for index in starts)):
                 raise ValueError(f"{path}:{line}: spacing table '{' '.join(words)}' is not read here")
-            for index in range(3, len(words), 3):
-                if words[index] != "WIDTH":
-                    raise ValueError(f"{path}:{line}: spacing table '{' '.join(words)}' is not read here")
-                rows.append((to_dbu(path, line, number(path, line, words[index + 1])),
-                             to_dbu(path, line, number(path, line, words[index + 2]))))
-            current["spacing"] = rows
+            current["spacing"] = [(to_dbu(path, line, number(path, line, words[index + 1])),
+                                   to_dbu(path, line, number(path, line, words[index + 2]))) for index in starts]
         elif head == "AREA":
             current["area"] = number(path, line, words[1])
         elif head == "ENCLOSURE":
