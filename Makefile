@@ -1,10 +1,10 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps build signoff hand test pytest clean
+.PHONY: all deps build centroid signoff hand test pytest clean
 
 # signoff writes a configuration's table only once a bench of its specification has run
-all: deps build signoff hand
+all: deps build centroid signoff hand
 	@for config in $(CONFIGS); do \
 		table=build/signoff/$$(basename $$config .toml)/spec/table.md; echo; \
 		if [ -f $$table ]; then echo "$$table:"; cat $$table; \
@@ -16,6 +16,10 @@ deps:
 
 build:
 	$(PYTHON) -m kulmo.build build
+
+# every pair, mirror, MIM array and routed mirrored pair of the catalogue, read back from its GDS
+centroid: build
+	$(PYTHON) -m kulmo.check.matched build/gds
 
 # every configuration runs, then the pending list is printed and a failed run fails make
 signoff: build
@@ -35,7 +39,7 @@ hand: signoff
 pytest: deps
 	$(PYTHON) -m pytest -q
 
-test: deps pytest build signoff hand
+test: deps pytest build centroid signoff hand
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ import random
 import klayout.db as kdb
 
 from kulmo.primitives.centroid import mirror, pair
-from kulmo.primitives.mim import mim_array
+from kulmo.primitives.mim import mim_array, top_ports
 from kulmo.primitives.mos import mos_unit
 from kulmo.primitives.ring import guard_ring
 from kulmo.primitives.rows import routed_rows
@@ -143,6 +143,19 @@ ROUTES = {
                    ("top", 4, "g"): "source_g", ("top", 4, "s"): "source_s", ("top", 4, "b"): "source_b"},
     },
 }
+
+def matched():
+    """Each cell whose placement the centroid check reads back, with the check's arguments."""
+    for name in PAIRS:
+        yield name, ["--groups", "da", "db"]
+    for name in MIRRORS:
+        yield name, ["--groups", "ref", "out"]
+    for name, entry in ARRAYS.items():
+        yield name, ["--groups", *top_ports(len(entry["groups"]))]
+    for name, entry in ROUTES.items():
+        for pair in entry.get("pairs", []):
+            yield name, ["--mirror", *pair]
+
 
 CELLS = list(MOS_UNITS) + list(RINGS) + list(STITCHES) + list(PAIRS) + list(MIRRORS) + list(ARRAYS) + list(ROUTES)
 

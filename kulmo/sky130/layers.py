@@ -9,6 +9,8 @@ NPC = (95, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 LVTN = (125, 44)
+HVTP = (78, 44)
+HVI = (75, 20)
 
 LI = (67, 20)
 MCON = (67, 44)
@@ -19,7 +21,10 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
+VIA4 = (71, 44)
+MET5 = (72, 20)
 CAPM = (89, 44)
+CAP2M = (97, 44)
 
 # pin and text purposes of each routing layer
 PIN = {
@@ -28,6 +33,7 @@ PIN = {
     "met2": (69, 16),
     "met3": (70, 16),
     "met4": (71, 16),
+    "met5": (72, 16),
 }
 TEXT = {
     "li": (67, 5),
@@ -35,6 +41,7 @@ TEXT = {
     "met2": (69, 5),
     "met3": (70, 5),
     "met4": (71, 5),
+    "met5": (72, 5),
 }
 DRAWING = {
     "li": LI,
@@ -42,4 +49,5 @@ DRAWING = {
     "met2": MET2,
     "met3": MET3,
     "met4": MET4,
+    "met5": MET5,
 }

@@ -20,9 +20,10 @@ On a fresh machine, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, builds every layout and netlist from source into `build/`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`, compares pair_e's gate capacitance and caparray_a's group A with their hand calculations (`make hand`), then prints each configuration's specification table (`build/signoff/NAME/spec/table.md`, which signoff writes once a bench of the specification has run) |
+| `make` | installs the Python packages, builds every layout and netlist from source into `build/`, runs the centroid check on every matched cell (`make centroid`), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`, compares pair_e's gate capacitance and caparray_a's group A with their hand calculations (`make hand`), then prints each configuration's specification table (`build/signoff/NAME/spec/table.md`, which signoff writes once a bench of the specification has run) |
 | `make test` | the same with pytest first, which is what CI runs (`.ci/run`) |
 | `make build` | builds every layout and netlist from source into `build/gds` and `build/spice` only |
+| `python3 -m kulmo.check.centroid GDS CELL --groups NET ...` | reads a cell back from its GDS and checks that the named groups share a centroid within 5 nm and that every device has its partner, and with `--mirror P N` that two nets are mirror images (doc/check.rst) |
 | `python3 -m kulmo.route.benchmark` | routes random channels of 50, 200 and 800 nets with fixed seeds and prints the time, tracks, density and constraint depth of each |
 
 ## Primitives
@@ -57,6 +58,10 @@ A current mirror is the same row with the reference units (R) leaving at the top
 The channel router connects pins on the bottom and top edges of a channel with trunks along it on the horizontal layer of the pair (met1 or met3) and branches across it on met2, joined by via arrays. Tracks are assigned by the left-edge algorithm under the vertical constraint graph, without doglegs, so a cyclic constraint is refused with the names of its nets. A mirrored pair shares one track and is drawn as exact mirror images about its axis. Each net is as wide as its current needs under the kit's DC current-density limits read from the technology LEF and derated to 125 °C, and its via arrays hold enough cuts for the current. Routed unit rows place MOS units in a bottom row and an upside-down top row, run a met2 stub from each connected port to the channel edge and route the channel between them. doc/route.rst gives the design, the limits and the figures.
 
 A MIM unit-capacitor array places cap_mim_m3_1 units of groups A, B, ... on a common centroid over one met3 sheet, the common bottom plate, inside a ring of dummy units whose top plates are tied to it. The wiring of every group is drawn in proportion to its unit count, so that groups of unequal counts (binary-weighted or other ratios) keep their drawn shares with the wiring included. Each unit's top plate leaves on its own met4 track in the channel on its left, in the slot of its row, and runs up over every edge line above the array. Each group has one met3 segment on an edge line, whose length in channel pitches is in proportion to its unit count, with grounded fillers beside it and grounded shields between the lines. Grounded met4 shields run between all tracks, between the rows of units and under the slots whose tracks start higher up. By default the generator places the units in pairs that turn into each other under a half turn, with the small groups in the middle columns, and takes the grid with the smallest outline. A given pattern is used once each group is found centred. Two groups with odd unit counts, a unit under 1 µm (capm.1) and a dimension off the grid are refused. Ports ta, tb, ... on met4 and bot on met3. doc/mim.rst gives the design and the figures.
+
+## Checks
+
+Placement is invisible to DRC and LVS, so `kulmo.check.centroid` reads a cell back from its GDS, extracts its nfet_01v8, nfet_01v8_lvt, pfet_01v8 and cap_mim_m3_1 devices with klayout.db's LayoutToNetlist, and groups them by the labelled net of each side (drain for a pair or mirror, top plate for a capacitor group). The groups' area-weighted centroids must coincide within 5 nm, and every device must have a partner of its group and size at its image about the common centroid, mirrored in its own row for MOS devices and turned half a turn for a MIM array. Two nets given with `--mirror` must have mirror-image devices and metal. It exits with 1 on a miss and with 2 when it cannot check. `make centroid` runs it on every pair, mirror and MIM array of the catalogue and on route_b's outputs, and the planted fault centroid_swap is caught by it. doc/check.rst gives the rules and the figures.
 
 ## Signed-off cells
 
@@ -97,9 +102,9 @@ The caparray bench drives one group's top plate of each array with 1 V of AC at 
 
 | Folder | Contents |
 |---|---|
-| kulmo/ | the library: sky130/ (layers and rules), primitives/, route/ (the channel router and its benchmark), measure/ (bench post scripts and the hand calculation), templates/ (netlist templates), catalogue.py, build.py |
+| kulmo/ | the library: sky130/ (layers and rules), primitives/, route/ (the channel router and its benchmark), check/ (the centroid and symmetry check), measure/ (bench post scripts and the hand calculation), templates/ (netlist templates), catalogue.py, build.py |
 | benches/ | ngspice decks and the scripts that write the pair and caparray decks |
 | signoff/ | configurations, copies of the locked limits, pending |
-| doc/ | design review, the common-centroid pair and mirror, the MIM array, the channel router |
-| tests/ | pytest |
+| doc/ | design review, the common-centroid pair and mirror, the MIM array, the channel router, the centroid and symmetry check |
+| tests/ | pytest, the planted faults (faults/) and the synthetic layouts they draw (drawn.py) |
 | build/ | everything built, ignored by git |
