@@ -53,6 +53,13 @@ into each other under a half turn, which also cancels a gradient across the
 rows, so a group made only of capacitors is checked with the image turned half
 a turn about the common centroid. ``--partner`` sets either rule.
 
+The pair generator accepts any pattern whose A and B units share a centroid,
+and not every such pattern is symmetric. A pattern that only turns into itself
+(AB-BA, ABAB-BABA, AABB-BBAA) passes with ``--partner turn`` and misses every
+partner with the default rule. A single row such as ABBABAAB shares a centroid
+without either symmetry and fails both rules. Every pair in the catalogue is
+mirror symmetric in its rows and turns into itself too.
+
 The partner test uses the same 5 nm as the centroids, measured from the
 partner's centre to the image. One unit moved along the row of an ABBA-BAAB
 pair by 10 nm drags the axis 1.25 nm with it, so the unit and its partner miss
@@ -114,8 +121,8 @@ caparray_a to caparray_e       ``--groups ta tb ...``, one a group
 route_b                        ``--mirror outp outn``
 ============================== =============================
 
-In the run of ``python3 -m kulmo.check.matched build/gds`` on the layouts of
-commit 6f82c0e, which the check's commit leaves unchanged, all 15 runs pass.
+In the ``make centroid`` step of ``.ci/run`` on a clean clone of commit
+0795a91, all 15 runs pass.
 The worst centroid offset of every pair, mirror and array is 0.00 nm, every
 device has its partner, and the 32 devices of route_b's outputs have their
 images on the other output, with li, met1 and met2 mirror images.

@@ -7,10 +7,11 @@ from fractions import Fraction
 import klayout.db as kdb
 import pytest
 
-from kulmo.catalogue import ARRAYS, MIRRORS, PAIRS, ROUTES, build, matched
+from kulmo.catalogue import ARRAYS, MIRRORS, PAIRS, ROUTES, build, matched, new_layout
 from kulmo.check.centroid import Device, Refused, check, main, moments, partners
 from kulmo.check.matched import main as matched_main
 from kulmo.primitives import mim
+from kulmo.primitives.centroid import pair
 from kulmo.primitives.mos import FingerPlan
 from kulmo.sky130 import layers
 from tests.drawn import device_rows
@@ -152,6 +153,17 @@ def test_half_turn_and_mirror_partners(tmp_path):
     assert passes(gds, "rows", ["da", "db"], partner="turn")[0]
     ok, report = passes(gds, "rows", ["da", "db"])
     assert not ok and "mirrored about the axis in their own row" in report
+
+
+@pytest.mark.parametrize("pattern, mirrored, turned", [("ABBA-ABBA", True, True), ("AABB-BBAA", False, True),
+                                                       ("ABBABAAB", False, False)])
+def test_centred_patterns_of_the_pair_generator(tmp_path, pattern, mirrored, turned):
+    built = pair(new_layout(), "cell", device="nfet_01v8", w=1.0, l=0.15, fingers=2, pattern=pattern)
+    gds, _ = built.write(tmp_path / "gds", tmp_path / "spice")
+    for partner, ok in (("mirror", mirrored), ("turn", turned)):
+        result, report = passes(gds, "cell", ["da", "db"], partner=partner)
+        assert result is ok, report
+        assert "worst offset 0.00 nm" in report
 
 
 # mirrored nets
