@@ -100,8 +100,8 @@ Exit  Meaning
 ===== ====================================================================
 0     every group and mirrored net passes
 1     at least one miss, each printed on a line beginning ``miss:``
-2     the check cannot be made: a missing or unreadable file, an unknown
-      top cell, a net with no label or a label on no shape, a group with no
+2     the check cannot be made: a missing or unreadable file, a database
+      unit other than 1 nm, an unknown top cell, a net with no label or a label on no shape, a group with no
       device, a net named twice, or a device that cannot be classified
 ===== ====================================================================
 

@@ -268,6 +268,14 @@ def test_truncated_and_garbled_files(tmp_path):
     assert "not a readable layout" in refused(garbled, "rows")
 
 
+def test_another_database_unit(tmp_path):
+    layout = kdb.Layout()
+    layout.read(str(device_rows(tmp_path / "rows.gds")))
+    layout.dbu = 0.0005
+    layout.write(str(tmp_path / "half.gds"))
+    assert "a database unit of 0.0005 um" in refused(tmp_path / "half.gds", "rows")
+
+
 def test_unknown_top_cell(tmp_path):
     assert "no cell other (top cells: rows)" in refused(device_rows(tmp_path / "rows.gds"), "other")
 

@@ -41,7 +41,7 @@ class Device:
     kind: str
     size: tuple
     nets: frozenset
-    area: int
+    area: Fraction
     x: Fraction
     y: Fraction
 
@@ -52,7 +52,6 @@ class Device:
 @dataclass
 class Group:
     name: str
-    net: object
     devices: list
 
     @property
@@ -70,8 +69,8 @@ def weighted(devices):
             sum(device.area * device.y for device in devices) / area)
 
 
-def distance_over(dx, dy, bound=BOUND_NM):
-    return dx * dx + dy * dy > bound * bound
+def distance_over(dx, dy):
+    return dx * dx + dy * dy > BOUND_NM * BOUND_NM
 
 
 def length(dx, dy):
@@ -110,6 +109,9 @@ def read(path, name):
         layout.read(str(path))
     except RuntimeError as error:
         raise Refused(f"{path}: not a readable layout ({str(error).splitlines()[0]})")
+    # every length here is in nm
+    if abs(layout.dbu - 0.001) > 1e-12:
+        raise Refused(f"{path}: a database unit of {layout.dbu} um, where 0.001 um is read")
     top = layout.cell(name)
     if top is None:
         names = ", ".join(sorted(cell.name for cell in layout.top_cells())) or "none"
@@ -302,7 +304,7 @@ def nearest(miss):
 def check_groups(extraction, nets, names, partner):
     """Report lines, miss lines, the miss count and the common centroid of groups that must share one."""
     found = members(extraction.devices, names, nets)
-    groups = [Group(name, nets[name], found[name]) for name in names]
+    groups = [Group(name, found[name]) for name in names]
     everything = [device for group in groups for device in group.devices]
     axis = weighted(everything)
     lines, misses = table(groups), []
@@ -340,7 +342,7 @@ def check_mirror(extraction, nets, pair, axis):
     axis or their own."""
     first, second = pair
     found = members(extraction.devices, list(pair), nets)
-    sides = [Group(name, nets[name], found[name]) for name in pair]
+    sides = [Group(name, found[name]) for name in pair]
     (x1, y1), (x2, y2) = sides[0].centre, sides[1].centre
     if axis is None:
         axis = ((x1 + x2) / 2, (y1 + y2) / 2)
