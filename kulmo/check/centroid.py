@@ -6,16 +6,15 @@ import itertools
 import sys
 from dataclasses import dataclass
 from fractions import Fraction
-from pathlib import Path
 
 import klayout.db as kdb
 
+from kulmo.check.layout import CLASSES, MOS_KINDS, STRAY_GATE, Refused, gate_classes, read, refuse_stray
 from kulmo.sky130 import layers
 
 BOUND_NM = 5
 SHOWN = 8
 
-MOS_KINDS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8")
 CAP_KIND = "cap_mim_m3_1"
 ROUTING = ("li", "met1", "met2", "met3", "met4", "met5")
 
@@ -24,16 +23,11 @@ STACK = [("sd", "licon"), ("poly", "licon"), ("tap", "licon"), ("licon", "li"), 
          ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3"),
          ("met3", "via3_free"), ("via3_free", "met4"), ("capm", "via3_plate"), ("via3_plate", "met4"),
          ("met4", "via4"), ("via4", "met5")]
-DRAWN = {"diff": layers.DIFF, "tap": layers.TAP, "poly": layers.POLY, "licon": layers.LICON,
+DRAWN = {**CLASSES, "tap": layers.TAP, "licon": layers.LICON,
          "li": layers.LI, "mcon": layers.MCON, "met1": layers.MET1, "via": layers.VIA,
          "met2": layers.MET2, "via2": layers.VIA2, "met3": layers.MET3, "via3": layers.VIA3,
          "met4": layers.MET4, "via4": layers.VIA4, "met5": layers.MET5, "capm": layers.CAPM,
-         "cap2m": layers.CAP2M, "nwell": layers.NWELL, "nsdm": layers.NSDM, "psdm": layers.PSDM,
-         "lvtn": layers.LVTN, "hvtp": layers.HVTP, "hvi": layers.HVI}
-
-
-class Refused(Exception):
-    """The check cannot be made on this input."""
+         "cap2m": layers.CAP2M}
 
 
 @dataclass
@@ -100,25 +94,6 @@ def moments(region):
     return Fraction(area2, 2), Fraction(first_x, 3 * area2), Fraction(first_y, 3 * area2)
 
 
-def read(path, name):
-    path = Path(path)
-    if not path.is_file():
-        raise Refused(f"{path}: no such file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise Refused(f"{path}: not a readable layout ({str(error).splitlines()[0]})")
-    # every length here is in nm
-    if abs(layout.dbu - 0.001) > 1e-12:
-        raise Refused(f"{path}: a database unit of {layout.dbu} um, where 0.001 um is read")
-    top = layout.cell(name)
-    if top is None:
-        names = ", ".join(sorted(cell.name for cell in layout.top_cells())) or "none"
-        raise Refused(f"{path}: no cell {name} (top cells: {names})")
-    return layout, top
-
-
 def top_labels(layout, top):
     """Texts of the cell itself on the text and pin purposes of each routing layer, before flattening."""
     found = []
@@ -155,15 +130,7 @@ class Extraction:
 
     def derive(self):
         r, l2n = self.regions, self.l2n
-        gate = r["diff"] & r["poly"]
-        exotic = r["hvtp"] + r["hvi"]
-        n_gate = (gate & r["nsdm"]) - r["nwell"] - exotic
-        p_gate = (gate & r["psdm"] & r["nwell"]) - exotic
-        classes = {"nfet_01v8": n_gate - r["lvtn"], "nfet_01v8_lvt": n_gate & r["lvtn"],
-                   "pfet_01v8": p_gate - r["lvtn"]}
-        # a gate counts only when one class holds all of it
-        self.gates = {kind: gate.inside(region) for kind, region in classes.items()}
-        self.stray = gate - sum(self.gates.values(), kdb.Region())
+        self.gates, self.stray = gate_classes(r)
         self.stray_plates = (r["capm"] - r["capm"].inside(r["met3"])) + r["cap2m"]
         derived = {"sd": r["diff"] - r["poly"], "via3_free": r["via3"] - r["capm"],
                    "via3_plate": r["via3"] & r["capm"]}
@@ -174,12 +141,8 @@ class Extraction:
             l2n.register(region, f"gate_{kind}")
 
     def refuse_unknown(self):
-        for region, what in ((self.stray, "a gate that is not wholly nfet_01v8, nfet_01v8_lvt or pfet_01v8"),
-                             (self.stray_plates, "a capacitor plate that is not cap_mim_m3_1 over met3")):
-            if not region.is_empty():
-                spots = ", ".join(f"({box.center().x / 1000:.3f}, {box.center().y / 1000:.3f}) um"
-                                  for box in itertools.islice((p.bbox() for p in region.merged().each()), 3))
-                raise Refused(f"cannot classify {region.merged().count()} device(s): {what}, at {spots}")
+        refuse_stray(self.stray, STRAY_GATE)
+        refuse_stray(self.stray_plates, "a capacitor plate that is not cap_mim_m3_1 over met3")
 
     def extract_devices(self):
         r = self.regions
