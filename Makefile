@@ -1,10 +1,10 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps build centroid signoff hand test pytest clean
+.PHONY: all deps build centroid rings signoff hand test pytest clean
 
 # signoff writes a configuration's table only once a bench of its specification has run
-all: deps build centroid signoff hand
+all: deps build centroid rings signoff hand
 	@for config in $(CONFIGS); do \
 		table=build/signoff/$$(basename $$config .toml)/spec/table.md; echo; \
 		if [ -f $$table ]; then echo "$$table:"; cat $$table; \
@@ -19,7 +19,11 @@ build:
 
 # every pair, mirror, MIM array and routed mirrored pair of the catalogue, read back from its GDS
 centroid: build
-	$(PYTHON) -m kulmo.check.matched build/gds
+	$(PYTHON) -m kulmo.check.cells centroid build/gds
+
+# every catalogue cell drawn with a guard ring
+rings: build
+	$(PYTHON) -m kulmo.check.cells guard_ring build/gds
 
 # every configuration runs, then the pending list is printed and a failed run fails make
 signoff: build
@@ -39,7 +43,7 @@ hand: signoff
 pytest: deps
 	$(PYTHON) -m pytest -q
 
-test: deps pytest build centroid signoff hand
+test: deps pytest build centroid rings signoff hand
 
 clean:
 	rm -rf build

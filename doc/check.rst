@@ -108,7 +108,7 @@ Exit  Meaning
 Catalogue
 ---------
 
-``make centroid`` runs ``python3 -m kulmo.check.matched build/gds``, which
+``make centroid`` runs ``python3 -m kulmo.check.cells centroid build/gds``, which
 checks every cell that ``kulmo.catalogue.matched`` lists and fails when one
 run fails. ``make`` and ``make test`` run it after the build.
 

@@ -157,6 +157,12 @@ def matched():
             yield name, ["--mirror", *pair]
 
 
+def ringed():
+    """Each cell drawn with a guard ring, with the guard-ring rule's arguments."""
+    for name in RINGS:
+        yield name, []
+
+
 CELLS = list(MOS_UNITS) + list(RINGS) + list(STITCHES) + list(PAIRS) + list(MIRRORS) + list(ARRAYS) + list(ROUTES)
 
 

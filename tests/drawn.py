@@ -117,3 +117,70 @@ def device_rows(path, name="rows", pattern="ABBA-BAAB", kind="nfet", w=1000, l=1
     path = Path(path)
     layout.write(str(path))
     return path
+
+
+def along(side, distance):
+    """The point at a distance along the centre line of a square ring of a side, from its lower left
+    corner and anticlockwise."""
+    half = side // 2
+    leg, rest = divmod(distance, side)
+    corners = [(-half, -half), (half, -half), (half, half), (-half, half)]
+    x, y = corners[leg % 4]
+    step = [(1, 0), (0, 1), (-1, 0), (0, -1)][leg % 4]
+    return x + step[0] * rest, y + step[1] * rest
+
+
+def ringed_device(path, name="ringed", device="nfet", ring="p", side=6120, band=290, licon_spacing=340,
+                  mcon_spacing=360, gap=0, well=None):
+    """Write one gate in the middle of a square tap ring and return the path.
+
+    ring is "p" or "n", or a list of (kind, side) for nested rings, and contacts are placed on the
+    centre line at the given spacings from the lower left corner. gap cuts a slit that wide across the
+    left side of the outermost ring. well is "ring" (nwell over the outermost ring and all inside it),
+    "device" (over the gate only) or "none", and by default the first for an outer n+ ring, else the
+    second for a pfet and the last for an nfet."""
+    layout = new_layout()
+    cell = layout.create_cell(name)
+
+    def draw(layer, left, bottom, right, top):
+        cell.shapes(layout.layer(*layer)).insert(kdb.Box(left, bottom, right, top))
+
+    # the gate
+    draw(layers.DIFF, -500, -250, 500, 250)
+    draw(layers.POLY, -75, -450, 75, 450)
+    draw(layers.NSDM if device == "nfet" else layers.PSDM, -700, -450, 700, 450)
+
+    # rings, with their contacts on the centre line
+    rings = [(ring, side)] if isinstance(ring, str) else list(ring)
+    tap = kdb.Region()
+    for kind, length in rings:
+        half = length // 2
+        outer = kdb.Box(-half - band // 2, -half - band // 2, half + band // 2, half + band // 2)
+        frame = kdb.Region(outer) - kdb.Region(outer.enlarged(-band, -band))
+        tap += frame
+        implant = frame.sized(130)
+        cell.shapes(layout.layer(*(layers.PSDM if kind == "p" else layers.NSDM))).insert(implant)
+        line = kdb.Region(outer.enlarged(-band // 2 + 85, -band // 2 + 85)) - kdb.Region(outer.enlarged(-band // 2 - 85, -band // 2 - 85))
+        cell.shapes(layout.layer(*layers.LI)).insert(line)
+        cell.shapes(layout.layer(*layers.MET1)).insert(frame)
+        for layer, spacing in ((layers.LICON, licon_spacing), (layers.MCON, mcon_spacing)):
+            for distance in range(0, 4 * length, spacing):
+                x, y = along(length, distance)
+                draw(layer, x - 85, y - 85, x + 85, y + 85)
+    if gap:
+        half = rings[-1][1] // 2
+        tap -= kdb.Region(kdb.Box(-half - band, -(gap // 2), -half + band, gap - gap // 2))
+    cell.shapes(layout.layer(*layers.TAP)).insert(tap)
+
+    # well
+    reach = max(length for _, length in rings) // 2 + band
+    if well is None:
+        well = "ring" if rings[-1][0] == "n" else "device" if device == "pfet" else "none"
+    if well == "ring":
+        draw(layers.NWELL, -reach - 200, -reach - 200, reach + 200, reach + 200)
+    elif well == "device":
+        draw(layers.NWELL, -700, -450, 700, 450)
+
+    path = Path(path)
+    layout.write(str(path))
+    return path

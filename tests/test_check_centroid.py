@@ -9,7 +9,7 @@ import pytest
 
 from kulmo.catalogue import ARRAYS, MIRRORS, PAIRS, ROUTES, build, matched, new_layout
 from kulmo.check.centroid import Device, Refused, check, main, moments, partners
-from kulmo.check.matched import main as matched_main
+from kulmo.check.cells import main as cells_main
 from kulmo.primitives import mim
 from kulmo.primitives.centroid import pair
 from kulmo.primitives.mos import FingerPlan
@@ -192,7 +192,7 @@ def test_extra_metal_on_one_output(tmp_path, extra, ok):
 
 
 def test_catalogue_run_fails_on_a_missing_layout(tmp_path, capsys):
-    assert matched_main(["matched", str(tmp_path)]) == 1
+    assert cells_main(["cells", "centroid", str(tmp_path)]) == 1
     count = len(list(matched()))
     assert f"centroid check: {count} of {count} runs failed" in capsys.readouterr().out
 

@@ -1,6 +1,6 @@
 import klayout.db as kdb
 
-from kulmo.primitives.base import Canvas, snap_down, strap, tap_reach, to_nm, wrap
+from kulmo.primitives.base import GRID_NM, Canvas, snap_down, strap, tap_reach, to_nm, wrap
 from kulmo.sky130 import layers
 from kulmo.sky130.rules import nm, um
 
@@ -16,6 +16,21 @@ def ring_band(canvas, inner, width):
         (left - width, bottom, left, top),
         (right, bottom, right + width, top),
     ]
+
+
+def spread(start, end, size, space):
+    """Bottom edges of cuts between two cuts that end at start and begin at end, with every gap
+    from space to size + space, on the grid."""
+    free = end - start
+    pitch = size + space
+    # the largest gap, less a grid step for rounding
+    widest = pitch - GRID_NM
+    count = 0 if free <= pitch else -(-(free - widest) // (size + widest))
+    gap = (free - count * size) / (count + 1)
+    if free > pitch and gap < space + GRID_NM:
+        raise ValueError(f"a ring side of {free} nm between its contact rows cannot hold cuts of {size} nm "
+                         f"at least {space} nm apart and at most {pitch} nm apart")
+    return [start + snap_down(round((index + 1) * gap + index * size)) for index in range(count)]
 
 
 def guard_ring(layout, name, inner, kind, clearance=0.3, width=0.29, body="b"):
@@ -42,6 +57,15 @@ def guard_ring(layout, name, inner, kind, clearance=0.3, width=0.29, body="b"):
     if not core.empty() and not (diffusion & kdb.Region(core)).is_empty():
         raise ValueError(f"inner = {inner.name!r} has diffusion beyond the ring's reach under {rule}")
 
+    # the columns' cuts are spread so that no stretch of the ring longer than one cut pitch is
+    # left without a licon or an mcon
+    outer = hole.enlarged(band, band)
+    end = nm("licon.7") - nm("li.5")
+    rows = (outer.bottom + across, hole.top + across)
+    low, high = rows[0] + nm("li.1"), rows[1]
+    columns = {cut: spread(low, high, *cut[1:]) for cut in ((layers.LICON, nm("licon.1"), nm("licon.2")),
+                                                             (layers.MCON, nm("ct.1"), nm("ct.2")))}
+
     canvas = Canvas(layout, name)
     canvas.place(inner)
     for box in ring_band(canvas, hole, band):
@@ -50,22 +74,19 @@ def guard_ring(layout, name, inner, kind, clearance=0.3, width=0.29, body="b"):
     implant = nm("psd.5a")
     for box in ring_band(canvas, hole.enlarged(-implant, -implant), band + 2 * implant):
         canvas.rect(layers.PSDM if kind == "p" else layers.NSDM, *box)
-    outer = hole.enlarged(band, band)
     if kind == "n":
         margin = nm("difftap.10")
         canvas.rect(layers.NWELL, outer.left - margin, outer.bottom - margin,
                     outer.right + margin, outer.top + margin)
 
-    # contacts: full rows top and bottom, columns between them kept clear of the rows
-    end = nm("licon.7") - nm("li.5")
-    rows = (outer.bottom + across, hole.top + across)
+    # contacts: full rows top and bottom and the columns between them
     for y0 in rows:
         strap(canvas, outer.left + end, y0, outer.right - end, y0 + nm("li.1"), horizontal=True)
-    low, high = rows[0] + nm("li.1"), rows[1]
-    clear = nm("ct.2")
     for x0 in (outer.left + across, hole.right + across):
-        strap(canvas, x0, low + clear, x0 + nm("li.1"), high - clear, horizontal=False)
         canvas.rect(layers.LI, x0, low, x0 + nm("li.1"), high)
+        for (layer, size, space), places in columns.items():
+            for y in places:
+                canvas.cut_array(layer, x0, y, size, size + space, 1, 1)
 
     canvas.port(body, "met1", kdb.Box(outer.left, outer.bottom, outer.right, hole.bottom))
     params = {"inner": inner.name, "kind": kind, "clearance": clearance, "width": width}

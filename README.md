@@ -20,10 +20,11 @@ On a fresh machine, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, builds every layout and netlist from source into `build/`, runs the centroid check on every matched cell (`make centroid`), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`, compares pair_e's gate capacitance and caparray_a's group A with their hand calculations (`make hand`), then prints each configuration's specification table (`build/signoff/NAME/spec/table.md`, which signoff writes once a bench of the specification has run) |
+| `make` | installs the Python packages, builds every layout and netlist from source into `build/`, runs the centroid check on every matched cell (`make centroid`) and the guard-ring rule on every ringed cell (`make rings`), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`, compares pair_e's gate capacitance and caparray_a's group A with their hand calculations (`make hand`), then prints each configuration's specification table (`build/signoff/NAME/spec/table.md`, which signoff writes once a bench of the specification has run) |
 | `make test` | the same with pytest first, which is what CI runs (`.ci/run`) |
 | `make build` | builds every layout and netlist from source into `build/gds` and `build/spice` only |
 | `python3 -m kulmo.check.centroid GDS CELL --groups NET ...` | reads a cell back from its GDS and checks that the named groups share a centroid within 5 nm and that every device has its partner, and with `--mirror P N` that two nets are mirror images (doc/check.rst) |
+| `python3 -m kulmo.check.guard_ring GDS CELL` | checks that every nfet gate lies in a closed p+ ring and every pfet gate in a closed n+ ring in nwell, each contacted to met1 along its length (doc/guard_ring.rst) |
 | `python3 -m kulmo.route.benchmark` | routes random channels of 50, 200 and 800 nets with fixed seeds and prints the time, tracks, density and constraint depth of each |
 
 ## Primitives
@@ -49,7 +50,7 @@ A unit drawn with `tap=False` is an inner cell, to be placed in a guard ring or 
 
 Magic measures the latch-up rules LU.2 and LU.3 from a tap's licons and grows them in steps that add up to 14.915 µm, not 15 µm, so every generator keeps each diffusion within 14.915 µm of a tap's licon row.
 
-A guard ring is drawn around any built cell and becomes the body of that cell. An n+ ring lies in an nwell that covers the ring and everything inside it. The ring alone must reach every diffusion of the inner cell, so an inner cell too large in both directions is refused. Taps inside the inner cell are not counted. Tap stitching places pfet units in rows under one nwell and puts an n+ tap row below the first row, above the last and between two rows wherever a diffusion would lie beyond the reach of the tap row below it. The tap rows are joined by a met1 strap on the left.
+A guard ring is drawn around any built cell and becomes the body of that cell. Its top and bottom sides carry full contact rows, and the licons and mcons of its left and right sides are spread between them so that no stretch longer than one contact pitch is left without a contact. An n+ ring lies in an nwell that covers the ring and everything inside it. The ring alone must reach every diffusion of the inner cell, so an inner cell too large in both directions is refused. Taps inside the inner cell are not counted. Tap stitching places pfet units in rows under one nwell and puts an n+ tap row below the first row, above the last and between two rows wherever a diffusion would lie beyond the reach of the tap row below it. The tap rows are joined by a met1 strap on the left.
 
 A common-centroid pair places units of an even number of fingers on one diffusion per row, so that every unit begins and ends on a source column and its neighbours share it. The pattern gives the units of each row from the left, rows joined by `-` from the bottom, and a pattern whose A and B units differ in number or centroid is refused. The source columns have vias to a met2 strap along each row. Side A leaves the row at the top, with its drains on a met1 bus and its gates on a poly bar strapped in met1, and side B leaves at the bottom on the mirror image of the same routes. Both buses span the same drain columns and both gate bars span every unit finger, so the two sides see the same wiring. In a two-row pattern such as ABBA-BAAB the second row is the first turned half a turn with A and B exchanged, and the nets of the top routes are joined on met2 at the left while those of the bottom routes are joined at the right, so the whole cell turns into itself with A and B exchanged. The left dummies are contacted in the bottom gate band and the right ones in the top band, both on the source. With `tap=True` a tap row lies on both sides of every row, and a finger wider than 27.66 µm is refused because the two tap rows no longer reach its middle. Ports da, db, ga, gb and b are on met1 and s on met2.
 
@@ -62,6 +63,8 @@ A MIM unit-capacitor array places cap_mim_m3_1 units of groups A, B, ... on a co
 ## Checks
 
 Placement is invisible to DRC and LVS, so `kulmo.check.centroid` reads a cell back from its GDS, extracts its nfet_01v8, nfet_01v8_lvt, pfet_01v8 and cap_mim_m3_1 devices with klayout.db's LayoutToNetlist, and groups them by the labelled net of each side (drain for a pair or mirror, top plate for a capacitor group). The groups' area-weighted centroids must coincide within 5 nm, and every device must have a partner of its group and size at its image about the common centroid, mirrored in its own row for MOS devices and turned half a turn for a MIM array. Two nets given with `--mirror` must have mirror-image devices and metal. It exits with 1 on a miss and with 2 when it cannot check. `make centroid` runs it on every pair, mirror and MIM array of the catalogue and on route_b's outputs, and the planted fault centroid_swap is caught by it. doc/check.rst gives the rules and the figures.
+
+The kit's DRC has no guard-ring rule, so `kulmo.check.guard_ring` checks from the GDS that every nfet gate lies in the hole of a closed p+ tap ring and every pfet gate in a closed n+ tap ring wholly in nwell, and that no stretch of such a ring longer than one contact pitch is left without a licon or an mcon. `make rings` runs it on ring_nmos, ring_pmos and ring_nlvt, and the planted fault guard_ring_deleted is caught by it. doc/guard_ring.rst gives the rule.
 
 ## Signed-off cells
 
@@ -102,9 +105,9 @@ The caparray bench drives one group's top plate of each array with 1 V of AC at 
 
 | Folder | Contents |
 |---|---|
-| kulmo/ | the library: sky130/ (layers and rules), primitives/, route/ (the channel router and its benchmark), check/ (the centroid and symmetry check), measure/ (bench post scripts and the hand calculation), templates/ (netlist templates), catalogue.py, build.py |
+| kulmo/ | the library: sky130/ (layers and rules), primitives/, route/ (the channel router and its benchmark), check/ (the centroid and symmetry check and the guard-ring rule), measure/ (bench post scripts and the hand calculation), templates/ (netlist templates), catalogue.py, build.py |
 | benches/ | ngspice decks and the scripts that write the pair and caparray decks |
 | signoff/ | configurations, copies of the locked limits, pending |
-| doc/ | design review, the common-centroid pair and mirror, the MIM array, the channel router, the centroid and symmetry check |
+| doc/ | design review, the common-centroid pair and mirror, the MIM array, the channel router, the centroid and symmetry check, the guard-ring rule |
 | tests/ | pytest, the planted faults (faults/) and the synthetic layouts they draw (drawn.py) |
 | build/ | everything built, ignored by git |
