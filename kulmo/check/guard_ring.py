@@ -21,7 +21,7 @@ BRIDGE = 250
 SHOWN = 8
 
 
-@dataclass
+@dataclass(eq=False)
 class Ring:
     number: int
     kind: str
@@ -82,11 +82,12 @@ def find_rings(r):
     return found
 
 
-def open_gap(r, kind, gate):
+def open_gap(r, kind, gate, closings):
     """The gap of a ring of one kind that would hold the gate if gaps up to 2 BRIDGE were closed, or None."""
     material = r["tap"] & (r["psdm"] if kind == "p" else r["nsdm"])
-    closed = material.sized(BRIDGE).sized(-BRIDGE)
-    for polygon in closed.each():
+    if kind not in closings:
+        closings[kind] = material.sized(BRIDGE).sized(-BRIDGE)
+    for polygon in closings[kind].each():
         if any(not kdb.Region(gate).inside(hole).is_empty() for hole in holes_of(polygon)):
             gaps = (kdb.Region(polygon) - material).merged()
             if not gaps.is_empty():
@@ -129,7 +130,7 @@ def check(gds, cell, regions=()):
         raise Refused("the cell holds no MOS gate")
 
     rings = find_rings(r)
-    devices, misses, judged = [], [], []
+    devices, misses, judged, closings = [], [], [], {}
     for kind, gate in chosen:
         need = "p" if kind in N_KINDS else "n"
         holding = sorted((ring for ring in rings if ring.holds(gate)), key=lambda ring: ring.hole.area())
@@ -147,7 +148,7 @@ def check(gds, cell, regions=()):
             misses.append(f"miss: {where} lies in {holding[0].name}, where {'a p+' if need == 'p' else 'an n+'} "
                           f"ring is needed")
         else:
-            gap = open_gap(r, need, gate)
+            gap = open_gap(r, need, gate, closings)
             opened = "" if gap is None else (f", and the {need}+ ring around it is open at {spot(gap[0])}, "
                                              f"a gap of {gap[1]} nm")
             misses.append(f"miss: {where} lies in no closed ring{opened}")
