@@ -9,7 +9,8 @@ from fractions import Fraction
 
 import klayout.db as kdb
 
-from kulmo.check.layout import CLASSES, MOS_KINDS, STRAY_GATE, Refused, gate_classes, read, refuse_stray
+from kulmo.check.layout import (CLASSES, MOS_KINDS, STRAY_GATE, Refused, gate_classes, read, refuse_stray,
+                                verdict)
 from kulmo.sky130 import layers
 
 BOUND_NM = 5
@@ -375,14 +376,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if not args.groups and not args.mirror:
         parser.error("give --groups, --mirror or both")
-    try:
-        lines, count = check(args.gds, args.cell, args.groups, args.mirror, args.partner)
-    except Refused as error:
-        print(f"centroid: {args.cell}: {error}", file=sys.stderr)
-        return 2
-    print("\n".join(lines))
-    print(f"{args.cell}: {'pass' if not count else f'FAIL, {count} miss' + ('es' if count > 1 else '')}")
-    return 1 if count else 0
+    return verdict("centroid", args.cell,
+                   lambda: check(args.gds, args.cell, args.groups, args.mirror, args.partner))
 
 
 if __name__ == "__main__":

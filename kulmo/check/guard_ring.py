@@ -6,7 +6,8 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from kulmo.check.layout import CLASSES, N_KINDS, STRAY_GATE, Refused, gate_classes, read, refuse_stray, spot
+from kulmo.check.layout import (CLASSES, N_KINDS, STRAY_GATE, Refused, gate_classes, read, refuse_stray, spot,
+                                verdict)
 from kulmo.sky130 import layers
 from kulmo.sky130.rules import nm
 
@@ -171,14 +172,7 @@ def main(argv=None):
     parser.add_argument("--region", nargs=4, type=float, action="append", default=[],
                         metavar=("X0", "Y0", "X1", "Y1"), help="um; only the gates inside are checked")
     args = parser.parse_args(argv)
-    try:
-        lines, count = check(args.gds, args.cell, args.region)
-    except Refused as error:
-        print(f"guard_ring: {args.cell}: {error}", file=sys.stderr)
-        return 2
-    print("\n".join(lines))
-    print(f"{args.cell}: {'pass' if not count else f'FAIL, {count} miss' + ('es' if count > 1 else '')}")
-    return 1 if count else 0
+    return verdict("guard_ring", args.cell, lambda: check(args.gds, args.cell, args.region))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Reading a cell back from a GDS, and the MOS gates in it, for the project's own layout checks."""
 
 import itertools
+import sys
 from pathlib import Path
 
 import klayout.db as kdb
@@ -63,3 +64,15 @@ def refuse_stray(region, what):
         merged = region.merged()
         spots = ", ".join(spot(polygon.bbox()) for polygon in itertools.islice(merged.each(), 3))
         raise Refused(f"cannot classify {merged.count()} device(s): {what}, at {spots}")
+
+
+def verdict(program, cell, run):
+    """Prints a check's report and verdict and gives its exit code: 0 pass, 1 a miss, 2 refused."""
+    try:
+        lines, count = run()
+    except Refused as error:
+        print(f"{program}: {cell}: {error}", file=sys.stderr)
+        return 2
+    print("\n".join(lines))
+    print(f"{cell}: {'pass' if not count else f'FAIL, {count} miss' + ('es' if count > 1 else '')}")
+    return 1 if count else 0
