@@ -53,12 +53,13 @@ into each other under a half turn, which also cancels a gradient across the
 rows, so a group made only of capacitors is checked with the image turned half
 a turn about the common centroid. ``--partner`` sets either rule.
 
-The pair generator accepts any pattern whose A and B units share a centroid,
-and not every such pattern is symmetric. A pattern that only turns into itself
-(AB-BA, ABAB-BABA, AABB-BBAA) passes with ``--partner turn`` and misses every
-partner with the default rule. A single row such as ABBABAAB shares a centroid
-without either symmetry and fails both rules. Every pair in the catalogue is
-mirror symmetric in its rows and turns into itself too.
+The pair generator accepts a pattern whose A and B units share a centroid and
+which is mirror symmetric in each row or unchanged by a half turn. A pattern
+that only turns into itself (AB-BA, ABAB-BABA, AABB-BBAA) passes with
+``--partner turn`` and misses every partner with the default rule. A row such
+as ABBABAAB shares a centroid without either symmetry, fails both rules, and is
+refused by the generator. Every pair in the catalogue is mirror symmetric in
+its rows and turns into itself too.
 
 The partner test uses the same 5 nm as the centroids, measured from the
 partner's centre to the image. One unit moved along the row of an ABBA-BAAB
@@ -132,9 +133,9 @@ Planted fault
 
 ``tests/faults/centroid_swap.patch`` swaps the first A unit of pair_e with the
 B unit beside it, so that the pattern becomes BABA-BAAB, and drops the pair
-generator's refusal of a pattern whose groups do not share a centroid, so that
-the wrong placement reaches the GDS. The A centroid then lies 530 nm, half a
-unit pitch, right of the B centroid. DRC and LVS of pair_e still pass with the
+generator's refusals of a pattern whose groups do not share a centroid or
+which has neither symmetry, so that the wrong placement reaches the GDS. The A
+centroid then lies 530 nm, half a unit pitch, right of the B centroid. DRC and LVS of pair_e still pass with the
 patch applied (``signoff run --only drc,lvs`` on a copy that lists pair_e
 only), and the ``[[fault]]`` entry in ``signoff/primitives.toml`` runs the
 check on pair_e, which exits with 1 and prints ``over the 5 nm bound``.

@@ -37,6 +37,12 @@ def test_pattern_off_centroid_is_refused(layout, tmp_path, pattern):
     assert repr(pattern) in message and "centroid" in message
 
 
+@pytest.mark.parametrize("pattern", ["ABBABAAB", "ABBABAAB-ABBABAAB"])
+def test_pattern_without_symmetry_is_refused(layout, tmp_path, pattern):
+    message = refused(pair, layout, tmp_path, pattern=pattern)
+    assert repr(pattern) in message and "neither mirror symmetric" in message
+
+
 @pytest.mark.parametrize("pattern", ["ABCA", "abba", "ABBA BAAB", "ABBA--BAAB", "ABBA-"])
 def test_pattern_with_other_letters_is_refused(layout, tmp_path, pattern):
     assert repr(pattern) in refused(pair, layout, tmp_path, pattern=pattern)

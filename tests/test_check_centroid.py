@@ -155,15 +155,21 @@ def test_half_turn_and_mirror_partners(tmp_path):
     assert not ok and "mirrored about the axis in their own row" in report
 
 
-@pytest.mark.parametrize("pattern, mirrored, turned", [("ABBA-ABBA", True, True), ("AABB-BBAA", False, True),
-                                                       ("ABBABAAB", False, False)])
-def test_centred_patterns_of_the_pair_generator(tmp_path, pattern, mirrored, turned):
+@pytest.mark.parametrize("pattern, mirrored", [("ABBA-ABBA", True), ("AABB-BBAA", False), ("ABAB-BABA", False)])
+def test_centred_patterns_of_the_pair_generator(tmp_path, pattern, mirrored):
     built = pair(new_layout(), "cell", device="nfet_01v8", w=1.0, l=0.15, fingers=2, pattern=pattern)
     gds, _ = built.write(tmp_path / "gds", tmp_path / "spice")
-    for partner, ok in (("mirror", mirrored), ("turn", turned)):
+    for partner, ok in (("mirror", mirrored), ("turn", True)):
         result, report = passes(gds, "cell", ["da", "db"], partner=partner)
         assert result is ok, report
         assert "worst offset 0.00 nm" in report
+
+
+def test_a_centred_row_without_symmetry_fails_both_rules(tmp_path):
+    gds = device_rows(tmp_path / "rows.gds", pattern="ABBABAAB")
+    for partner in ("mirror", "turn"):
+        ok, report = passes(gds, "rows", ["da", "db"], partner=partner)
+        assert not ok and "worst offset 0.00 nm" in report
 
 
 # mirrored nets

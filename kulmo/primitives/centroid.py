@@ -24,7 +24,8 @@ class Route:
 
 
 def parse_pattern(pattern):
-    """Rows of a pair pattern such as ABBA-BAAB, refused unless A and B share a centroid."""
+    """Rows of a pair pattern such as ABBA-BAAB, refused unless A and B share a centroid and every
+    unit has a partner of its letter at its mirror image in its row or under a half turn."""
     if not isinstance(pattern, str) or not pattern:
         raise ValueError(f"pattern = {pattern!r} is not a string of rows such as 'ABBA-BAAB'")
     rows = pattern.split("-")
@@ -41,6 +42,11 @@ def parse_pattern(pattern):
     sums = {letter: tuple(map(sum, zip(*spots))) for letter, spots in places.items()}
     if sums["A"] != sums["B"]:
         raise ValueError(f"pattern = {pattern!r}: the A and B units do not share a centroid")
+    mirrored = all(row == row[::-1] for row in rows)
+    turned = [row[::-1] for row in reversed(rows)] == rows
+    if not (mirrored or turned):
+        raise ValueError(f"pattern = {pattern!r} is neither mirror symmetric in each row nor unchanged by a "
+                         f"half turn, so some units have no partner at their image")
     return rows
 
 
