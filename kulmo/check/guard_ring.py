@@ -62,18 +62,24 @@ def uncontacted(material, holes, contacts, pitch):
     return bare.interacting(inner).interacting(outer)
 
 
+def tap_of(r, kind):
+    """The merged tap of p+ (tap with psdm) or n+ (tap with nsdm) kind."""
+    return (r["tap"] & (r["psdm"] if kind == "p" else r["nsdm"])).merged()
+
+
 def find_rings(r):
-    """Every closed tap ring, p+ (tap with psdm) and n+ (tap with nsdm), with its contacts to met1."""
+    """Every closed tap ring, p+ and n+, with its contacts to met1."""
     stacks = {"licon": r["licon"] & r["li"], "mcon": r["mcon"] & r["li"] & r["met1"]}
     found = []
-    for kind, implant in (("p", r["psdm"]), ("n", r["nsdm"])):
-        for polygon in (r["tap"] & implant).merged().each():
+    for kind in ("p", "n"):
+        for polygon in tap_of(r, kind).each():
             material = kdb.Region(polygon)
-            holes = sum(holes_of(polygon), kdb.Region())
+            each_hole = holes_of(polygon)
+            holes = sum(each_hole, kdb.Region())
             contacts = {cut: stack & material for cut, stack in stacks.items()}
             stretches = {cut: uncontacted(material, holes, contacts[cut], PITCH[cut]) for cut in PITCH}
             in_nwell = (material - r["nwell"]).is_empty()
-            for hole in holes_of(polygon):
+            for hole in each_hole:
                 found.append(Ring(0, kind, material, hole, in_nwell,
                                   {cut: region.count() for cut, region in contacts.items()}, stretches))
     # numbered innermost first, p+ before n+
@@ -85,10 +91,11 @@ def find_rings(r):
 
 def open_gap(r, kind, gate, closings):
     """The gap of a ring of one kind that would hold the gate if gaps up to 2 BRIDGE were closed, or None."""
-    material = r["tap"] & (r["psdm"] if kind == "p" else r["nsdm"])
     if kind not in closings:
-        closings[kind] = material.sized(BRIDGE).sized(-BRIDGE)
-    for polygon in closings[kind].each():
+        material = tap_of(r, kind)
+        closings[kind] = material, material.sized(BRIDGE).sized(-BRIDGE)
+    material, closed = closings[kind]
+    for polygon in closed.each():
         if any(not kdb.Region(gate).inside(hole).is_empty() for hole in holes_of(polygon)):
             gaps = (kdb.Region(polygon) - material).merged()
             if not gaps.is_empty():
