@@ -1,0 +1,303 @@
+import math
+import re
+
+import numpy as np
+import pytest
+
+from kulmo.measure import fft as measure
+
+AMPLITUDE = 0.1
+SLOT = 1e-9
+EDGE = 50e-12
+INDEX = np.arange(measure.SAMPLES)
+
+# output offset common to every channel, far above any spur but left out as DC
+COMMON = 0.02
+
+# per-channel bins of HD3 and HD5 of 63 cycles in 32 samples
+CHANNEL_HD3 = 3
+CHANNEL_HD5 = 5
+
+
+def sine(cycles=measure.CYCLES, amplitude=AMPLITUDE, phase=0.3):
+    return amplitude * np.sin(2 * np.pi * cycles * INDEX / measure.SAMPLES + phase)
+
+
+def below(dbc):
+    """Amplitude of a sine whose power lies dbc under that of the fundamental."""
+    return AMPLITUDE * 10 ** (-dbc / 20)
+
+
+def hd(order, dbc):
+    return sine(order * measure.CYCLES, below(dbc), 0.7)
+
+
+def half_rate(dbc):
+    """Odd/even channel offsets, a tone at fs/2 whose power is the square of the offset."""
+    offset = below(dbc) / math.sqrt(2)
+    return np.resize([offset, -offset], measure.SAMPLES)
+
+
+def quarter_rate(dbc):
+    """Offsets of channels 1 and 3 in opposite directions, a tone at fs/4."""
+    offset = below(dbc)
+    return np.resize([offset, 0.0, -offset, 0.0], measure.SAMPLES)
+
+
+def record(samples, end=138e-9, shift=0.0, late=0.0, names=measure.COLUMNS):
+    """An fft.dat as wrdata writes it, with the clock of the bench and each output held between reads.
+
+    Every clock crossing is moved by shift, and the one at 71 ns by late on top.
+    """
+    edges = np.arange(2, 142) * SLOT + shift
+    edges[71 - 2] += late
+
+    # clock, rising on the even nanoseconds
+    corners = [(0.0, 0.0)]
+    for number, edge in enumerate(edges):
+        low, high = (0.0, 1.8) if number % 2 == 0 else (1.8, 0.0)
+        corners += [(edge - EDGE / 2, low), (edge + EDGE / 2, high)]
+    corner_times, levels = np.array(corners).T
+    times = np.concatenate([[0.0], edges - EDGE / 2, edges, edges + EDGE / 2, edges + SLOT / 2])
+    times = np.append(np.unique(times[times < end]), end)
+    columns = [times, np.interp(times, corner_times, levels)]
+
+    # each output steps to its sample just after its window opens
+    windows = edges[6:6 + measure.SAMPLES]
+    for channel in range(measure.CHANNELS):
+        held = np.searchsorted(windows[channel::measure.CHANNELS], times)
+        columns.append(np.concatenate([[0.0], samples[channel::measure.CHANNELS]])[held])
+
+    header = "".join(f" {name:<17}" for name in names)
+    rows = ["".join(f"{value: .10e} " for value in row) for row in zip(*columns)]
+    return "\n".join([header] + rows) + "\n"
+
+
+def edit(text, number, change):
+    """The text with its line of this number, counted from 1, passed through change."""
+    lines = text.splitlines()
+    lines[number - 1:number] = change(lines[number - 1])
+    return "\n".join(lines) + "\n"
+
+
+def field(text, number, index, replacement):
+    def change(line):
+        fields = line.split()
+        fields[index] = replacement
+        return [" ".join(fields)]
+    return edit(text, number, change)
+
+
+def run(tmp_path, text):
+    (tmp_path / "fft.dat").write_text(text)
+    return measure.main(["fft", str(tmp_path)])
+
+
+def printed(capsys):
+    out = capsys.readouterr().out
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", out, re.M)}
+
+
+def refused(tmp_path, capsys, text, message):
+    assert run(tmp_path, text) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith("fft: ") and message in captured.err
+
+
+# spurs and figures
+
+@pytest.mark.parametrize("dbc", [39.99, 40.01])
+def test_hd3_just_past_the_sfdr_limit(tmp_path, capsys, dbc):
+    assert run(tmp_path, record(sine() + hd(3, dbc) + COMMON)) == 0
+    figures = printed(capsys)
+    assert figures["sfdr_dbc"] == pytest.approx(dbc, abs=1e-3)
+    assert figures["spur_bin"] == 61
+
+
+@pytest.mark.parametrize("tone, tone_bin", [(half_rate, 64), (quarter_rate, 32)])
+@pytest.mark.parametrize("tone_dbc, hd3_dbc", [(45.0, 50.0), (50.0, 45.0)])
+def test_larger_of_an_offset_tone_and_hd3_is_reported(tmp_path, capsys, tone, tone_bin, tone_dbc, hd3_dbc):
+    assert run(tmp_path, record(sine() + tone(tone_dbc) + hd(3, hd3_dbc))) == 0
+    figures = printed(capsys)
+    assert figures["sfdr_dbc"] == pytest.approx(45.0, abs=1e-3)
+    assert figures["spur_bin"] == (tone_bin if tone_dbc < hd3_dbc else 61)
+
+
+def test_sndr_adds_the_power_of_every_spur(tmp_path, capsys):
+    assert run(tmp_path, record(sine() + half_rate(50.0) + hd(3, 45.0) + COMMON)) == 0
+    assert printed(capsys)["sndr_db"] == pytest.approx(-10 * math.log10(10 ** -4.5 + 10 ** -5.0), abs=1e-3)
+
+
+def test_largest_spur_named_in_a_comment(tmp_path, capsys):
+    assert run(tmp_path, record(sine() + hd(3, 52.31))) == 0
+    assert capsys.readouterr().out.startswith("* largest spur at bin 61, 476.6 MHz, -52.31 dBc\n")
+
+
+def test_clean_record_gives_the_sine_amplitude_in_every_channel(tmp_path, capsys):
+    assert run(tmp_path, record(sine())) == 0
+    figures = printed(capsys)
+    assert figures["amplitude_mv"] == pytest.approx(100.0, abs=1e-4)
+    assert figures["sndr_db"] > 200
+    for channel in range(1, 5):
+        assert figures[f"ch{channel}_amplitude_mv"] == pytest.approx(100.0, abs=1e-4)
+        assert figures[f"ch{channel}_sfdr_dbc"] > 200
+
+
+def test_offset_of_one_channel_is_seen_only_in_the_interleaved_record(tmp_path, capsys):
+    offsets = np.resize([0.0, 0.005, 0.0, 0.0], measure.SAMPLES)
+    assert run(tmp_path, record(sine() + offsets)) == 0
+    figures = printed(capsys)
+
+    # 5 mV on one channel in four puts 5 mV ** 2 / 8 into bin 32
+    expected = 10 * math.log10(AMPLITUDE ** 2 / 2 / (0.005 ** 2 / 8))
+    assert figures["sfdr_dbc"] == pytest.approx(expected, abs=1e-3)
+    assert figures["spur_bin"] == 32
+    for channel in range(1, 5):
+        assert figures[f"ch{channel}_sfdr_dbc"] > 200
+
+
+@pytest.mark.parametrize("hd3_dbc, hd5_dbc", [(45.0, 50.0), (50.0, 45.0)])
+def test_channel_sfdr_of_one_distorted_channel(hd3_dbc, hd5_dbc):
+    samples = sine()
+    samples[2::4] += hd(3, hd3_dbc)[2::4] + hd(5, hd5_dbc)[2::4]
+    channels = measure.channel_figures(samples)
+    assert channels[3]["sfdr_dbc"] == pytest.approx(45.0, abs=1e-3)
+    for channel in (1, 2, 4):
+        assert channels[channel]["sfdr_dbc"] > 200
+
+    bins = measure.power(samples[2::4])
+    assert bins[CHANNEL_HD3 if hd3_dbc < hd5_dbc else CHANNEL_HD5] == pytest.approx(below(45.0) ** 2 / 2)
+
+
+def test_dead_channel_fails(tmp_path, capsys):
+    samples = sine()
+    samples[1::4] = 0.0
+    refused(tmp_path, capsys, record(samples), "channel 2 has no power at its fundamental bin 1")
+
+
+def test_spectrum_with_nothing_but_the_fundamental_fails():
+    bins = np.zeros(17)
+    bins[1] = 1.0
+    with pytest.raises(measure.MeasureError, match="no power outside its fundamental bin 1"):
+        measure.largest_spur(bins, 1, "channel 1")
+
+
+# clock and read instants
+
+def test_record_on_the_bench_clock_reads_one_slot_after_each_window(tmp_path, capsys):
+    samples = sine() + hd(3, 50.0)
+    (tmp_path / "fft.dat").write_text(record(samples))
+    read, reads = measure.sample(*measure.read_record(tmp_path / "fft.dat"))
+    assert reads == pytest.approx(np.arange(10, 138) * 1e-9, abs=1e-15)
+    assert read == pytest.approx(samples, abs=1e-12)
+    assert measure.main(["fft", str(tmp_path)]) == 0
+    assert len(printed(capsys)) == 12
+
+
+@pytest.mark.parametrize("shift, first_read", [(-0.9e-12, 10e-9), (-1.1e-12, 12e-9)])
+def test_record_starts_at_8_ns_within_a_picosecond(tmp_path, shift, first_read):
+    (tmp_path / "fft.dat").write_text(record(sine(), end=140e-9, shift=shift))
+    reads = measure.sample(*measure.read_record(tmp_path / "fft.dat"))[1]
+    assert reads[0] == pytest.approx(first_read + shift, abs=1e-15)
+
+
+def test_short_record_fails(tmp_path, capsys):
+    refused(tmp_path, capsys, record(sine(), end=120e-9), "short record")
+
+
+def test_uneven_clock_fails(tmp_path, capsys):
+    refused(tmp_path, capsys, record(sine(), late=12e-12), "uneven clock, the slot from 70.0000 ns")
+
+
+def test_clock_just_inside_the_spacing_limit_passes(tmp_path):
+    assert run(tmp_path, record(sine(), late=9e-12)) == 0
+
+
+@pytest.mark.parametrize("end", [137.1e-9, 137.24e-9])
+def test_s2_last_read_too_close_to_the_end_fails(tmp_path, capsys, end):
+    refused(tmp_path, capsys, record(sine(), end=end), "the last read at 137.0000 ns is less than 0.25 ns")
+
+
+def test_s2_run_ending_just_over_a_quarter_slot_after_the_last_read_passes(tmp_path):
+    assert run(tmp_path, record(sine(), end=137.26e-9)) == 0
+
+
+# input
+
+def test_fundamental_away_from_bin_63_fails(tmp_path, capsys):
+    refused(tmp_path, capsys, record(sine(cycles=61)), "the largest bin is 61, not the fundamental's bin 63")
+
+
+def test_non_coherent_input_fails(tmp_path, capsys):
+    refused(tmp_path, capsys, record(sine(cycles=63.05)), "the input is not coherent, bin 62 is only")
+
+
+def test_tone_in_bin_62_just_past_the_leak_limit_fails(tmp_path, capsys):
+    refused(tmp_path, capsys, record(sine() + sine(62, below(39.99))), "bin 62 is only 39.99 dB")
+
+
+def test_tone_in_bin_62_just_inside_the_leak_limit_passes(tmp_path, capsys):
+    assert run(tmp_path, record(sine() + sine(62, below(40.01)))) == 0
+    assert printed(capsys)["spur_bin"] == 62
+
+
+# file
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert measure.main(["fft", str(tmp_path)]) == 1
+    assert "fft.dat is missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", ["", "\n \n"])
+def test_empty_file_fails(tmp_path, capsys, text):
+    refused(tmp_path, capsys, text, "fft.dat is empty")
+
+
+def test_header_without_rows_fails(tmp_path, capsys):
+    refused(tmp_path, capsys, record(sine()).splitlines()[0] + "\n", "fft.dat has a header but no data")
+
+
+def test_missing_column_fails(tmp_path, capsys):
+    names = ("time", "v(clk)", "d1", "d2", "d5", "d4")
+    refused(tmp_path, capsys, record(sine(), names=names), "fft.dat has no column d3")
+
+
+def test_duplicated_column_fails(tmp_path, capsys):
+    names = ("time", "v(clk)", "d1", "d2", "d3", "d2")
+    refused(tmp_path, capsys, record(sine(), names=names), "fft.dat names d2 twice")
+
+
+def test_garbled_number_fails(tmp_path, capsys):
+    refused(tmp_path, capsys, field(record(sine()), 200, 3, "7.7e-0x"),
+            "fft.dat line 200: 7.7e-0x is not a number")
+
+
+@pytest.mark.parametrize("change, count", [(lambda line: [line.rsplit(None, 1)[0]], 5),
+                                           (lambda line: [line + " 0.0"], 7),
+                                           (lambda line: ["", line], 0)])
+def test_wrong_field_count_fails(tmp_path, capsys, change, count):
+    refused(tmp_path, capsys, edit(record(sine()), 200, change),
+            f"fft.dat line 200 has {count} fields where the header names 6")
+
+
+@pytest.mark.parametrize("value", ["nan", "-nan", "inf", "1e999"])
+def test_nan_or_infinite_value_fails(tmp_path, capsys, value):
+    refused(tmp_path, capsys, field(record(sine()), 200, 3, value),
+            f"fft.dat line 200: {value} is NaN or infinite")
+
+
+def test_time_not_increasing_fails(tmp_path, capsys):
+    refused(tmp_path, capsys, edit(record(sine()), 200, lambda line: [line, line]),
+            "fft.dat line 201: time does not increase")
+
+
+def test_folder_from_signoff(tmp_path, monkeypatch):
+    (tmp_path / "fft.dat").write_text(record(sine()))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["fft"]) == 0
+
+
+def test_no_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["fft"]) == 1
