@@ -34,11 +34,14 @@ signoff: build
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-# pair_e's gate capacitance and caparray_a's group A capacitance in the last tt run against
-# their hand calculations
+# pair_e's gate capacitance, caparray_a's group A capacitance, and the front end's amplitude and
+# power in the last tt run against their hand calculations; the front end's operating point
+# comes from its op bench, which no row of the specification uses, so signoff run skips it
 hand: signoff
 	$(PYTHON) -m kulmo.measure.hand build/signoff/primitives/spec/pair/tt_27
 	$(PYTHON) -m kulmo.measure.hand_mim build/signoff/primitives/spec/caparray/tt_27
+	signoff sim signoff/frontend.toml op --corner tt_27
+	$(PYTHON) -m kulmo.measure.hand_fft build/signoff/frontend.sim.op/spec/op/tt_27 build/signoff/frontend/spec/fft/tt_27
 
 pytest: deps
 	$(PYTHON) -m pytest -q

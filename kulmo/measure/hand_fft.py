@@ -1,0 +1,114 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+from kulmo.measure import NUMBER, MeasureError
+from kulmo.measure import fft
+from kulmo.measure.hand_mim import unit_capacitance
+
+# the fft bench: 400 mVpp differential, 1 ns windows, 50 fF on each output
+DIFFERENTIAL_AMPLITUDE = 0.2
+INTEGRATION_TIME = 1e-9
+FREQUENCY = fft.CYCLES / fft.SAMPLES / INTEGRATION_TIME
+LOAD = 50e-15
+SUPPLY = 1.8
+
+# C_I is six 9 x 9 um MIM units
+UNITS = 6
+UNIT_SIDE = 9.0
+
+RATIO_LOW = 0.9
+RATIO_HIGH = 1.1
+
+
+def figure(text, name, where):
+    """The one value printed as 'name = number' in a log."""
+    values = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if not values:
+        raise MeasureError(f"{where} prints no {name}")
+    if len(values) > 1:
+        raise MeasureError(f"{where} prints {name} {len(values)} times")
+    if not NUMBER.fullmatch(values[0]):
+        raise MeasureError(f"{where}: {name} = {values[0]} is not a number")
+    return float(values[0])
+
+
+def log(folder, name="run.log"):
+    path = Path(folder) / name
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    return path.read_text(errors="replace"), str(path)
+
+
+def integration_capacitance():
+    return UNITS * unit_capacitance(UNIT_SIDE, UNIT_SIDE) + LOAD
+
+
+def stage_transconductance(gm, gmb, rs):
+    """Gm of the degenerated pair with its body on vss, in siemens."""
+    return 2 * gm / (2 + (gm + gmb) * rs)
+
+
+def amplitude_hand(transconductance):
+    """Held differential amplitude of the fundamental, each window weighting it by sinc(pi f T_I)."""
+    phase = math.pi * FREQUENCY * INTEGRATION_TIME
+    gain = transconductance * INTEGRATION_TIME / integration_capacitance()
+    return gain * math.sin(phase) / phase * DIFFERENTIAL_AMPLITUDE
+
+
+def within(ratio):
+    return RATIO_LOW <= ratio <= RATIO_HIGH
+
+
+def compare(op_folder, fft_folder):
+    """Lines of the two comparisons and whether both ratios lie in the window."""
+    text, where = log(op_folder)
+    gm = figure(text, "gm_ms", where) * 1e-3
+    gmb = figure(text, "gmb_ms", where) * 1e-3
+    rs = figure(text, "rs_kohm", where) * 1e3
+    branches = figure(text, "branches_ua", where) * 1e-6
+
+    text, where = log(fft_folder)
+    power = figure(text, "power_mw", where) * 1e-3
+    samples, _ = fft.sample(*fft.read_record(Path(fft_folder) / "fft.dat"))
+    amplitude = fft.figures(samples)["amplitude_mv"] * 1e-3
+
+    transconductance = stage_transconductance(gm, gmb, rs)
+    hand = amplitude_hand(transconductance)
+    power_hand = branches * SUPPLY
+    ratios = (amplitude / hand, power / power_hand)
+    lines = [
+        f"gm {gm * 1e3:.4f} mS, gmb {gmb * 1e3:.4f} mS, R_S {rs / 1e3:.4f} kOhm, "
+        f"gm R_S {gm * rs:.3f}, Gm {transconductance * 1e3:.4f} mS",
+        f"C_I with the load {integration_capacitance() * 1e15:.2f} fF",
+        f"amplitude hand Gm T_I sinc(pi f T_I) v_id / C_I: {hand * 1e3:.3f} mV",
+        f"amplitude measured: {amplitude * 1e3:.3f} mV",
+        f"ratio measured/hand = {ratios[0]:.4f}",
+        f"power hand, bias branches {branches * 1e6:.2f} uA times {SUPPLY} V: {power_hand * 1e3:.4f} mW",
+        f"power measured: {power * 1e3:.4f} mW",
+        f"ratio measured/hand = {ratios[1]:.4f}",
+    ]
+    return lines, ratios
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: python3 -m kulmo.measure.hand_fft OP_FOLDER FFT_FOLDER", file=sys.stderr)
+        return 1
+    try:
+        lines, ratios = compare(argv[1], argv[2])
+    except MeasureError as error:
+        print(f"hand_fft: {error}", file=sys.stderr)
+        return 1
+
+    print("\n".join(lines))
+    outside = [f"{ratio:.4f}" for ratio in ratios if not within(ratio)]
+    if outside:
+        print(f"hand_fft: ratio {', '.join(outside)} outside [{RATIO_LOW}, {RATIO_HIGH}]", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
