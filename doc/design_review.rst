@@ -37,7 +37,13 @@ Findings on the plan
        budgeted at −50 dBc or less after the window weighting.
      - Step 6: sizing study of the transconductor with its switch stack at
        492 MHz at tt 27 °C, tt −40 °C and ff −40 °C with HD3 printed, and
-       the fft bench at nine corners. Open under ``frontend:spec:sfdr``.
+       the fft bench at nine corners. The fft bench on the schematic of
+       core4 with ideal phases, R_S biased from a replica and α = 0.13
+       (``signoff run signoff/frontend.toml`` at commit 4169cc3,
+       doc/frontend.rst) gave 54.46 dBc at ff −40 °C and up to 64.92 dBc,
+       HD3 at every corner, with a standing current 2.4 times the peak
+       signal current at ff −40 °C. The sizing study is not built yet. Open
+       under ``study:sizing`` and, until the layout, ``frontend:spec:sfdr``.
    * - 2
      - On 2 cores, 3.5 µs of extracted transient at 1.3 s/ns together with
        the faults takes about 67 minutes, which is over the 60-minute limit
@@ -143,7 +149,11 @@ Findings on the plan
      - Droop is measured from 650 ps after the window closes, which is after
        the S4 edge at every corner. The charge moved before the edge is part
        of the held value and is counted in the SFDR budget.
-     - Step 6: settle bench (``droop_mv``) and fft bench. The droop row is a
+     - Step 6: settle bench (``droop_mv``) and fft bench. The fft bench
+       reads each channel 1 ns after its window, so the charge moved before
+       the S4 edge (400 ps into the slot in the testbench) is in every
+       sample of the run at commit 4169cc3, which gave 54.46 dBc or more at
+       nine corners. The settle bench is not built yet. The droop row is a
        stretch row without a pending key, so the finding stays open under
        ``frontend:spec:sfdr``.
 
@@ -216,8 +226,76 @@ yet.
      - ``block:frontend4_schematic`` (timing bench, step 7) and
        ``views:datasheet`` (step 10)
 
-No row of either table has been simulated in this project yet. Findings 1
-to 10 were checked in the earlier review with single-device and two-switch
-ngspice runs and a numpy model, as recorded in "Design review of the
-architecture", and R1 to R3 were found by reading the plan and the
-specification.
+Review of step 6
+----------------
+
+Before the analog core was built, the plan and the work orders of step 6 were
+read once more against the specification. The five cases below were checked
+by reading and with small ngspice decks of a few devices, S1 with the pair,
+R_S, ideal tails and common-mode sources and lvt switches at both levels
+driven by a 1 ps input step. Each row names the issue that builds its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 30 28
+
+   * - #
+     - Case
+     - Fix in the design
+     - Test
+   * - S1
+     - The mismatch bench changes its input from +100 to −100 mV at a frame
+       edge, the start of channel 1's window. The stack lags the input by 13
+       to 33 ps, so that window loses 1.8 to 2.6 % of its charge at ff
+       −40 °C, 3.3 to 3.7 % at tt 27 °C and 6.3 to 6.6 % at ss 125 °C. A
+       matched core then fails ``gain_mismatch_corners`` at ss 125 °C, and
+       the halved C_I fault cannot be caught because its row never passes.
+     - No sample is taken from a window that starts within one slot after an
+       input step. That channel's second sample comes from the next frame.
+     - Issue 18: mismatch bench at nine corners, and a test of its post
+       script that refuses the window at the step. Not built yet.
+   * - S2
+     - Each channel is read 1 ns after its window closes. An fft run ending
+       at 136 ns, where its last window ends, would read its last sample at
+       137 ns, and a mismatch run of 16 ns loses channel 4's second sample.
+     - Every run ends at least 1.25 ns after the last window that it reads,
+       the fft run at 138 ns and the mismatch run at about 19 ns.
+     - Issue 16, built: ``benches/fft.sp`` runs to 138 ns, and
+       ``test_s2_last_read_too_close_to_the_end_fails`` in
+       ``tests/test_measure_fft.py`` refuses records that end 0.1 ns and
+       0.24 ns after the last read. The mismatch bench's test is issue 18.
+   * - S3
+     - A trnoise cross-check injected at channel 1's outputs integrates from
+       reset release to the read, at least 2.1 ns and not T_I, so the held
+       rms is 1.45 to 2.05 times S T_I / (2 C_I²) and can never agree.
+     - The trnoise sources go on the two pair drains, where the
+       demultiplexer steers them into the integrating channel alone, and
+       every channel's held samples are read.
+     - Issue 19: the noise bench's cross-check at tt 27 °C. Not built yet.
+   * - S4
+     - A saturation test of the noise bench on device operating points
+       fails in every extracted run, because signoff renumbers the devices,
+       so the row would fail at all nine corners from the layout step on.
+     - The test compares node voltages (pair drains, pair sources, tail
+       drains) with minimum drain-source voltages per corner stated in the
+       deck.
+     - Issue 19: the noise bench on the schematic, and in step 8 on the
+       extracted netlist. Not built yet.
+   * - S5
+     - A replica of the R_S gate with its source on the midpoint of R_S
+       returns its 42 µA through the tails, so each side carries 279 µA and
+       not 300 µA. At α = 0.125 the standing current is 241.5 µA against a
+       131 µA peak at ff −40 °C, a ratio of 1.84, and a hand figure of
+       (1 − α) I0 hides it.
+     - Bias current that returns through the tails is subtracted from the
+       standing current, or the tails sink I0 plus half of it.
+     - Issue 17: the sizing study's standing-current figure at nine
+       corners. core4 already sizes its tails for I0 plus half the replica
+       current (317 µA tails, 297 µA a side at tt 27 °C in the op bench).
+
+Findings 1 and 10 have one run each on the schematic of the analog core with
+ideal phases, as given in their rows, and S2 has its test. Findings 1 to 10
+were checked in the earlier review with single-device and two-switch ngspice
+runs and a numpy model, as recorded in "Design review of the architecture",
+and R1 to R3 were found by reading the plan and the specification. No other
+row has been simulated in this project yet.

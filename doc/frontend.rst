@@ -1,0 +1,302 @@
+Front end
+=========
+
+The front end converts the differential input voltage into a current in a
+source-degenerated nfet_01v8 pair and steers that current, one 1 ns slot in
+every 4 ns, into one of four channels through a two-level demultiplexer of
+nfet_01v8_lvt switches. Each channel integrates its current on a pair of MIM
+capacitors, holds the result for two slots and is reset to vdd in the slot
+before its next window. The analog core, ``core4`` in
+``blocks/frontend4/core4.spice``, holds the transconductor, its bias, the
+demultiplexer and the four channels. Its clock generation (``clockgen4``) is
+not built yet, so every figure below was simulated with the phases driven by
+ideal pulse sources in the testbench, on the schematic.
+
+Analog core
+-----------
+
+The pair's sources are joined by R_S, an nfet_01v8 in triode drawn as two
+halves of 4 µm / 0.25 µm in series. Each source has its own tail, so no tail
+carries signal across the pair. The channel gain for a DC input is
+G = Gm T_I / C_I with Gm = 2 gm / (2 + (gm + gmb) R_S), because the pair's
+body is on vss while its sources carry the signal.
+
+The gate of R_S is driven from a replica, a diode-connected nfet_01v8 of
+1 µm / 0.5 µm (the length of R_S) fed with 40 µA and with its source on the
+midpoint of R_S. R_S then works with the overdrive of the saturated replica,
+so 1/R_S scales with sqrt(µCox) as gm does and gm·R_S holds between 3.35 and
+4.06 over the nine corners, while Gm itself moves from 0.72 to 1.05 mS. The
+replica's current returns through the tails, so the tails sink 317 µA and
+each side of the pair carries 297 µA (review case S5).
+
+The tails copy iref at their own drain voltage. The reference device's drain
+is held by a scaled copy of the input pair (two 0.53 µm / 0.25 µm devices with
+their gates on vinp and vinn and their sources joined), which runs at the
+pair's current density, so the reference sits at the pair's source voltage
+over corners and input common mode. A plain diode reference would sit about
+0.5 V above the tail drains, and the tails would run below their ratio by
+their channel-length modulation.
+
+The common-mode sources are pfet_01v8 mirrors that return 39 µA to each pair
+drain, α = 0.13 of the pair current. In the op runs below the integrating
+branch keeps a standing current of 257 µA per side at ff −40 °C, against a
+peak signal current of 105 µA at that corner's Gm, the largest, a ratio of
+2.4.
+
+.. list-table:: Device sizes (width / length, times the multiplier)
+   :header-rows: 1
+   :widths: 22 18 36 24
+
+   * - Device
+     - Type
+     - Size
+     - Operating point at tt 27 °C
+   * - input pair XM1, XM2
+     - nfet_01v8
+     - 2 µm / 0.25 µm × 8 a side
+     - 297 µA, gm 2.80 mS, gmb 0.54 mS
+   * - tails XT1, XT2
+     - nfet_01v8
+     - 5 µm / 0.5 µm × 16 a side
+     - 317 µA
+   * - R_S halves XR1, XR2
+     - nfet_01v8, triode
+     - 4 µm / 0.25 µm each
+     - 1.31 kΩ in all
+   * - common-mode sources XC1, XC2
+     - pfet_01v8
+     - 1 µm / 1 µm × 15 a side
+     - 39 µA
+   * - tail reference XN0
+     - nfet_01v8
+     - 5 µm / 0.5 µm
+     - 20 µA (iref)
+   * - reference drain copy XQP, XQN
+     - nfet_01v8
+     - 0.53 µm / 0.25 µm each
+     - 10 µA each
+   * - mirror leg XN1
+     - nfet_01v8
+     - 5 µm / 0.5 µm × 2
+     - 42 µA
+   * - pfet reference XP0, replica feed XPR
+     - pfet_01v8
+     - 1 µm / 1 µm × 16 each
+     - 42 µA and 41 µA
+   * - R_S replica XRR
+     - nfet_01v8
+     - 1 µm / 0.5 µm
+     - 41 µA
+   * - demultiplexer, both levels
+     - nfet_01v8_lvt
+     - 10 µm / 0.15 µm, 12 devices
+     -
+   * - integration capacitors
+     - cap_mim_m3_1
+     - 9 µm × 9 µm × 6 on each output
+     - 1004.7 fF with the kit's model
+   * - reset switches
+     - pfet_01v8
+     - 46 µm / 0.15 µm, one on each output
+     -
+
+The supply current is 697 µA at tt 27 °C, the sum of the two tails and the
+two nfet legs of the bias, which is 1.25 mW from 1.8 V.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Port
+     - Direction
+     - Description
+   * - vinp, vinn
+     - input
+     - differential input, 400 mVpp full scale at a common mode of 1.2 V
+   * - iref
+     - input
+     - 20 µA reference current sourced into the pin
+   * - out1p, out1n … out4p, out4n
+     - output
+     - held differential output of each channel, outkp rising with vinp
+   * - s2, s2b
+     - input
+     - level-1 gates, odd branch (channels 1 and 3) and even branch (2 and 4)
+   * - s4i, s4ib
+     - input
+     - level-2 gates of the odd branch, channel 1 and channel 3
+   * - s4q, s4qb
+     - input
+     - level-2 gates of the even branch, channel 2 and channel 4
+   * - rst1b … rst4b
+     - input
+     - reset gate of each channel, active low
+   * - vdd, vss
+     - supply
+     - 1.8 V and ground
+
+Testbench phases
+----------------
+
+The fft bench (``benches/fft.sp``) times its phases from a 500 MHz clock
+``clk`` whose rising edges fall on the even slot boundaries. Every edge is
+50 ps long, and the slot that starts at 8 ns is channel 1's window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Phase
+     - Timing
+   * - s2, s2b
+     - level 1 make-before-break in time, each gate fully high 100 ps before
+       the other starts to fall, so every window opens and closes on a
+       falling edge
+   * - s4i, s4ib, s4q, s4qb
+     - edges 400 ps into the slot, s4i and s4ib while s2 is low, s4q and
+       s4qb while s2 is high
+   * - rst1b … rst4b
+     - low from 100 ps to 850 ps into the channel's reset slot, so each
+       reset ends 425 ps after its S4 edge and 150 ps before its window
+
+The input is a sine of 63 cycles in 128 samples (492.1875 MHz), 400 mVpp
+differential at 1.2 V common mode, with 50 fF on each output and iref from a
+20 µA source on vdd. The run starts with channel 1's outputs at 1.65 V (an
+``.ic``), because channel 1's path is on at t = 0 with its reset off. From
+outputs at 0 V the first operating point has the pair in triode. In a
+scratch run of this deck without the ``.ic`` at tt 125 °C the bias then took
+about 16 ns to settle, and its drift raised the bins next to the fundamental
+to −60 dBc.
+
+Figures
+-------
+
+``kulmo/measure/fft.py`` reads each channel's held differential output 1 ns
+after its window closes, in the middle of its hold slots, at instants taken
+from the crossings of ``clk``. It builds the interleaved record of 128 samples
+and prints SFDR (the fundamental over the largest other bin, DC excluded, the
+offset tones at fs/4 and fs/2 included, no window), SNDR, the fundamental's
+amplitude and each channel's amplitude and SFDR. A record that is short, ends
+less than 0.25 ns after its last read (review case S2), is not coherent,
+holds a NaN or has a missing or garbled column is refused, and the run then
+fails.
+
+The table is from ``signoff run signoff/frontend.toml`` within
+``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 4169cc3. The
+operating-point columns are from ``signoff sim signoff/frontend.toml op`` on
+the same schematic.
+
+.. list-table:: Schematic of core4 with ideal phases
+   :header-rows: 1
+   :widths: 12 12 12 16 12 12 12
+
+   * - Corner
+     - SFDR (dBc)
+     - SNDR (dB)
+     - Amplitude (mV)
+     - Power (mW)
+     - gm·R_S
+     - Gm (mS)
+   * - tt 27 °C
+     - 59.35
+     - 59.34
+     - 103.4
+     - 1.252
+     - 3.68
+     - 0.877
+   * - tt −40 °C
+     - 55.21
+     - 55.20
+     - 121.3
+     - 1.251
+     - 3.50
+     - 1.047
+   * - tt 125 °C
+     - 63.86
+     - 63.81
+     - 87.8
+     - 1.253
+     - 3.90
+     - 0.732
+   * - ss 27 °C
+     - 60.04
+     - 60.03
+     - 102.9
+     - 1.257
+     - 3.51
+     - 0.870
+   * - ss −40 °C
+     - 55.91
+     - 55.90
+     - 120.7
+     - 1.256
+     - 3.35
+     - 1.040
+   * - ss 125 °C
+     - 64.92
+     - 64.86
+     - 86.8
+     - 1.257
+     - 3.75
+     - 0.720
+   * - ff 27 °C
+     - 58.67
+     - 58.66
+     - 104.0
+     - 1.248
+     - 3.86
+     - 0.882
+   * - ff −40 °C
+     - 54.46
+     - 54.46
+     - 121.9
+     - 1.247
+     - 3.66
+     - 1.054
+   * - ff 125 °C
+     - 63.08
+     - 63.05
+     - 88.8
+     - 1.250
+     - 4.06
+     - 0.743
+
+The largest spur is the third harmonic (bin 61, 476.6 MHz) at every corner,
+and the worst corner is ff −40 °C, where Gm and the signal current are
+largest. The interleaving spurs lie below −100 dBc, because the four
+channels of the schematic are identical and the phases are ideal, so SNDR
+equals SFDR within 0.06 dB. The margin over the specification's 40 dBc is
+kept for the clock generation, the layout and the interleaving spurs.
+
+Hand comparisons
+----------------
+
+``make hand`` runs the op bench (``benches/op.sp``, channel 1's path on and
+its outputs held at 1.65 V) at tt 27 °C with ``signoff sim`` and compares two
+figures of the fft run at the same corner with hand figures. Both must lie
+within 10 %. The run of commit 4169cc3 above gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Hand
+     - Measured
+     - Ratio
+   * - fundamental amplitude, Gm T_I sinc(π f T_I) v_id / C_I with Gm from
+       the operating point and C_I = 1054.7 fF with the load
+     - 107.48 mV
+     - 103.43 mV
+     - 0.962
+   * - power, the bias branch currents at the operating point times 1.8 V
+     - 1.2541 mW
+     - 1.2519 mW
+     - 0.998
+
+The op bench reads device operating points by name, which only the
+schematic keeps, and no row of the specification uses it, so ``signoff run``
+does not run it.

@@ -20,7 +20,7 @@ On a fresh machine, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages, builds every layout and netlist from source into `build/`, runs the centroid check on every matched cell (`make centroid`) and the guard-ring rule on every ringed cell (`make rings`), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`, compares pair_e's gate capacitance and caparray_a's group A with their hand calculations (`make hand`), then prints each configuration's specification table (`build/signoff/NAME/spec/table.md`, which signoff writes once a bench of the specification has run) |
+| `make` | installs the Python packages, builds every layout and netlist from source into `build/`, runs the centroid check on every matched cell (`make centroid`) and the guard-ring rule on every ringed cell (`make rings`), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`, compares pair_e's gate capacitance, caparray_a's group A and the front end's fundamental amplitude and power at tt 27 °C with their hand calculations (`make hand`), then prints each configuration's specification table (`build/signoff/NAME/spec/table.md`, which signoff writes once a bench of the specification has run) |
 | `make test` | the same with pytest first, which is what CI runs (`.ci/run`) |
 | `make build` | builds every layout and netlist from source into `build/gds` and `build/spice` only |
 | `python3 -m kulmo.check.centroid GDS CELL --groups NET ...` | reads a cell back from its GDS and checks that the named groups share a centroid within 5 nm and that every device has its partner, and with `--mirror P N` that two nets are mirror images (doc/check.rst) |
@@ -101,13 +101,25 @@ The pair bench holds every pin of each pair cell on a DC source (gates and drain
 
 The caparray bench drives one group's top plate of each array with 1 V of AC at 10 MHz on its own instance, every other pin grounded. `ratio_error_pct` is the difference between the group's share of the array's capacitance and its share of the units, in percent of the drawn share. `python3 -m kulmo.measure.hand_mim FOLDER` compares caparray_a's group A in a tt run folder with the kit's MIM model plus the extracted wiring on ta, and `make` runs it too. doc/mim.rst gives the figures.
 
+## Front end
+
+The analog core of the front end, `core4` in `blocks/frontend4/core4.spice`, is a hand-written hierarchical schematic of the source-degenerated transconductor with its bias from iref, the two-level demultiplexer and the four channels with their MIM capacitors and reset switches. It holds only kit devices. Its clock generation is not built yet, so `signoff/frontend.toml` lists core4 with `layout = ""`, the benches drive its phases from ideal pulse sources, and signoff judges each bench row on the schematic as the item ROW/schematic. Every front-end figure is therefore a fact about the analog core alone with ideal phases, until the clock generation and the layout exist. doc/frontend.rst gives the design, its sizes and the figures at nine corners.
+
+| Bench | Deck | Figure |
+|---|---|---|
+| fft | `benches/fft.sp` | `power_mw` from the deck, and `sfdr_dbc`, `sndr_db`, `amplitude_mv` and each channel's amplitude and SFDR printed by `kulmo/measure/fft.py` from the held outputs |
+| op | `benches/op.sp` | the pair's gm and gmb, R_S, gm·R_S, Gm and the bias branch currents at the operating point, judged by no row and run with `signoff sim signoff/frontend.toml op` |
+
+`python3 -m kulmo.measure.hand_fft OP_FOLDER FFT_FOLDER` compares the fft run's fundamental amplitude with Gm T_I sinc(π f T_I) v_id / C_I and its power with the bias branch currents of the op run times 1.8 V, each within 10 %.
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| kulmo/ | the library: sky130/ (layers and rules), primitives/, route/ (the channel router and its benchmark), check/ (the centroid and symmetry check and the guard-ring rule), measure/ (bench post scripts and the hand calculation), templates/ (netlist templates), catalogue.py, build.py |
+| kulmo/ | the library: sky130/ (layers and rules), primitives/, route/ (the channel router and its benchmark), check/ (the centroid and symmetry check and the guard-ring rule), measure/ (bench post scripts and the hand calculations), templates/ (netlist templates), catalogue.py, build.py |
+| blocks/frontend4/ | the front end's schematic (core4.spice) |
 | benches/ | ngspice decks and the scripts that write the pair and caparray decks |
 | signoff/ | configurations, copies of the locked limits, pending |
-| doc/ | design review, the common-centroid pair and mirror, the MIM array, the channel router, the centroid and symmetry check, the guard-ring rule |
+| doc/ | design review, the front end, the common-centroid pair and mirror, the MIM array, the channel router, the centroid and symmetry check, the guard-ring rule |
 | tests/ | pytest, the planted faults (faults/) and the synthetic layouts they draw (drawn.py) |
 | build/ | everything built, ignored by git |
