@@ -4,14 +4,13 @@ Run by signoff after each run of benches/fft.sp: python3 -m kulmo.measure.fft
 """
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from kulmo.measure import NUMBER, MeasureError
+from kulmo.measure import NUMBER, MeasureError, post_file
 
 COLUMNS = ("time", "v(clk)", "d1", "d2", "d3", "d4")
 CHANNELS = 4
@@ -189,23 +188,8 @@ def report(samples, reads):
     return lines
 
 
-def post_data(program, argv, name, measure):
-    """Runs a bench's post script on a data file of the folder in argv or SIGNOFF_DIR."""
-    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
-    path = folder / name
-    try:
-        if not folder.name:
-            raise MeasureError(f"{path} is missing")
-        lines = measure(path)
-    except MeasureError as error:
-        print(f"{program}: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
-
-
 def main(argv):
-    return post_data("fft", argv, "fft.dat", lambda path: report(*sample(*read_record(path))))
+    return post_file("fft", argv, "fft.dat", lambda path: report(*sample(*read_record(path))))
 
 
 if __name__ == "__main__":
