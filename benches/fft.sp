@@ -21,11 +21,11 @@ vs4ib s4ib 0 pulse(0 {vdd} {slot+s4delay-edge/2} {edge} {edge} {2*slot-edge} {4*
 vs4q s4q 0 pulse(0 {vdd} {s4delay-edge/2} {edge} {edge} {2*slot-edge} {4*slot})
 vs4qb s4qb 0 pulse({vdd} 0 {s4delay-edge/2} {edge} {edge} {2*slot-edge} {4*slot})
 
-* each channel is reset in the slot before its window
-vr1 rst1b 0 pulse({vdd} 0 {2*slot+rststart} {edge} {edge} {rstend-rststart-edge} {4*slot})
-vr2 rst2b 0 pulse({vdd} 0 {3*slot+rststart} {edge} {edge} {rstend-rststart-edge} {4*slot})
-vr3 rst3b 0 pulse({vdd} 0 {rststart} {edge} {edge} {rstend-rststart-edge} {4*slot})
-vr4 rst4b 0 pulse({vdd} 0 {slot+rststart} {edge} {edge} {rstend-rststart-edge} {4*slot})
+* each channel is reset in the slot before its window, which holds the S4 edge that selects it
+vr1 rst1b 0 pulse({vdd} 0 {3*slot+rststart} {edge} {edge} {rstend-rststart-edge} {4*slot})
+vr2 rst2b 0 pulse({vdd} 0 {rststart} {edge} {edge} {rstend-rststart-edge} {4*slot})
+vr3 rst3b 0 pulse({vdd} 0 {slot+rststart} {edge} {edge} {rstend-rststart-edge} {4*slot})
+vr4 rst4b 0 pulse({vdd} 0 {2*slot+rststart} {edge} {edge} {rstend-rststart-edge} {4*slot})
 
 vinp vinp 0 sin({vcm} {vid/4} {fin})
 vinn vinn 0 sin({vcm} {-vid/4} {fin})
