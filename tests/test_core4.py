@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from kulmo.spice import cards as spice_cards
+
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "blocks" / "frontend4" / "core4.spice"
 
@@ -14,13 +16,7 @@ PORTS = ("vinp vinn iref out1p out1n out2p out2n out3p out3n out4p out4n s2 s2b 
 
 
 def cards(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line)
-    return [line.split() for line in lines]
+    return [line.split() for line in spice_cards(text)]
 
 
 def subcircuits(text):
