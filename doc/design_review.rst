@@ -39,8 +39,8 @@ Findings on the plan
        492 MHz at tt 27 °C, tt −40 °C and ff −40 °C with HD3 printed, and
        the fft bench at nine corners. The fft bench on the schematic of
        core4 with ideal phases, R_S biased from a replica and α = 0.13
-       (``signoff run signoff/frontend.toml`` at commit 4169cc3,
-       doc/frontend.rst) gave 54.46 dBc at ff −40 °C and up to 64.92 dBc,
+       (``signoff run signoff/frontend.toml`` at commit 095ac26,
+       doc/frontend.rst) gave 54.47 dBc at ff −40 °C and up to 64.92 dBc,
        HD3 at every corner, with a standing current 2.4 times the peak
        signal current at ff −40 °C. The sizing study is not built yet. Open
        under ``study:sizing`` and, until the layout, ``frontend:spec:sfdr``.
@@ -152,7 +152,7 @@ Findings on the plan
      - Step 6: settle bench (``droop_mv``) and fft bench. The fft bench
        reads each channel 1 ns after its window, so the charge moved before
        the S4 edge (400 ps into the slot in the testbench) is in every
-       sample of the run at commit 4169cc3, which gave 54.46 dBc or more at
+       sample of the run at commit 095ac26, which gave 54.47 dBc or more at
        nine corners. The settle bench is not built yet. The droop row is a
        stretch row without a pending key, so the finding stays open under
        ``frontend:spec:sfdr``.

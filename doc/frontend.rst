@@ -162,6 +162,12 @@ The fft bench (``benches/fft.sp``) times its phases from a 500 MHz clock
      - low from 100 ps to 850 ps into the channel's reset slot, so each
        reset ends 425 ps after its S4 edge and 150 ps before its window
 
+``tests/test_fft_timing.py`` evaluates the deck's pulse sources over one frame
+and checks these margins against the front end's timing limits: an S4 edge
+at most 500 ps into its slot, and a reset that starts at least 100 ps after
+the hold and ends at least 250 ps after the S4 edge and 100 ps before the
+window.
+
 The input is a sine of 63 cycles in 128 samples (492.1875 MHz), 400 mVpp
 differential at 1.2 V common mode, with 50 fF on each output and iref from a
 20 µA source on vdd. The run starts with channel 1's outputs at 1.65 V (an
@@ -185,7 +191,7 @@ holds a NaN or has a missing or garbled column is refused, and the run then
 fails.
 
 The table is from ``signoff run signoff/frontend.toml`` within
-``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 4169cc3. The
+``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 095ac26. The
 operating-point columns are from ``signoff sim signoff/frontend.toml op`` on
 the same schematic.
 
@@ -208,29 +214,29 @@ the same schematic.
      - 3.68
      - 0.877
    * - tt −40 °C
-     - 55.21
-     - 55.20
+     - 55.22
+     - 55.22
      - 121.3
      - 1.251
      - 3.50
      - 1.047
    * - tt 125 °C
      - 63.86
-     - 63.81
-     - 87.8
+     - 63.82
+     - 87.7
      - 1.253
      - 3.90
      - 0.732
    * - ss 27 °C
      - 60.04
-     - 60.03
-     - 102.9
+     - 60.02
+     - 102.8
      - 1.257
      - 3.51
      - 0.870
    * - ss −40 °C
      - 55.91
-     - 55.90
+     - 55.91
      - 120.7
      - 1.256
      - 3.35
@@ -243,22 +249,22 @@ the same schematic.
      - 3.75
      - 0.720
    * - ff 27 °C
-     - 58.67
      - 58.66
+     - 58.65
      - 104.0
      - 1.248
      - 3.86
      - 0.882
    * - ff −40 °C
-     - 54.46
-     - 54.46
+     - 54.47
+     - 54.47
      - 121.9
      - 1.247
      - 3.66
      - 1.054
    * - ff 125 °C
-     - 63.08
-     - 63.05
+     - 63.10
+     - 63.06
      - 88.8
      - 1.250
      - 4.06
@@ -266,9 +272,11 @@ the same schematic.
 
 The largest spur is the third harmonic (bin 61, 476.6 MHz) at every corner,
 and the worst corner is ff −40 °C, where Gm and the signal current are
-largest. The interleaving spurs lie below −100 dBc, because the four
-channels of the schematic are identical and the phases are ideal, so SNDR
-equals SFDR within 0.06 dB. The margin over the specification's 40 dBc is
+largest. HD5 (bin 59) follows at −84 to −86 dBc. The bins of the
+interleaving spurs (1, 31, 32, 33 and 64) lie at −118 dBc or lower in the
+same runs, read from their ``fft.dat`` with ``kulmo.measure.fft.power``,
+because the four channels of the schematic are identical and the phases are
+ideal, so SNDR equals SFDR within 0.06 dB. The margin over the specification's 40 dBc is
 kept for the clock generation, the layout and the interleaving spurs.
 
 Hand comparisons
@@ -277,7 +285,7 @@ Hand comparisons
 ``make hand`` runs the op bench (``benches/op.sp``, channel 1's path on and
 its outputs held at 1.65 V) at tt 27 °C with ``signoff sim`` and compares two
 figures of the fft run at the same corner with hand figures. Both must lie
-within 10 %. The run of commit 4169cc3 above gave:
+within 10 %. The run of commit 095ac26 above gave:
 
 .. list-table::
    :header-rows: 1
@@ -290,7 +298,7 @@ within 10 %. The run of commit 4169cc3 above gave:
    * - fundamental amplitude, Gm T_I sinc(π f T_I) v_id / C_I with Gm from
        the operating point and C_I = 1054.7 fF with the load
      - 107.48 mV
-     - 103.43 mV
+     - 103.39 mV
      - 0.962
    * - power, the bias branch currents at the operating point times 1.8 V
      - 1.2541 mW
