@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps build centroid rings signoff hand test pytest clean
+.PHONY: all deps build centroid rings signoff hand sizing test pytest clean
 
 # signoff writes a configuration's table only once a bench of its specification has run
 all: deps build centroid rings signoff hand
@@ -36,12 +36,17 @@ signoff: build
 
 # pair_e's gate capacitance, caparray_a's group A capacitance, and the front end's amplitude and
 # power in the last tt run against their hand calculations; the front end's operating point
-# comes from its op bench, which no row of the specification uses, so signoff run skips it
+# comes from its sizing bench, which no row of the specification uses, so signoff run skips it
 hand: signoff
 	$(PYTHON) -m kulmo.measure.hand build/signoff/primitives/spec/pair/tt_27
 	$(PYTHON) -m kulmo.measure.hand_mim build/signoff/primitives/spec/caparray/tt_27
-	signoff sim signoff/frontend.toml op --corner tt_27
-	$(PYTHON) -m kulmo.measure.hand_fft build/signoff/frontend.sim.op/spec/op/tt_27 build/signoff/frontend/spec/fft/tt_27
+	signoff sim signoff/frontend.toml sizing --corner tt_27
+	$(PYTHON) -m kulmo.measure.hand_fft build/signoff/frontend.sim.sizing/spec/sizing/tt_27 build/signoff/frontend/spec/fft/tt_27
+
+# hand sizing beside the sizing bench at nine corners and the linearity sweep, written into
+# doc/sizing_tables.rst; not part of make test
+sizing: deps
+	$(PYTHON) -m kulmo.sizing --rst doc/sizing_tables.rst
 
 pytest: deps
 	$(PYTHON) -m pytest -q

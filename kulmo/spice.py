@@ -33,13 +33,17 @@ def number(text):
 
 def evaluate(text, names):
     """Value of an expression, with or without braces or quotes, over the names given (case-insensitive)."""
-    body = text.strip().strip("{}'\"")
+    body = text.strip()
+    if len(body) > 1 and body[0] == body[-1] and body[0] in "'\"":
+        body = body[1:-1]
+    body = body.replace("{", "(").replace("}", ")")
     python = NUMBER.sub(lambda match: repr(number(match.group(0))), body).replace("**", "^").replace("^", "**")
     try:
         tree = ast.parse(python, mode="eval")
     except SyntaxError as error:
         raise SpiceError(f"{text} is not an expression") from error
-    lower = {name.lower(): value for name, value in names.items()}
+    # a table that evaluates its own entries on demand keeps lower-case keys already
+    lower = names if getattr(names, "lower_case", False) else {name.lower(): value for name, value in names.items()}
 
     def walk(node):
         if isinstance(node, ast.Expression):
@@ -47,9 +51,10 @@ def evaluate(text, names):
         if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
             return float(node.value)
         if isinstance(node, ast.Name):
-            if node.id.lower() not in lower:
-                raise SpiceError(f"{text}: {node.id} is not defined")
-            return lower[node.id.lower()]
+            try:
+                return lower[node.id.lower()]
+            except KeyError:
+                raise SpiceError(f"{text}: {node.id} is not defined") from None
         if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
             return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
         if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:

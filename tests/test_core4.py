@@ -62,9 +62,8 @@ def test_an_ideal_or_foreign_element_is_found(element):
     assert len(elements_outside_kit(text)) == 1
 
 
-@pytest.mark.parametrize("deck", ["fft.sp", "op.sp"])
-def test_benches_instantiate_core4_with_every_port(deck):
+@pytest.mark.parametrize("deck, count", [("fft.sp", 1), ("sizing.sp", 2)])
+def test_benches_instantiate_core4_with_every_port(deck, count):
     text = (ROOT / "benches" / deck).read_text()
     instances = [fields for fields in cards(text) if fields[-1] == "core4"]
-    assert len(instances) == 1
-    assert len(instances[0]) == len(PORTS) + 2
+    assert [len(fields) for fields in instances] == [len(PORTS) + 2] * count

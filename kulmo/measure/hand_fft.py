@@ -61,9 +61,9 @@ def within(ratio):
     return RATIO_LOW <= ratio <= RATIO_HIGH
 
 
-def compare(op_folder, fft_folder):
+def compare(sizing_folder, fft_folder):
     """Lines of the two comparisons and whether both ratios lie in the window."""
-    text, where = log(op_folder)
+    text, where = log(sizing_folder)
     gm = figure(text, "gm_ms", where) * 1e-3
     gmb = figure(text, "gmb_ms", where) * 1e-3
     rs = figure(text, "rs_kohm", where) * 1e3
@@ -94,7 +94,7 @@ def compare(op_folder, fft_folder):
 
 def main(argv):
     if len(argv) != 3:
-        print("usage: python3 -m kulmo.measure.hand_fft OP_FOLDER FFT_FOLDER", file=sys.stderr)
+        print("usage: python3 -m kulmo.measure.hand_fft SIZING_FOLDER FFT_FOLDER", file=sys.stderr)
         return 1
     try:
         lines, ratios = compare(argv[1], argv[2])

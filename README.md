@@ -108,9 +108,9 @@ The analog core of the front end, `core4` in `blocks/frontend4/core4.spice`, is 
 | Bench | Deck | Figure |
 |---|---|---|
 | fft | `benches/fft.sp` | `power_mw` from the deck, and `sfdr_dbc`, `sndr_db`, `amplitude_mv` and each channel's amplitude and SFDR printed by `kulmo/measure/fft.py` from the held outputs |
-| op | `benches/op.sp` | the pair's gm and gmb, R_S, gm·R_S, Gm and the bias branch currents at the operating point, judged by no row and run with `signoff sim signoff/frontend.toml op` |
+| sizing | `benches/sizing.sp` | the pair's gm and gmb, R_S, gm·R_S, Gm, the bias branch currents, α and the standing-current ratio at the operating point, and the gain, common-mode drop and reset time constant of one held sample, judged by no row and run with `signoff sim signoff/frontend.toml sizing` |
 
-`python3 -m kulmo.measure.hand_fft OP_FOLDER FFT_FOLDER` compares the fft run's fundamental amplitude with Gm T_I sinc(π f T_I) v_id / C_I and its power with the bias branch currents of the op run times 1.8 V, each within 10 %.
+`python3 -m kulmo.measure.hand_fft SIZING_FOLDER FFT_FOLDER` compares the fft run's fundamental amplitude with Gm T_I sinc(π f T_I) v_id / C_I and its power with the bias branch currents of the sizing run times 1.8 V, each within 10 %.
 
 ## Repository
 
