@@ -300,16 +300,23 @@ def worst(values, sense):
 
 
 def table(rows):
-    """rows: corner -> (hand, simulated). Lines of a reStructuredText list-table."""
-    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Quantity", "     - Hand",
-             "     - Simulated", "     - Ratio", "     - Remark"]
-    for corner, (by_hand, by_run) in rows.items():
-        for name, label, unit in QUANTITIES:
-            ratio, remarks = marks(name, by_hand[name], by_run[name])
-            label = f"{label} ({unit})" if unit else label
-            lines += [f"   * - {corner}", f"     - {label}", f"     - {by_hand[name]:.4g}",
-                      f"     - {by_run[name]:.4g}", f"     - {ratio:.3f}", f"     - {', '.join(remarks)}"]
-    return lines
+    """rows: corner -> (hand, simulated). Lines of two reStructuredText list-tables, the values by
+    corner and the ratios of simulated over hand with their remarks."""
+    names = list(rows)
+    header = ["   * - Quantity"] + [f"     - {corner}" for corner in names]
+    values = [".. list-table:: Hand and simulated values", "   :header-rows: 1", ""]
+    values += header
+    ratios = [".. list-table:: Simulated over hand", "   :header-rows: 1", ""] + header
+    for name, label, unit in QUANTITIES:
+        label = f"{label} ({unit})" if unit else label
+        for index, kind in enumerate(("hand", "simulated")):
+            values.append(f"   * - {label}, {kind}")
+            values += [f"     - {rows[corner][index][name]:.4g}" for corner in names]
+        ratios.append(f"   * - {label}")
+        for corner in names:
+            ratio, remarks = marks(name, *(rows[corner][index][name] for index in (0, 1)))
+            ratios.append(f"     - {ratio:.3f}" + (f" ({', '.join(remarks)})" if remarks else ""))
+    return values + [""] + ratios
 
 
 # the linearity sweep
