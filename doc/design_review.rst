@@ -42,8 +42,11 @@ Findings on the plan
        (``signoff run signoff/frontend.toml`` at commit 095ac26,
        doc/frontend.rst) gave 54.47 dBc at ff −40 °C and up to 64.92 dBc,
        HD3 at every corner, with a standing current 2.4 times the peak
-       signal current at ff −40 °C. The sizing study is not built yet. Open
-       under ``study:sizing`` and, until the layout, ``frontend:spec:sfdr``.
+       signal current at ff −40 °C. The linearity sweep of ``make sizing``
+       (doc/sizing.rst) ran the fft bench at tt 27 °C, tt −40 °C and
+       ff −40 °C against α and R_S. At ff −40 °C α = 0.5 gave 43.4 dBc with
+       a standing current 1.32 times the peak, and α = 0.125 gave 54.5 dBc.
+       Open under ``frontend:spec:sfdr`` until the layout.
    * - 2
      - On 2 cores, 3.5 µs of extracted transient at 1.3 s/ns together with
        the faults takes about 67 minutes, which is over the 60-minute limit
@@ -289,12 +292,14 @@ driven by a 1 ps input step. Each row names the issue that builds its test.
        (1 − α) I0 hides it.
      - Bias current that returns through the tails is subtracted from the
        standing current, or the tails sink I0 plus half of it.
-     - Issue 17: the sizing study's standing-current figure at nine
-       corners. core4 already sizes its tails for I0 plus half the replica
-       current (317 µA tails, 297 µA a side at tt 27 °C in the op bench).
+     - Issue 17, built: core4's tails sink I0 plus half the replica
+       current (317 µA tails, 297 µA a side at tt 27 °C in the sizing bench),
+       and ``make sizing`` prints the standing current net of it beside the
+       peak signal current at nine corners (doc/sizing.rst). The least
+       simulated ratio is 2.44, at ff −40 °C.
 
-Findings 1 and 10 have one run each on the schematic of the analog core with
-ideal phases, as given in their rows, and S2 has its test. Findings 1 to 10
+Findings 1 and 10 have runs on the schematic of the analog core with ideal
+phases, as given in their rows, and S2 and S5 have their tests. Findings 1 to 10
 were checked in the earlier review with single-device and two-switch ngspice
 runs and a numpy model, as recorded in "Design review of the architecture",
 and R1 to R3 were found by reading the plan and the specification. No other

@@ -38,7 +38,7 @@ over corners and input common mode. A plain diode reference would sit about
 their channel-length modulation.
 
 The common-mode sources are pfet_01v8 mirrors that return 39 µA to each pair
-drain, α = 0.13 of the pair current. In the op runs below the integrating
+drain, α = 0.13 of the pair current. In the sizing runs below the integrating
 branch keeps a standing current of 257 µA per side at ff −40 °C, against a
 peak signal current of 105 µA at that corner's Gm, the largest, a ratio of
 2.4.
@@ -192,8 +192,9 @@ fails.
 
 The table is from ``signoff run signoff/frontend.toml`` within
 ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 095ac26. The
-operating-point columns are from ``signoff sim signoff/frontend.toml op`` on
-the same schematic.
+operating-point columns are from the sizing bench on the same schematic
+(``signoff sim signoff/frontend.toml sizing`` within ``make sizing`` at commit
+dbfd88c), and doc/sizing.rst sets them beside the hand figures.
 
 .. list-table:: Schematic of core4 with ideal phases
    :header-rows: 1
@@ -282,8 +283,9 @@ kept for the clock generation, the layout and the interleaving spurs.
 Hand comparisons
 ----------------
 
-``make hand`` runs the op bench (``benches/op.sp``, channel 1's path on and
-its outputs held at 1.65 V) at tt 27 °C with ``signoff sim`` and compares two
+``make hand`` runs the sizing bench (``benches/sizing.sp``, whose operating
+point has channel 1's path on and its outputs held at 1.65 V) at tt 27 °C with
+``signoff sim`` and compares two
 figures of the fft run at the same corner with hand figures. Both must lie
 within 10 %. The run of commit 095ac26 above gave:
 
@@ -305,6 +307,6 @@ within 10 %. The run of commit 095ac26 above gave:
      - 1.2519 mW
      - 0.998
 
-The op bench reads device operating points by name, which only the
+The sizing bench reads device operating points by name, which only the
 schematic keeps, and no row of the specification uses it, so ``signoff run``
 does not run it.

@@ -66,9 +66,11 @@ def sizes(text):
         elif keyword == ".ends":
             current = None
         elif current and keyword.startswith("x"):
-            options = dict(field.lower().split("=", 1) for field in fields if "=" in field)
-            models = [field for field in fields[1:] if "=" not in field]
-            if not models[-1].startswith("sky130_fd_pr__"):
+            line = line.split("$")[0]
+            options = {name.lower(): value for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line)}
+            models = [field for field in re.sub(r"\w+\s*=\s*\S+", "", line).split()[1:]
+                      if field.lower().startswith("sky130_fd_pr__")]
+            if not models:
                 continue
             try:
                 found[f"{current}.{fields[0].lower()}"] = {
@@ -85,11 +87,19 @@ def corners(text):
         table = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"limits file: {error}") from error
-    try:
-        return [(corner["name"], corner["process"], float(corner["temp"]), float(corner["vdd"]))
-                for corner in table.get("corner", [])]
-    except (KeyError, TypeError, ValueError) as error:
-        raise SizingError(f"limits file: a corner has no {error}") from error
+    found = []
+    for corner in table.get("corner", []):
+        try:
+            found.append((corner["name"], corner["process"], float(corner["temp"]), float(corner["vdd"])))
+        except KeyError as error:
+            raise SizingError(f"limits file: a corner has no {error}") from error
+        except (TypeError, ValueError) as error:
+            raise SizingError(f"limits file: corner {corner.get('name')}: {error}") from error
+    names = [name for name, _, _, _ in found]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise SizingError(f"limits file names corner {', '.join(twice)} twice")
+    return found
 
 
 # device equations
@@ -282,6 +292,8 @@ def simulated(text, where):
 
 def marks(name, hand_value, simulated_value):
     """Remarks on one row: a ratio outside 0.5 to 2, a standing-current ratio under 2."""
+    if name not in {quantity for quantity, _, _ in QUANTITIES}:
+        raise SizingError(f"{name} is not a quantity of the study")
     found = []
     ratio = simulated_value / hand_value if hand_value else math.inf
     if not RATIO_LOW <= ratio <= RATIO_HIGH:
@@ -295,6 +307,8 @@ def worst(values, sense):
     """The corner whose value is least ('min') or greatest ('max'), the first one on a tie."""
     if not values:
         raise SizingError("no corner to choose from")
+    if sense not in ("min", "max"):
+        raise SizingError(f"{sense} is neither min nor max")
     pick = min if sense == "min" else max
     return pick(values, key=lambda corner: values[corner])
 

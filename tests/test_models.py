@@ -49,8 +49,6 @@ def test_binned_adds_length_width_and_area_terms():
     assert parameters["lvsat"] == 2e-6
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: binned() takes BSIM4's offset coefficients lwl and wwl "
-                                       "for binning terms of wl (and llc, wlc for lc), every one 0 in sky130A")
 def test_binned_leaves_offset_coefficients():
     parameters = {"wl": 0.0, "lwl": 1e-12, "wwl": 1e-12}
     binned(parameters, 1e-6, 2e-6)
@@ -88,3 +86,22 @@ def test_garbled_parameter(tmp_path, expression):
 @pytest.mark.parametrize("process, shift", [("ss", 0.015), ("ff", -0.015)])
 def test_threshold_shift(process, shift):
     assert corner(process)["sw_vth0_sky130_fd_pr__nfet_01v8"] == pytest.approx(shift, abs=1e-12)
+
+
+def test_bin_without_plain_limits(tmp_path):
+    root = continuous(tmp_path, {
+        "parameters_fet_tt.spice": ".param sw_vth0_sky130_fd_pr__nfet_01v8 = 0\n",
+        "parameters_cap_nom.spice": ".param sw_cap_mim_ca = 2e-15\n",
+        "models_global.spice": ".param sw_tox_lv_nom = 4.148e-9\n",
+        "models_fet.spice": (".subckt sky130_fd_pr__nfet_01v8 d g s b\n.param l = 1 w = 1\n"
+                             "Msky130_fd_pr__nfet_01v8 d g s b nshort_model l = {l} w = {w}\n"
+                             ".model nshort_model.1 nmos\n+ lmin = 1e-7 lmax = 1e-5 wmin = 1e-7\n"
+                             ".ends sky130_fd_pr__nfet_01v8\n")})
+    with pytest.raises(ModelError, match="nshort_model.1 has no plain bin limit"):
+        device("nfet_01v8", "tt", 2, 0.25, pdk_root=root)
+
+
+def test_unset_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(ModelError, match="PDK_ROOT is not set"):
+        device("nfet_01v8", "tt", 2, 0.25, pdk_root="")

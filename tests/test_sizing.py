@@ -106,8 +106,6 @@ def test_worst_without_corners():
         sizing.worst({}, "min")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: worst() takes any sense other than 'min' for 'max', "
-                                       "so a misspelt sense returns the greatest corner instead of failing")
 def test_worst_garbled_sense():
     with pytest.raises(SizingError):
         sizing.worst({"a": 2.1, "b": 1.9}, "least")
@@ -237,3 +235,25 @@ def test_compare_without_a_run_log(tmp_path):
     write_log(tmp_path, "tt_27", run_log())
     with pytest.raises(SizingError, match="ss_27/run.log is missing"):
         sizing.compare(tmp_path, CORE_TEXT, TWO_CORNERS)
+
+
+def test_marks_refuses_an_unknown_quantity():
+    with pytest.raises(SizingError, match="standing_ration"):
+        sizing.marks("standing_ration", 1.99, 2.5)
+
+
+def test_corners_named_twice():
+    text = '[[corner]]\nname = "tt_27"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n' * 2
+    with pytest.raises(SizingError, match="tt_27 twice"):
+        sizing.corners(text)
+
+
+def test_corner_with_a_garbled_temperature():
+    with pytest.raises(SizingError, match="corner tt_27"):
+        sizing.corners('[[corner]]\nname = "tt_27"\nprocess = "tt"\nvdd = 1.8\ntemp = "warm"\n')
+
+
+def test_sizes_with_spaced_parameters_and_a_comment():
+    text = (".subckt gm4 a b c\nXM1 a b c c sky130_fd_pr__nfet_01v8 W = 2 L = 0.25 m = 8 $ pair\n"
+            ".ends gm4\n")
+    assert sizing.sizes(text)["gm4.xm1"] == {"model": "nfet_01v8", "w": 2.0, "l": 0.25, "m": 8.0}

@@ -18,6 +18,10 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 # .option scale=1.0u of corners/all.spice: instance sizes are in um, bin limits in m
 SCALE = 1e-6
 
+# BSIM4 geometry and offset parameters whose names look like length, width or area terms of others
+GEOMETRY = {"ll", "lw", "lwl", "lln", "lwn", "wl", "ww", "wwl", "wln", "wwn", "llc", "lwc", "lwlc", "wlc", "wwc",
+            "wwlc"}
+
 ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}(?:\s*[-+*/]\s*[\w.()*/+,-]+)*|'[^']*'|[^\s{]+)")
 
 
@@ -54,7 +58,9 @@ class Names(dict):
 
 
 def root(pdk_root=None):
-    folder = Path(pdk_root or os.environ.get("PDK_ROOT", "")) / TREE
+    if not (pdk_root or os.environ.get("PDK_ROOT")):
+        raise ModelError("PDK_ROOT is not set")
+    folder = Path(pdk_root or os.environ["PDK_ROOT"]) / TREE
     if not folder.is_dir():
         raise ModelError(f"{folder} is missing")
     return folder
@@ -121,7 +127,8 @@ def library(name, pdk_root=None):
 def device(name, process, width, length, pdk_root=None):
     """The model parameters of a kit device of this width and length in um at a process corner.
 
-    The bin is the one whose lmin <= L < lmax and wmin <= W < wmax, as the models are binned.
+    The bin is the one whose lmin <= L < lmax and wmin <= W < wmax. ngspice can take the neighbouring
+    bin for a size exactly on a limit, where the kit's bins agree.
     Parameters that the subcircuit passes to its device (delvto) are evaluated for this size.
     """
     subcircuits, models = library("models_fet.spice", pdk_root)
@@ -149,7 +156,10 @@ def device(name, process, width, length, pdk_root=None):
         if not model.startswith(prefix + "."):
             continue
         parameters = assignments(" ".join(statement.split()[3:]))
-        limits = {key: float(parameters[key]) for key in ("lmin", "lmax", "wmin", "wmax")}
+        try:
+            limits = {key: float(parameters[key]) for key in ("lmin", "lmax", "wmin", "wmax")}
+        except (KeyError, ValueError) as error:
+            raise ModelError(f"{model} has no plain bin limit {error}") from error
         if limits["lmin"] <= length * SCALE < limits["lmax"] and limits["wmin"] <= width * SCALE < limits["wmax"]:
             values = Names(parameters, (), names)
             found = {key: values[key] for key in parameters if key not in ("level", "version")}
@@ -164,8 +174,9 @@ def device(name, process, width, length, pdk_root=None):
 def binned(parameters, length, width):
     """Adds each parameter's length, width and area terms (lP, wP, pP), as BSIM4 bins them in metres."""
     for name in list(parameters):
-        terms = [parameters.get(prefix + name, 0.0) for prefix in "lwp"]
-        if any(prefix + name in parameters for prefix in "lwp"):
+        keys = [prefix + name for prefix in "lwp"]
+        terms = [0.0 if key in GEOMETRY else parameters.get(key, 0.0) for key in keys]
+        if any(terms):
             parameters[name] += terms[0] / length + terms[1] / width + terms[2] / (length * width)
 
 

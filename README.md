@@ -23,6 +23,7 @@ On a fresh machine, from the repository's root:
 | `make` | installs the Python packages, builds every layout and netlist from source into `build/`, runs the centroid check on every matched cell (`make centroid`) and the guard-ring rule on every ringed cell (`make rings`), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`, compares pair_e's gate capacitance, caparray_a's group A and the front end's fundamental amplitude and power at tt 27 °C with their hand calculations (`make hand`), then prints each configuration's specification table (`build/signoff/NAME/spec/table.md`, which signoff writes once a bench of the specification has run) |
 | `make test` | the same with pytest first, which is what CI runs (`.ci/run`) |
 | `make build` | builds every layout and netlist from source into `build/gds` and `build/spice` only |
+| `make sizing` | runs the sizing bench at nine corners and the linearity sweep with `signoff sim`, prints the hand sizing beside them and writes both into `doc/sizing_tables.rst` (doc/sizing.rst); not part of `make test` |
 | `python3 -m kulmo.check.centroid GDS CELL --groups NET ...` | reads a cell back from its GDS and checks that the named groups share a centroid within 5 nm and that every device has its partner, and with `--mirror P N` that two nets are mirror images (doc/check.rst) |
 | `python3 -m kulmo.check.guard_ring GDS CELL` | checks that every nfet gate lies in a closed p+ ring and every pfet gate in a closed n+ ring in nwell, each contacted to met1 along its length (doc/guard_ring.rst) |
 | `python3 -m kulmo.route.benchmark` | routes random channels of 50, 200 and 800 nets with fixed seeds and prints the time, tracks, density and constraint depth of each |
@@ -116,10 +117,10 @@ The analog core of the front end, `core4` in `blocks/frontend4/core4.spice`, is 
 
 | Folder | Contents |
 |---|---|
-| kulmo/ | the library: sky130/ (layers and rules), primitives/, route/ (the channel router and its benchmark), check/ (the centroid and symmetry check and the guard-ring rule), measure/ (bench post scripts and the hand calculations), templates/ (netlist templates), catalogue.py, build.py |
+| kulmo/ | the library: sky130/ (layers, rules and the kit's model parameters), primitives/, route/ (the channel router and its benchmark), check/ (the centroid and symmetry check and the guard-ring rule), measure/ (bench post scripts and the hand calculations), templates/ (netlist templates), spice.py (SPICE numbers and expressions), sizing.py, catalogue.py, build.py |
 | blocks/frontend4/ | the front end's schematic (core4.spice) |
 | benches/ | ngspice decks and the scripts that write the pair and caparray decks |
 | signoff/ | configurations, copies of the locked limits, pending |
-| doc/ | design review, the front end, the common-centroid pair and mirror, the MIM array, the channel router, the centroid and symmetry check, the guard-ring rule |
+| doc/ | design review, the front end, its sizing, the common-centroid pair and mirror, the MIM array, the channel router, the centroid and symmetry check, the guard-ring rule |
 | tests/ | pytest, the planted faults (faults/) and the synthetic layouts they draw (drawn.py) |
 | build/ | everything built, ignored by git |
