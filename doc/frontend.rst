@@ -287,7 +287,9 @@ Hand comparisons
 point has channel 1's path on and its outputs held at 1.65 V) at tt 27 °C with
 ``signoff sim`` and compares two
 figures of the fft run at the same corner with hand figures. Both must lie
-within 10 %. The run of commit 095ac26 above gave:
+within 10 %. The run of commit 095ac26 above gave the figures below, and the
+CI run of commit 44a97e4, whose operating point came from the sizing bench,
+gave the same to the digits shown.
 
 .. list-table::
    :header-rows: 1
