@@ -6,6 +6,7 @@ Run by make sizing: python3 -m kulmo.sizing --rst doc/sizing_tables.rst
 import argparse
 import math
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -14,6 +15,7 @@ from pathlib import Path
 
 from kulmo.measure import NUMBER, MeasureError
 from kulmo.measure import fft
+from kulmo.measure.hand import VACUUM_PERMITTIVITY
 from kulmo.sky130.models import ModelError, device, mim_capacitance
 from kulmo.spice import SpiceError, cards, number
 
@@ -30,7 +32,6 @@ PEAK_DIFFERENTIAL = 0.2
 INTEGRATION_TIME = 1e-9
 LOAD = 50e-15
 
-VACUUM_PERMITTIVITY = 8.8541878128e-12
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 CHARGE = 1.602176634e-19
 SILICON = 11.7
@@ -369,9 +370,12 @@ def run_variant(alpha_units, rs_width):
     config.write_text(f'include = "signoff/frontend.limits.toml"\n\n[library]\ncells = ["core4"]\nlayout = ""\n'
                       f'schematic = "{folder.relative_to(ROOT) / "core4.spice"}"\n\n[[bench]]\nname = "fft"\n'
                       f'deck = "benches/fft.sp"\npost = "python3 -m kulmo.measure.fft"\n')
+    # a run that fails leaves no fft.dat behind, and linearity() refuses the folder
+    runs = ROOT / "build" / "signoff" / f"{name}.sim.fft"
+    shutil.rmtree(runs, ignore_errors=True)
     command = ["signoff", "sim", str(config.relative_to(ROOT)), "fft", "--corner", ",".join(SWEEP_CORNERS)]
     subprocess.run(command, cwd=ROOT, check=False, capture_output=True, text=True)
-    return ROOT / "build" / "signoff" / f"{name}.sim.fft" / "spec" / "fft"
+    return runs / "spec" / "fft"
 
 
 def linearity(folder):
@@ -387,7 +391,6 @@ def linearity(folder):
 
 
 def sweep_rows(core_text, pdk_root=None):
-    core = sizes(core_text)
     limits = {name: (process, temperature, vdd) for name, process, temperature, vdd in corners(LIMITS.read_text())}
     with ThreadPoolExecutor(max_workers=2) as pool:
         folders = dict(zip(variants(), pool.map(lambda args: run_variant(*args), variants())))
@@ -444,6 +447,7 @@ def main(argv):
     arguments = parser.parse_args(argv[1:])
 
     try:
+        shutil.rmtree(ROOT / "build" / "signoff" / "frontend.sim.sizing", ignore_errors=True)
         subprocess.run(["signoff", "sim", str(CONFIG.relative_to(ROOT)), "sizing"], cwd=ROOT, check=True,
                        capture_output=True, text=True)
         run_folder = ROOT / "build" / "signoff" / "frontend.sim.sizing" / "spec" / "sizing"

@@ -78,9 +78,11 @@ def parameters(text, names=None):
 
 
 def cards(text):
-    """Lines of a deck with continuations joined and comments dropped, the title line included."""
+    """Lines of a deck with continuations joined and comments and ';' remarks dropped, the title line
+    included."""
     lines = []
     for line in text.splitlines():
+        line = line.split(";")[0].rstrip()
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:].strip()
         elif line.strip() and not line.lstrip().startswith("*"):

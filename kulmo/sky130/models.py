@@ -5,7 +5,7 @@ import re
 from functools import lru_cache
 from pathlib import Path
 
-from kulmo.spice import SpiceError, evaluate
+from kulmo.spice import SpiceError, cards, evaluate
 
 TREE = Path("sky130A") / "libs.tech" / "combined"
 
@@ -72,20 +72,6 @@ def read(path):
     return path.read_text(errors="replace")
 
 
-def statements(text):
-    """Statements with their continuation lines joined, and comments and ';' remarks dropped."""
-    found = []
-    for line in text.splitlines():
-        line = line.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and found:
-            found[-1] += " " + line[1:].strip()
-        else:
-            found.append(line.strip())
-    return found
-
-
 def assignments(text):
     return {name.lower(): expression for name, expression in ASSIGNMENT.findall(text)}
 
@@ -98,7 +84,7 @@ def corner(process, pdk_root=None):
     folder = root(pdk_root) / "continuous"
     expressions = {}
     for name in (f"parameters_fet_{process}.spice", "parameters_cap_nom.spice", "models_global.spice"):
-        for statement in statements(read(folder / name)):
+        for statement in cards(read(folder / name)):
             if statement.lower().startswith(".param"):
                 expressions.update(assignments(statement[len(".param"):]))
     return Names(expressions, HEADER)
@@ -109,7 +95,7 @@ def library(name, pdk_root=None):
     """Subcircuits and models of one model file, as their statements."""
     text = read(root(pdk_root) / "continuous" / name)
     subcircuits, models, current = {}, {}, None
-    for statement in statements(text):
+    for statement in cards(text):
         fields = statement.split()
         keyword = fields[0].lower()
         if keyword == ".subckt":
