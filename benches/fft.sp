@@ -1,4 +1,5 @@
 fft: interleaved output of core4 for a coherent sine, 63 cycles in 128 samples
+* written by benches/core4_deck.py
 
 * ideal phases timed from clk, whose rising edges fall on the even slot boundaries; the slot
 * that starts at 8 ns is channel 1's window
