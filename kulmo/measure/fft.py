@@ -39,8 +39,8 @@ def value(field, where):
     raise MeasureError(f"{where}: {field} is NaN or infinite")
 
 
-def read_record(path):
-    """Time, clock and held outputs of a wrdata file, refused unless every row is whole and time increases."""
+def read_record(path, columns=COLUMNS):
+    """Time, clock and other columns of a wrdata file, refused unless rows are whole and time increases."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
@@ -49,7 +49,7 @@ def read_record(path):
         raise MeasureError(f"{path} is empty")
 
     names = lines[0].split()
-    for name in COLUMNS:
+    for name in columns:
         if name not in names:
             raise MeasureError(f"{path.name} has no column {name}")
         if names.count(name) > 1:
@@ -70,7 +70,7 @@ def read_record(path):
     backward = np.nonzero(np.diff(time) <= 0)[0]
     if backward.size:
         raise MeasureError(f"{path.name} line {backward[0] + 3}: time does not increase")
-    outputs = np.array([table[:, names.index(name)] for name in COLUMNS[2:]])
+    outputs = np.array([table[:, names.index(name)] for name in columns[2:]])
     return time, table[:, names.index("v(clk)")], outputs
 
 
@@ -84,11 +84,10 @@ def crossings(time, clock):
     return time[before] + fraction * (time[after] - time[before]), high[after]
 
 
-def sample(time, clock, outputs):
-    """The interleaved record, each window read one slot after it closes, and the instants of the reads."""
+def clock_edges(time, clock, needed, every=False):
+    """Clock crossings from the first rising one at START, the first needed of them or with every all."""
     instants, rising = crossings(time, clock)
     starts = np.nonzero(rising & (instants >= START - ROUNDING))[0]
-    needed = SAMPLES + 2
     found = instants.size - starts[0] if starts.size else 0
     if found < needed:
         raise MeasureError(f"short record, {found} clock crossings from {START * 1e9:g} ns "
@@ -96,7 +95,7 @@ def sample(time, clock, outputs):
 
     # crossings of a single level alternate by construction, so a glitch on the clock shows up
     # as uneven spacing instead
-    edges = instants[starts[0]:starts[0] + needed]
+    edges = instants[starts[0]:] if every else instants[starts[0]:starts[0] + needed]
     slots = np.diff(edges)
     median = np.median(slots)
     uneven = np.nonzero(np.abs(slots / median - 1) > SPACING)[0]
@@ -104,9 +103,20 @@ def sample(time, clock, outputs):
         first = uneven[0]
         raise MeasureError(f"uneven clock, the slot from {edges[first] * 1e9:.4f} ns lasts "
                            f"{slots[first] * 1e12:.2f} ps against a median of {median * 1e12:.2f} ps")
-    if edges[-1] > time[-1] - MARGIN:
-        raise MeasureError(f"the last read at {edges[-1] * 1e9:.4f} ns is less than {MARGIN * 1e9:g} ns "
-                           f"before the end of the run at {time[-1] * 1e9:.4f} ns")
+    return edges
+
+
+def check_end(read, end):
+    """Refuses a run that ends less than MARGIN after its last read."""
+    if read > end - MARGIN:
+        raise MeasureError(f"the last read at {read * 1e9:.4f} ns is less than {MARGIN * 1e9:g} ns "
+                           f"before the end of the run at {end * 1e9:.4f} ns")
+
+
+def sample(time, clock, outputs):
+    """The interleaved record, each window read one slot after it closes, and the instants of the reads."""
+    edges = clock_edges(time, clock, SAMPLES + 2)
+    check_end(edges[-1], time[-1])
 
     reads = edges[2:]
     samples = np.array([np.interp(reads[k], time, outputs[k % CHANNELS]) for k in range(SAMPLES)])

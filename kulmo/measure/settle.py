@@ -1,0 +1,198 @@
+"""Rate, reset residue and hold droop of the interleaved front end, from the settle bench's waveform.
+
+Run by signoff after each run of benches/settle.sp: python3 -m kulmo.measure.settle
+"""
+
+import sys
+
+import numpy as np
+
+from kulmo.measure import MeasureError, post_file
+from kulmo.measure.fft import CHANNELS, check_end, clock_edges, read_record
+
+SIDES = ("p", "n")
+COLUMNS = ("time", "v(clk)", "input", "v(vdd)") + tuple(
+    f"v(out{channel}{side})" for channel in range(1, CHANNELS + 1) for side in SIDES)
+
+# windows counted for the rate, 8 ns to 40 ns
+WINDOWS = 32
+
+# release step of a reset
+STEP = 5e-3
+LOOKBACK = 200e-12
+FLAT = 0.1
+
+# droop is counted once the level-2 switch is off at every corner
+HOLD_START = 650e-12
+
+
+def channel(window):
+    return window % CHANNELS + 1
+
+
+def output(number, side):
+    return f"out{number}{side}"
+
+
+def read_settle(path):
+    """Time, clock, input, supply and the two sides of each channel's output."""
+    time, clock, columns = read_record(path, COLUMNS)
+    return time, clock, columns[0], columns[1], columns[2:].reshape(CHANNELS, len(SIDES), -1)
+
+
+def differential(sides, number):
+    return sides[number - 1, 0] - sides[number - 1, 1]
+
+
+def rate(time, stimulus, sides, edges):
+    """Valid samples per ns over windows 0 to 31, and the channel and opening of the first invalid one."""
+    valid = 0
+    first_invalid = None
+    for window in range(WINDOWS):
+        middle = (edges[window] + edges[window + 1]) / 2
+        level = np.interp(middle, time, stimulus)
+        held = np.interp(edges[window + 2], time, differential(sides, channel(window)))
+        if level * held > 0:
+            valid += 1
+        elif first_invalid is None:
+            first_invalid = (channel(window), edges[window])
+    return valid, valid / ((edges[WINDOWS] - edges[0]) * 1e9), first_invalid
+
+
+def release(time, excess, start, end):
+    """Instant just before the release step of one output in its reset slot, or None without a step.
+
+    excess is the output less vdd. The step is the last rise past STEP that stays above vdd to the end of
+    the slot, and it starts at the last sample before the crossing that was reached at no more than FLAT
+    of the steepest rise within LOOKBACK of the crossing. The instant is found on the output because no
+    fixed instant from the clock serves every corner.
+    """
+    inside = np.nonzero((time >= start) & (time <= end))[0]
+    high = excess[inside] > STEP
+    rises = np.nonzero(~high[:-1] & high[1:])[0]
+    if not rises.size:
+        return None
+    before = inside[rises[-1]]
+    if np.any(excess[before + 1:inside[-1] + 1] <= 0):
+        return None
+
+    crossing = np.interp(STEP, excess[before:before + 2], time[before:before + 2])
+    slopes = np.diff(excess) / np.diff(time)
+    recent = np.arange(inside[0], before + 1)
+    recent = recent[time[recent + 1] > crossing - LOOKBACK]
+    steepest = slopes[recent].max()
+    for point in range(before, inside[0], -1):
+        if slopes[point - 1] <= FLAT * steepest:
+            return time[point]
+    return None
+
+
+def reset_slots(time, edges):
+    """Start, end and channel of every reset slot from the first edge that ends within the run."""
+    return [(edges[window - 1], edges[window], channel(window))
+            for window in range(1, len(edges)) if edges[window] < time[-1]]
+
+
+def borrowed(slots, steps, place):
+    """Offset into its slot of the earlier step of the nearest reset of another channel, the earlier reset
+    of two as near, and where it was found."""
+    start, _, number = slots[place]
+    candidates = [(abs(index - place), index) for index, (slot, offsets) in enumerate(zip(slots, steps))
+                  if slot[2] != number and any(offset is not None for offset in offsets)]
+    if not candidates:
+        raise MeasureError(f"no release step on channel {number} in its reset from {start * 1e9:.4f} ns, "
+                           f"nor on any other channel")
+    _, index = min(candidates)
+    other, _, owner = slots[index]
+    offset = min(offset for offset in steps[index] if offset is not None)
+    return offset, f"channel {owner}'s reset from {other * 1e9:.4f} ns"
+
+
+def residues(time, supply, sides, edges):
+    """Largest residue of an output or a differential output before its reset release, and where it was."""
+    slots = reset_slots(time, edges)
+    excess = sides - supply
+    steps = []
+    for start, end, number in slots:
+        instants = [release(time, excess[number - 1, index], start, end) for index in range(len(SIDES))]
+        steps.append([None if instant is None else instant - start for instant in instants])
+    if not any(offset is not None for offsets in steps for offset in offsets):
+        raise MeasureError("no reset release step in any output of the run")
+
+    worst = None
+    for place, ((start, _, number), offsets) in enumerate(zip(slots, steps)):
+        # an output without a step takes the instant of its other side, else of another channel
+        chosen = []
+        for index, side in enumerate(SIDES):
+            other = offsets[1 - index]
+            if offsets[index] is not None:
+                chosen.append((offsets[index], None))
+            elif other is not None:
+                chosen.append((other, output(number, SIDES[1 - index])))
+            else:
+                chosen.append(borrowed(slots, steps, place))
+
+        found = [(abs(np.interp(start + offset, time, excess[number - 1, index])), number,
+                  output(number, side), start + offset, source)
+                 for index, ((offset, source), side) in enumerate(zip(chosen, SIDES))]
+        offset, source = min(chosen, key=lambda pair: pair[0])
+        found.append((abs(np.interp(start + offset, time, differential(sides, number))), number,
+                      "differential", start + offset, source))
+        for candidate in found:
+            if worst is None or candidate[0] > worst[0]:
+                worst = candidate
+    return worst
+
+
+def droops(time, sides, edges):
+    """Largest change of a held differential output from HOLD_START after its window to its next reset."""
+    worst = None
+    for window in range(WINDOWS):
+        first = edges[window + 1] + HOLD_START
+        last = edges[window + 3]
+        held = differential(sides, channel(window))
+        inside = (time > first) & (time < last)
+        values = np.concatenate([held[inside], [np.interp(last, time, held)]])
+        droop = np.abs(values - np.interp(first, time, held)).max()
+        if worst is None or droop > worst[0]:
+            worst = (droop, channel(window), edges[window])
+    return worst
+
+
+def measure(path):
+    time, clock, stimulus, supply, sides = read_settle(path)
+    edges = clock_edges(time, clock, WINDOWS + 2, every=True)
+    check_end(edges[WINDOWS + 1], time[-1])
+    if len(edges) < WINDOWS + 3:
+        raise MeasureError(f"short record, the hold after window {WINDOWS - 1} needs a clock crossing "
+                           f"after {edges[-1] * 1e9:.4f} ns, and the run ends at {time[-1] * 1e9:.4f} ns")
+    return (rate(time, stimulus, sides, edges), residues(time, supply, sides, edges),
+            droops(time, sides, edges))
+
+
+def report(counted, residue, droop):
+    valid, gigasamples, first_invalid = counted
+    lines = [f"* {valid} of {WINDOWS} samples have the sign of the input"
+             + ("" if first_invalid is None else f", the first that does not is channel "
+                f"{first_invalid[0]}'s from {first_invalid[1] * 1e9:.4f} ns")]
+
+    value, number, where, instant, source = residue
+    lines.append(f"* largest residue on channel {number}, {where}, at {instant * 1e9:.4f} ns"
+                 + ("" if source is None else f", instant taken from {source}"))
+
+    value_droop, droop_channel, opened = droop
+    lines.append(f"* largest droop on channel {droop_channel}, in the hold after its window from "
+                 f"{opened * 1e9:.4f} ns")
+
+    lines += [f"rate_gsps = {gigasamples:.4f}",
+              f"residue_mv = {value * 1e3:.4f}",
+              f"droop_mv = {value_droop * 1e3:.4f}"]
+    return lines
+
+
+def main(argv):
+    return post_file("settle", argv, "settle.dat", lambda path: report(*measure(path)))
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

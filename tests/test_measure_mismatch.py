@@ -1,0 +1,181 @@
+import re
+
+import numpy as np
+import pytest
+
+from kulmo.measure import mismatch as measure
+
+SLOT = 1e-9
+EDGE = 50e-12
+END = 19e-9
+LEVEL = 0.1
+GAIN = 0.82
+
+
+def held(channel, gains, offsets, opens, steps):
+    """Differential output held after the window that opens at this instant, from the input at its middle."""
+    middle = opens + SLOT / 2
+    level = LEVEL * (-1.0) ** sum(middle > step for step in steps)
+    return gains[channel - 1] * (level + offsets[channel - 1])
+
+
+def record(gains=(GAIN,) * 4, offsets=(0.0,) * 4, steps=(12e-9,), at_step=None, end=END,
+           names=measure.COLUMNS):
+    """A mismatch.dat as wrdata writes it, each channel reset in the slot before its window and held after it.
+
+    offsets are referred to the input, and at_step replaces what channel 1 holds after its window at 12 ns.
+    """
+    edges = np.arange(2, 22) * SLOT
+
+    clock = [(0.0, 0.0)]
+    for number, edge in enumerate(edges):
+        low, high = (0.0, 1.8) if number % 2 == 0 else (1.8, 0.0)
+        clock += [(edge - EDGE / 2, low), (edge + EDGE / 2, high)]
+
+    stimulus = [(0.0, LEVEL)]
+    for number, step in enumerate(steps):
+        stimulus += [(step - EDGE / 2, LEVEL * (-1.0) ** number),
+                     (step + EDGE / 2, LEVEL * (-1.0) ** (number + 1))]
+
+    waveforms = [np.array(clock).T, np.array(stimulus).T]
+    for channel in range(1, 5):
+        corners = [(0.0, 0.0)]
+        for opens in np.arange(channel - 1, 21, 4) * SLOT:
+            value = held(channel, gains, offsets, opens, steps)
+            if channel == 1 and at_step is not None and abs(opens - 12e-9) < 1e-12:
+                value = at_step
+            if opens > 0:
+                corners += [(opens - 900e-12, corners[-1][1]), (opens - 700e-12, 0.0)]
+            corners += [(opens, 0.0), (opens + SLOT, value)]
+        waveforms.append(np.array(corners).T)
+
+    times = np.concatenate([waveform[0] for waveform in waveforms] + [np.arange(0, END, 100e-12)])
+    times = np.unique(np.round(times, 15))
+    times = np.append(times[times < end], end)
+    columns = [times] + [np.interp(times, *waveform) for waveform in waveforms]
+
+    header = "".join(f" {name:<17}" for name in names)
+    rows = ["".join(f"{value: .10e} " for value in row) for row in zip(*columns)]
+    return "\n".join([header] + rows) + "\n"
+
+
+def run(tmp_path, text):
+    (tmp_path / "mismatch.dat").write_text(text)
+    return measure.main(["mismatch", str(tmp_path)])
+
+
+def printed(capsys):
+    out = capsys.readouterr().out
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", out, re.M)}
+    return figures, [line for line in out.splitlines() if line.startswith("*")]
+
+
+def refused(tmp_path, capsys, text, message):
+    assert run(tmp_path, text) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith("mismatch: ") and message in captured.err
+
+
+# gain and offset
+
+def test_matched_channels(tmp_path, capsys):
+    assert run(tmp_path, record()) == 0
+    figures, comments = printed(capsys)
+    assert comments[0] == "* input step at 12.0000 ns"
+    for channel in range(1, 5):
+        assert figures[f"ch{channel}_gain"] == pytest.approx(GAIN, abs=1e-6)
+        assert figures[f"ch{channel}_offset_mv"] == pytest.approx(0.0, abs=1e-4)
+    assert figures["gain_mismatch_pct"] == pytest.approx(0.0, abs=1e-4)
+    assert figures["offset_mismatch_mv"] == pytest.approx(0.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("spread", [2.99, 3.01])
+@pytest.mark.parametrize("largest, smallest", [(2, 3), (3, 2)])
+def test_gain_mismatch_just_past_3_pct(tmp_path, capsys, spread, largest, smallest):
+    gains = [GAIN] * 4
+    gains[largest - 1] = GAIN * (1 + spread / 200)
+    gains[smallest - 1] = GAIN * (1 - spread / 200)
+    assert run(tmp_path, record(gains=gains, offsets=(2e-3, -1e-3, 0.5e-3, 0.0))) == 0
+    figures, comments = printed(capsys)
+    assert figures["gain_mismatch_pct"] == pytest.approx(spread, abs=1e-3)
+    assert figures[f"ch{largest}_gain"] == pytest.approx(gains[largest - 1], abs=1e-6)
+    assert figures["ch1_offset_mv"] == pytest.approx(2.0, abs=1e-3)
+    assert comments[1] == f"* largest gain on channel {largest}, smallest on channel {smallest}"
+
+
+@pytest.mark.parametrize("spread", [9.99e-3, 10.01e-3])
+@pytest.mark.parametrize("largest, smallest", [(1, 4), (4, 1)])
+def test_offset_mismatch_just_past_10_mv(tmp_path, capsys, spread, largest, smallest):
+    offsets = [1e-3] * 4
+    offsets[largest - 1] = spread / 2
+    offsets[smallest - 1] = -spread / 2
+    gains = (GAIN * 1.01, GAIN, GAIN * 0.99, GAIN)
+    assert run(tmp_path, record(gains=gains, offsets=offsets)) == 0
+    figures = printed(capsys)[0]
+    assert figures["offset_mismatch_mv"] == pytest.approx(spread * 1e3, abs=1e-3)
+    assert figures[f"ch{largest}_offset_mv"] == pytest.approx(spread * 1e3 / 2, abs=1e-3)
+    assert figures[f"ch{smallest}_offset_mv"] == pytest.approx(-spread * 1e3 / 2, abs=1e-3)
+
+
+def test_dead_channel_fails(tmp_path, capsys):
+    refused(tmp_path, capsys, record(gains=(GAIN, 0.0, GAIN, GAIN)),
+            "channel 2 has a gain of 0.000000, so its offset cannot be referred to the input")
+
+
+# windows read
+
+def test_window_at_the_step_is_not_read(tmp_path, capsys):
+    # channel 1's window at 12 ns holds 5 % less than the one at 16 ns, which alone is read
+    assert run(tmp_path, record(at_step=-0.95 * GAIN * LEVEL)) == 0
+    assert printed(capsys)[0]["ch1_gain"] == pytest.approx(GAIN, abs=1e-6)
+
+
+def test_run_that_ends_before_channel_1_is_read_again_fails(tmp_path, capsys):
+    refused(tmp_path, capsys, record(at_step=-0.95 * GAIN * LEVEL, end=17.5e-9),
+            "channel 1 has no window that opens 0.5 ns or more after the input step at 12.0000 ns "
+            "and is read within the run")
+
+
+def test_step_too_early_for_a_sample_before_it_fails(tmp_path, capsys):
+    refused(tmp_path, capsys, record(steps=(10e-9,)),
+            "channel 3 has no window that closes before the input step at 10.0000 ns")
+
+
+@pytest.mark.parametrize("end", [18.1e-9, 18.24e-9])
+def test_s2_last_read_too_close_to_the_end_fails(tmp_path, capsys, end):
+    refused(tmp_path, capsys, record(end=end), "the last read at 18.0000 ns is less than 0.25 ns")
+
+
+def test_s2_run_ending_just_over_a_quarter_slot_after_the_last_read_passes(tmp_path):
+    assert run(tmp_path, record(end=18.26e-9)) == 0
+
+
+# input and file
+
+def test_input_without_a_step_fails(tmp_path, capsys):
+    refused(tmp_path, capsys, record(steps=()), "the input has no step")
+
+
+def test_input_with_two_steps_fails(tmp_path, capsys):
+    refused(tmp_path, capsys, record(steps=(12e-9, 15e-9)), "the input steps 2 times, at 12.0000, 15.0000 ns")
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert measure.main(["mismatch", str(tmp_path)]) == 1
+    assert "mismatch.dat is missing" in capsys.readouterr().err
+
+
+def test_missing_column_fails(tmp_path, capsys):
+    refused(tmp_path, capsys, record(names=("time", "v(clk)", "vin", "d1", "d2", "d3", "d4")),
+            "mismatch.dat has no column input")
+
+
+@pytest.mark.parametrize("replacement, message", [("0.1O", "0.1O is not a number"),
+                                                  ("nan", "nan is NaN or infinite")])
+def test_garbled_number_fails(tmp_path, capsys, replacement, message):
+    lines = record().splitlines()
+    fields = lines[120].split()
+    fields[2] = replacement
+    lines[120] = " ".join(fields)
+    refused(tmp_path, capsys, "\n".join(lines) + "\n", f"mismatch.dat line 121: {message}")

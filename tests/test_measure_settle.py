@@ -1,0 +1,304 @@
+import re
+
+import numpy as np
+import pytest
+
+from kulmo.measure import settle as measure
+
+VDD = 1.8
+SLOT = 1e-9
+EDGE = 50e-12
+END = 44e-9
+
+# held levels of a full-scale sample
+COMMON = 1.6
+HELD = 0.16
+
+# the branch node moves the held output before the S4 edge, which droop must not count
+BRANCH = 3e-3
+
+
+def frame_sign(instant):
+    return 1.0 if int(np.floor(instant / (4 * SLOT) + 1e-9)) % 2 == 0 else -1.0
+
+
+def output(channel, side, residue, pedestal, release, onset, droop, wrong, early):
+    """Corners of one output: reset to vdd less its residue, release step, window, hold and droop.
+
+    An output without a pedestal sinks by 1 mV every 100 ps from 700 ps into its reset slot, so the
+    residue read on it tells at which instant it was read.
+    """
+    corners = [(0.0, COMMON)]
+    sign = 1.0 if side == "p" else -1.0
+    branch = BRANCH if side == "p" else 0.0
+    drift = droop if side == "p" else 0.0
+    for window in range(channel - 1, 48, 4):
+        opens = window * SLOT
+        reset = opens - SLOT
+        held = COMMON + sign * HELD / 2 * frame_sign(opens) * (-1.0 if window in wrong else 1.0)
+        settled = VDD - residue
+        if reset > 0:
+            start = corners[-1][1]
+            for delay in (0, 25e-12, 50e-12, 100e-12, 200e-12):
+                level = settled + (start - settled) * np.exp(-delay / 25e-12)
+                corners.append((reset + 100e-12 + delay, level))
+            corners.append((reset + 400e-12, settled))
+            if pedestal:
+                # the start of the step is sampled finely, as ngspice does at the gate's breakpoint
+                corners += [(reset + release + delay, settled + onset * delay)
+                            for delay in (0, 1e-12, 2e-12, 4e-12)]
+                corners += [(reset + release + 10e-12, settled + (VDD + pedestal - settled) / 2),
+                            (reset + release + 20e-12, VDD + pedestal),
+                            (opens - 100e-12, VDD + pedestal),
+                            (opens, VDD + pedestal - early)]
+            else:
+                corners += [(reset + 700e-12, settled), (opens, settled - 3e-3)]
+        corners += [(opens + SLOT, held),
+                    (opens + SLOT + 400e-12, held + branch),
+                    (opens + SLOT + 650e-12, held + branch),
+                    (opens + 3 * SLOT, held + branch + drift),
+                    (opens + 3 * SLOT + 100e-12, held + branch + drift)]
+    return np.array(sorted(corners)).T
+
+
+def record(residues=None, pedestals=None, releases=None, droops=None, wrong=(), early=15e-3,
+           onset=0.5e9, end=END, names=measure.COLUMNS):
+    """A settle.dat as wrdata writes it, with the clock and input of the bench and each output's resets.
+
+    residues, pedestals and releases (into the reset slot) are keyed by output name, droops by channel,
+    and wrong lists the windows, counted in ns from 0, whose held sample has the wrong sign. Each step
+    rises at onset (V/s) for its first 4 ps.
+    """
+    residues = residues or {}
+    pedestals = pedestals or {}
+    releases = releases or {}
+    droops = droops or {}
+    edges = np.arange(2, 46) * SLOT
+
+    # clock, rising on the even nanoseconds
+    clock = [(0.0, 0.0)]
+    for number, edge in enumerate(edges):
+        low, high = (0.0, 1.8) if number % 2 == 0 else (1.8, 0.0)
+        clock += [(edge - EDGE / 2, low), (edge + EDGE / 2, high)]
+
+    # input, changing sign on every frame edge
+    stimulus = [(0.0, 0.2)]
+    for frame in np.arange(4, 48, 4) * SLOT:
+        stimulus += [(frame - EDGE / 2, 0.2 * frame_sign(frame - SLOT)),
+                     (frame + EDGE / 2, 0.2 * frame_sign(frame))]
+
+    waveforms = [np.array(clock).T, np.array(stimulus).T]
+    for channel in range(1, 5):
+        for side in measure.SIDES:
+            name = f"out{channel}{side}"
+            waveforms.append(output(channel, side, residues.get(name, 0.2e-3), pedestals.get(name, 30e-3),
+                                    releases.get(name, 800e-12), onset, droops.get(channel, 0.0), wrong,
+                                    early))
+
+    # corners of different outputs that coincide are merged on a 1 fs grid
+    times = np.concatenate([waveform[0] for waveform in waveforms] + [np.arange(0, END, 100e-12)])
+    times = np.unique(np.round(times, 15))
+    times = np.append(times[times < end], end)
+    columns = [times] + [np.interp(times, *waveform) for waveform in waveforms]
+    columns.insert(3, np.full(times.size, VDD))
+
+    header = "".join(f" {name:<17}" for name in names)
+    rows = ["".join(f"{value: .10e} " for value in row) for row in zip(*columns)]
+    return "\n".join([header] + rows) + "\n"
+
+
+def run(tmp_path, text):
+    (tmp_path / "settle.dat").write_text(text)
+    return measure.main(["settle", str(tmp_path)])
+
+
+def printed(capsys):
+    out = capsys.readouterr().out
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", out, re.M)}
+    return figures, [line for line in out.splitlines() if line.startswith("*")]
+
+
+def refused(tmp_path, capsys, text, message):
+    assert run(tmp_path, text) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith("settle: ") and message in captured.err
+
+
+# reset residue
+
+@pytest.mark.parametrize("residue", [0.99e-3, 1.01e-3])
+def test_residue_just_past_1_mv_on_both_sides(tmp_path, capsys, residue):
+    residues = {f"out{channel}{side}": residue for channel in range(1, 5) for side in "pn"}
+    assert run(tmp_path, record(residues)) == 0
+    assert printed(capsys)[0]["residue_mv"] == pytest.approx(residue * 1e3, abs=0.005)
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_residue_just_past_1_mv_on_one_side(tmp_path, capsys, side):
+    assert run(tmp_path, record({f"out3{side}": 1.01e-3})) == 0
+    figures, comments = printed(capsys)
+    assert figures["residue_mv"] == pytest.approx(1.01, abs=0.005)
+    assert f"* largest residue on channel 3, out3{side}, at 9.8000 ns" in comments
+
+
+def test_residues_of_opposite_sign_give_their_difference(tmp_path, capsys):
+    assert run(tmp_path, record({"out2p": 0.6e-3, "out2n": -0.6e-3})) == 0
+    figures, comments = printed(capsys)
+    assert figures["residue_mv"] == pytest.approx(1.2, abs=0.005)
+    assert "* largest residue on channel 2, differential, at 8.8000 ns" in comments
+
+
+def test_pedestal_after_the_instant_does_not_count(tmp_path, capsys):
+    pedestals = {f"out{channel}{side}": 40e-3 for channel in range(1, 5) for side in "pn"}
+    assert run(tmp_path, record({"out4n": 0.3e-3}, pedestals)) == 0
+    assert printed(capsys)[0]["residue_mv"] == pytest.approx(0.3, abs=0.005)
+
+
+@pytest.mark.parametrize("release", [750e-12, 850e-12])
+def test_output_without_a_step_takes_the_instant_of_its_other_side(tmp_path, capsys, release):
+    assert run(tmp_path, record({"out2n": 0.5e-3}, {"out2n": 0.0}, {"out2p": release})) == 0
+    figures, comments = printed(capsys)
+    assert figures["residue_mv"] == pytest.approx(0.5 + (release - 700e-12) * 1e10, abs=0.005)
+    where = f"at {8 + release * 1e9:.4f} ns, instant taken from out2p"
+    assert f"* largest residue on channel 2, out2n, {where}" in comments
+
+
+@pytest.mark.parametrize("first, third", [(780e-12, 820e-12), (820e-12, 780e-12)])
+def test_channel_without_a_step_takes_the_instant_of_the_nearest_channel(tmp_path, capsys, first, third):
+    # channel 2's first reset is nearest channel 3's, and each later one lies as near channel 1's before
+    # it as channel 3's after it, so it takes channel 1's
+    pedestals = {"out2p": 0.0, "out2n": 0.0}
+    releases = {"out1p": first, "out1n": first, "out3p": third, "out3n": third}
+    assert run(tmp_path, record({"out2p": 0.2e-3, "out2n": 0.2e-3}, pedestals, releases)) == 0
+    figures, comments = printed(capsys)
+
+    # 0.2 mV of residue and 1.2 mV sunk by 820 ps
+    assert figures["residue_mv"] == pytest.approx(1.4, abs=0.005)
+    if first < third:
+        assert ("* largest residue on channel 2, out2p, at 8.8200 ns, "
+                "instant taken from channel 3's reset from 9.0000 ns") in comments
+    else:
+        assert "instant taken from channel 1's reset from" in comments[1]
+
+
+@pytest.mark.parametrize("first, second", [(740e-12, 800e-12), (800e-12, 740e-12)])
+def test_differential_residue_is_read_at_the_earlier_step(tmp_path, capsys, first, second):
+    # read at the later step the differential output would hold the other side's 30 mV pedestal
+    releases = {"out4p": first, "out4n": second}
+    assert run(tmp_path, record({"out4p": 0.3e-3, "out4n": -0.4e-3}, releases=releases)) == 0
+    figures, comments = printed(capsys)
+    assert figures["residue_mv"] == pytest.approx(0.7, abs=0.005)
+    assert "* largest residue on channel 4, differential, at 10.7400 ns" in comments
+
+
+def test_run_without_any_step_fails(tmp_path, capsys):
+    pedestals = {f"out{channel}{side}": 0.0 for channel in range(1, 5) for side in "pn"}
+    refused(tmp_path, capsys, record(pedestals=pedestals), "no reset release step in any output of the run")
+
+
+@pytest.mark.parametrize("first, second", [(0.6e-3, 0.8e-3), (0.8e-3, 0.6e-3)])
+def test_larger_residue_of_two_channels_is_reported(tmp_path, capsys, first, second):
+    assert run(tmp_path, record({"out1p": first, "out3n": second})) == 0
+    figures, comments = printed(capsys)
+    assert figures["residue_mv"] == pytest.approx(0.8, abs=0.005)
+    where = "channel 1, out1p, at 11.8000 ns" if first > second else "channel 3, out3n, at 9.8000 ns"
+    assert f"* largest residue on {where}" in comments
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the step must stay above vdd to the end of its slot, "
+                   "and the hand-over before the window can pull a small pedestal below vdd first")
+def test_small_pedestal_pulled_below_vdd_before_the_window_opens(tmp_path, capsys):
+    pedestals = {f"out{channel}{side}": 20e-3 for channel in range(1, 5) for side in "pn"}
+    assert run(tmp_path, record({"out1p": 0.4e-3}, pedestals, early=25e-3)) == 0
+    assert printed(capsys)[0]["residue_mv"] == pytest.approx(0.4, abs=0.005)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a step that starts at under a tenth of its steepest "
+                   "rise is taken as settled until it speeds up, so a residue below vdd reads too small")
+def test_step_with_a_slow_start(tmp_path, capsys):
+    assert run(tmp_path, record({"out1p": 1.1e-3}, onset=0.2e9)) == 0
+    assert printed(capsys)[0]["residue_mv"] == pytest.approx(1.1, abs=0.005)
+
+
+# rate
+
+def test_every_sample_valid_gives_1_gsps(tmp_path, capsys):
+    assert run(tmp_path, record()) == 0
+    figures, comments = printed(capsys)
+    assert figures["rate_gsps"] == pytest.approx(1.0, abs=1e-4)
+    assert comments[0] == "* 32 of 32 samples have the sign of the input"
+
+
+def test_channel_of_wrong_sign_gives_0_75_gsps(tmp_path, capsys):
+    assert run(tmp_path, record(wrong=range(9, 48, 4))) == 0
+    figures, comments = printed(capsys)
+    assert figures["rate_gsps"] == pytest.approx(0.75, abs=1e-4)
+    assert comments[0] == ("* 24 of 32 samples have the sign of the input, "
+                           "the first that does not is channel 2's from 9.0000 ns")
+
+
+def test_one_sample_of_wrong_sign_is_just_under_1_gsps(tmp_path, capsys):
+    assert run(tmp_path, record(wrong=[39])) == 0
+    assert printed(capsys)[0]["rate_gsps"] == pytest.approx(31 / 32, abs=1e-4)
+
+
+# droop
+
+@pytest.mark.parametrize("droop", [1.99e-3, 2.01e-3])
+def test_droop_just_past_2_mv(tmp_path, capsys, droop):
+    assert run(tmp_path, record(droops={3: droop})) == 0
+    figures, comments = printed(capsys)
+    assert figures["droop_mv"] == pytest.approx(droop * 1e3, abs=0.005)
+    assert comments[2].startswith("* largest droop on channel 3, in the hold after its window from ")
+
+
+@pytest.mark.parametrize("second, fourth", [(0.7e-3, 1.3e-3), (1.3e-3, 0.7e-3)])
+def test_larger_droop_of_two_channels_is_reported(tmp_path, capsys, second, fourth):
+    assert run(tmp_path, record(droops={2: second, 4: fourth})) == 0
+    figures, comments = printed(capsys)
+    assert figures["droop_mv"] == pytest.approx(1.3, abs=0.005)
+    assert f"* largest droop on channel {2 if second > fourth else 4}" in comments[2]
+
+
+def test_branch_node_before_650_ps_is_not_droop(tmp_path, capsys):
+    assert run(tmp_path, record()) == 0
+    assert printed(capsys)[0]["droop_mv"] == pytest.approx(0.0, abs=1e-4)
+
+
+# record
+
+@pytest.mark.parametrize("end", [41.1e-9, 41.24e-9])
+def test_s2_last_read_too_close_to_the_end_fails(tmp_path, capsys, end):
+    refused(tmp_path, capsys, record(end=end), "the last read at 41.0000 ns is less than 0.25 ns")
+
+
+def test_run_that_ends_before_the_last_hold_fails(tmp_path, capsys):
+    refused(tmp_path, capsys, record(end=41.26e-9), "short record, the hold after window 31")
+
+
+def test_short_record_fails(tmp_path, capsys):
+    refused(tmp_path, capsys, record(end=30e-9),
+            "short record, 23 clock crossings from 8 ns where 34 are needed")
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert measure.main(["settle", str(tmp_path)]) == 1
+    assert "settle.dat is missing" in capsys.readouterr().err
+
+
+def test_empty_file_fails(tmp_path, capsys):
+    refused(tmp_path, capsys, "", "settle.dat is empty")
+
+
+def test_missing_column_fails(tmp_path, capsys):
+    names = measure.COLUMNS[:-1] + ("v(out4m)",)
+    refused(tmp_path, capsys, record(names=names), "settle.dat has no column v(out4n)")
+
+
+def test_garbled_number_fails(tmp_path, capsys):
+    lines = record().splitlines()
+    fields = lines[300].split()
+    fields[6] = "1.7-3"
+    lines[300] = " ".join(fields)
+    refused(tmp_path, capsys, "\n".join(lines) + "\n", "settle.dat line 301: 1.7-3 is not a number")
