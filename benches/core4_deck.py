@@ -1,7 +1,10 @@
 """Writes the fft, settle and mismatch decks of core4, which share their phases:
-python3 benches/core4_deck.py NAME > benches/NAME.sp"""
+python3 benches/core4_deck.py NAME > benches/NAME.sp
 
-import sys
+--rstend moves the end of every reset, for the short-reset settle run of make hand.
+"""
+
+import argparse
 
 TIMING = ".param slot=1n edge=50p overlap=100p s4delay=400p rststart=100p rstend=800p"
 
@@ -90,17 +93,20 @@ wrdata mismatch.dat v(clk) input d1 d2 d3 d4""",
 }
 
 
-def deck(name):
+def deck(name, rstend=None):
     parts = DECKS[name]
+    timing = TIMING if rstend is None else TIMING.replace("rstend=800p", f"rstend={rstend}")
     lines = [parts["title"], "* written by benches/core4_deck.py", "",
              "* ideal phases timed from clk, whose rising edges fall on the even slot boundaries; the slot",
              "* that starts at 8 ns is channel 1's window",
-             TIMING, parts["parameters"], "", PHASES, "", parts["input"], "", CORE, "",
+             timing, parts["parameters"], "", PHASES, "", parts["input"], "", CORE, "",
              ".control", parts["control"], ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in DECKS:
-        sys.exit(f"usage: python3 benches/core4_deck.py {'|'.join(DECKS)}")
-    print(deck(sys.argv[1]), end="")
+    parser = argparse.ArgumentParser(prog="python3 benches/core4_deck.py")
+    parser.add_argument("name", choices=list(DECKS))
+    parser.add_argument("--rstend", help="end of each reset into its slot, such as 400p")
+    arguments = parser.parse_args()
+    print(deck(arguments.name, arguments.rstend), end="")

@@ -1,7 +1,8 @@
 sizing: operating point of core4 and one held sample of channel 1, beside the hand equations
 
-* xop has channel 1's path on and its outputs held at 1.65 V; xtr integrates channel 1 once a
-* frame for 1 ns of a DC input, while the even branch is dumped into channel 2 in reset
+* xop has channel 1's path on and its outputs held at 1.65 V, and channel 2 in reset; xtr
+* integrates channel 1 once a frame for 1 ns of a DC input, while the even branch is dumped
+* into channel 2 in reset
 .param vid=0.1 vcm=1.2 slot=1n edge=50p overlap=100p
 .csparam supply={vdd}
 .csparam differential={vid}
@@ -15,7 +16,7 @@ vinn_op vinn_op 0 {vcm}
 vout_p out1p_op 0 1.65
 vout_n out1n_op 0 1.65
 xop vinp_op vinn_op iref_op out1p_op out1n_op o2p_op o2n_op o3p_op o3n_op o4p_op o4n_op
-+ vdd 0 vdd 0 vdd 0 vdd vdd vdd vdd vdd 0 core4
++ vdd 0 vdd 0 vdd 0 vdd 0 vdd vdd vdd 0 core4
 
 * one window a frame, from s2b falling at the frame's start to s2 falling 1 ns later
 iref_tr vdd iref_tr 20u
@@ -62,6 +63,10 @@ let source_v = v(xop.xgm.sp)
 let drain_v = v(xop.dp)
 let rs_gate_v = v(xop.vrs)
 print source_v drain_v rs_gate_v
+
+* reset switch on, at zero drain-source voltage
+let reset_ohm = 1 / @m.xop.xch2.xrp.msky130_fd_pr__pfet_01v8[gds]
+print reset_ohm
 
 tran 5p 12n 0 5p
 

@@ -206,8 +206,6 @@ def test_larger_residue_of_two_channels_is_reported(tmp_path, capsys, first, sec
     assert f"* largest residue on {where}" in comments
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the step must stay above vdd to the end of its slot, "
-                   "and the hand-over before the window can pull a small pedestal below vdd first")
 def test_small_pedestal_pulled_below_vdd_before_the_window_opens(tmp_path, capsys):
     pedestals = {f"out{channel}{side}": 20e-3 for channel in range(1, 5) for side in "pn"}
     assert run(tmp_path, record({"out1p": 0.4e-3}, pedestals, early=25e-3)) == 0

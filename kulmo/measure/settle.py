@@ -22,6 +22,10 @@ STEP = 5e-3
 LOOKBACK = 200e-12
 FLAT = 0.1
 
+# a pedestal must outlast this, because the make-before-break overlap starts the next window's
+# integration before the slot ends
+PEDESTAL = 50e-12
+
 # droop is counted once the level-2 switch is off at every corner
 HOLD_START = 650e-12
 
@@ -62,8 +66,8 @@ def rate(time, stimulus, sides, edges):
 def release(time, excess, start, end):
     """Instant just before the release step of one output in its reset slot, or None without a step.
 
-    excess is the output less vdd. The step is the last rise past STEP that stays above vdd to the end of
-    the slot, and it starts at the last sample before the crossing that was reached at no more than FLAT
+    excess is the output less vdd. The step is the last rise past STEP that stays above vdd for PEDESTAL or
+    to the end of the slot, and it starts at the last sample before the crossing that was reached at no more than FLAT
     of the steepest rise within LOOKBACK of the crossing. The instant is found on the output because no
     fixed instant from the clock serves every corner.
     """
@@ -73,10 +77,11 @@ def release(time, excess, start, end):
     if not rises.size:
         return None
     before = inside[rises[-1]]
-    if np.any(excess[before + 1:inside[-1] + 1] <= 0):
+    crossing = np.interp(STEP, excess[before:before + 2], time[before:before + 2])
+    kept = np.nonzero((time > crossing) & (time <= min(end, crossing + PEDESTAL)))[0]
+    if np.any(excess[kept] <= 0):
         return None
 
-    crossing = np.interp(STEP, excess[before:before + 2], time[before:before + 2])
     slopes = np.diff(excess) / np.diff(time)
     recent = np.arange(inside[0], before + 1)
     recent = recent[time[recent + 1] > crossing - LOOKBACK]
