@@ -34,14 +34,18 @@ signoff: build
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-# pair_e's gate capacitance, caparray_a's group A capacitance, and the front end's amplitude and
-# power in the last tt run against their hand calculations; the front end's operating point
-# comes from its sizing bench, which no row of the specification uses, so signoff run skips it
+# pair_e's gate capacitance, caparray_a's group A capacitance, and the front end's amplitude,
+# power, channel gains and the residue of a shortened reset in the last tt run against their
+# hand calculations; the front end's operating point comes from its sizing bench, which no row
+# of the specification uses, so signoff run skips it
 hand: signoff
 	$(PYTHON) -m kulmo.measure.hand build/signoff/primitives/spec/pair/tt_27
 	$(PYTHON) -m kulmo.measure.hand_mim build/signoff/primitives/spec/caparray/tt_27
 	signoff sim signoff/frontend.toml sizing --corner tt_27
 	$(PYTHON) -m kulmo.measure.hand_fft build/signoff/frontend.sim.sizing/spec/sizing/tt_27 build/signoff/frontend/spec/fft/tt_27
+	$(PYTHON) -m kulmo.measure.hand_settle --short-reset build/hand
+	$(PYTHON) -m kulmo.measure.hand_settle build/signoff/frontend.sim.sizing/spec/sizing/tt_27 \
+		build/signoff/frontend/spec/mismatch/tt_27 build/signoff/short_reset.sim.settle/spec/settle/tt_27
 
 # hand sizing beside the sizing bench at nine corners and the linearity sweep, written into
 # doc/sizing_tables.rst; not part of make test

@@ -15,6 +15,7 @@ vinp_op vinp_op 0 {vcm}
 vinn_op vinn_op 0 {vcm}
 vout_p out1p_op 0 1.65
 vout_n out1n_op 0 1.65
+vreset o2p_op 0 {vdd-0.01}
 xop vinp_op vinn_op iref_op out1p_op out1n_op o2p_op o2n_op o3p_op o3n_op o4p_op o4n_op
 + vdd 0 vdd 0 vdd 0 vdd 0 vdd vdd vdd 0 core4
 
@@ -64,8 +65,8 @@ let drain_v = v(xop.dp)
 let rs_gate_v = v(xop.vrs)
 print source_v drain_v rs_gate_v
 
-* reset switch on, at zero drain-source voltage
-let reset_ohm = 1 / @m.xop.xch2.xrp.msky130_fd_pr__pfet_01v8[gds]
+* reset switch on, 10 mV across it and its diffusions
+let reset_ohm = 0.01 / i(vreset)
 print reset_ohm
 
 tran 5p 12n 0 5p

@@ -300,3 +300,14 @@ def test_garbled_number_fails(tmp_path, capsys):
     fields[6] = "1.7-3"
     lines[300] = " ".join(fields)
     refused(tmp_path, capsys, "\n".join(lines) + "\n", "settle.dat line 301: 1.7-3 is not a number")
+
+
+def test_step_released_while_the_reset_still_settles():
+    # a short reset: 300 mV settling with 78 ps from 100 ps, released at 350 ps by a 40 mV step
+    time = np.arange(0, 1000e-12, 5e-12)
+    settling = np.where(time < 100e-12, -0.3, -0.3 * np.exp(-(time - 100e-12) / 78e-12))
+    step = 0.04 * np.clip((time - 350e-12) / 25e-12, 0, 1)
+    excess = settling + step
+    instant = measure.release(time, excess, 0.0, 1000e-12)
+    assert instant == pytest.approx(350e-12, abs=5e-12)
+    assert np.interp(instant, time, excess) == pytest.approx(-0.3 * np.exp(-250 / 78), abs=0.6e-3)

@@ -19,8 +19,12 @@ WINDOWS = 32
 
 # release step of a reset
 STEP = 5e-3
-LOOKBACK = 200e-12
+LOOKBACK = 25e-12
 FLAT = 0.1
+KNEE = 0.5
+
+# slopes equal to within this share of the steepest are taken as one, against rounding
+NOISE = 1e-3
 
 # a pedestal must outlast this, because the make-before-break overlap starts the next window's
 # integration before the slot ends
@@ -67,9 +71,10 @@ def release(time, excess, start, end):
     """Instant just before the release step of one output in its reset slot, or None without a step.
 
     excess is the output less vdd. The step is the last rise past STEP that stays above vdd for PEDESTAL or
-    to the end of the slot, and it starts at the last sample before the crossing that was reached at no more than FLAT
-    of the steepest rise within LOOKBACK of the crossing. The instant is found on the output because no
-    fixed instant from the clock serves every corner.
+    to the end of the slot. Going back from the crossing, it starts at the first sample reached at no more
+    than FLAT of the step's own steepest rise, or at the knee where the rise stops slowing below KNEE of it,
+    which is where a reset still settling hands over to the step. The instant is found on the output
+    because no fixed instant from the clock serves every corner.
     """
     inside = np.nonzero((time >= start) & (time <= end))[0]
     high = excess[inside] > STEP
@@ -83,11 +88,12 @@ def release(time, excess, start, end):
         return None
 
     slopes = np.diff(excess) / np.diff(time)
-    recent = np.arange(inside[0], before + 1)
-    recent = recent[time[recent + 1] > crossing - LOOKBACK]
+    recent = np.arange(inside[0], min(before + 2, len(slopes)))
+    recent = recent[(time[recent + 1] > crossing - LOOKBACK) & (time[recent] < crossing + LOOKBACK)]
     steepest = slopes[recent].max()
     for point in range(before, inside[0], -1):
-        if slopes[point - 1] <= FLAT * steepest:
+        earlier, later = slopes[point - 1], slopes[point]
+        if earlier <= FLAT * steepest or (earlier > later + NOISE * steepest and later <= KNEE * steepest):
             return time[point]
     return None
 
