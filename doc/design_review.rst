@@ -85,9 +85,11 @@ Findings on the plan
        resets after 8 ns. The 37 mV pedestal is carried in the headroom
        budget. Case R2 below shows that one fixed instant taken from the
        stimulus clock cannot serve every corner.
-     - Step 6: settle bench, and a unit test of the residue measurement with
-       a case just over 1 mV and a pedestal after the instant. Open under
-       ``frontend:spec:reset_settling``.
+     - Step 6, built: settle bench, and tests of ``kulmo/measure/settle.py``
+       with residues of 0.99 and 1.01 mV and a 40 mV pedestal after the
+       instant. The run of commit 33d0ffb gave 0.068 to 0.222 mV
+       (ss 125 °C) on the schematic with ideal phases (doc/frontend.rst).
+       Open under ``frontend:spec:reset_settling`` until the layout.
    * - 5
      - Each level-2 switch turns on inside the reset slot of its own
        channel. With the S4 edge 750 ps into the slot and the reset ending at
@@ -141,8 +143,10 @@ Findings on the plan
      - low
      - ``rate_gsps`` counts valid samples at the ports, which are held
        values with the sign of the stimulus, from 8 to 40 ns in a 44 ns run.
-     - Step 6: settle bench, and a unit test with the samples of one channel
-       removed. Open under ``frontend:spec:rate``.
+     - Step 6, built: settle bench, and a test of its post script with one
+       channel's samples of the wrong sign (0.75 GS/s). The run of commit
+       33d0ffb gave 1.0 GS/s at nine corners. Open under
+       ``frontend:spec:rate`` until the layout.
    * - 10
      - After its window a channel's level-2 switch stays on until the S4
        edge, and the branch node recharges from the output in hold. The output
@@ -156,16 +160,17 @@ Findings on the plan
        reads each channel 1 ns after its window, so the charge moved before
        the S4 edge (400 ps into the slot in the testbench) is in every
        sample of the run at commit 095ac26, which gave 54.47 dBc or more at
-       nine corners. The settle bench is not built yet. The droop row is a
-       stretch row without a pending key, so the finding stays open under
-       ``frontend:spec:sfdr``.
+       nine corners. The settle bench of commit 33d0ffb measured droop from
+       650 ps after each window at 0.0001 to 0.078 mV (ff 125 °C). The droop
+       row is a stretch row without a pending key, so the finding stays open
+       under ``frontend:spec:sfdr`` until the layout.
 
 Cases from the second reading
 -----------------------------
 
 A second reading of the plan against the specification found three more
-cases. They were not simulated, and the parts that test them are not built
-yet.
+cases. They were not simulated when found. R2's settle bench is built, and the
+parts that test R1 and R3 are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -209,7 +214,9 @@ yet.
        ports, just before the charge-injection step at reset release. For an
        output without a step, the instant is taken from its other side or
        from another channel.
-     - not built yet
+     - built on the schematic with ideal phases (``kulmo/measure/settle.py``,
+       run of commit 33d0ffb); the on-chip clock's later release at ss is
+       not simulated yet
      - ``frontend:spec:reset_settling`` (settle bench, step 6)
    * - R3
      - The port table promises outputs valid in both hold slots, but for
@@ -255,8 +262,12 @@ driven by a 1 ps input step. Each row names the issue that builds its test.
        the halved C_I fault cannot be caught because its row never passes.
      - No sample is taken from a window that starts within one slot after an
        input step. That channel's second sample comes from the next frame.
-     - Issue 18: mismatch bench at nine corners, and a test of its post
-       script that refuses the window at the step. Not built yet.
+     - Issue 18, built: ``test_window_at_the_step_is_not_read`` and
+       ``test_run_that_ends_before_channel_1_is_read_again_fails`` in
+       ``tests/test_measure_mismatch.py``. In the run of commit 33d0ffb at
+       tt 27 °C channel 1's window at the step held 16 % less than a frame
+       later, more than estimated, because the level-1 overlap starts it
+       100 ps before the step.
    * - S2
      - Each channel is read 1 ns after its window closes. An fft run ending
        at 136 ns, where its last window ends, would read its last sample at
@@ -266,7 +277,10 @@ driven by a 1 ps input step. Each row names the issue that builds its test.
      - Issue 16, built: ``benches/fft.sp`` runs to 138 ns, and
        ``test_s2_last_read_too_close_to_the_end_fails`` in
        ``tests/test_measure_fft.py`` refuses records that end 0.1 ns and
-       0.24 ns after the last read. The mismatch bench's test is issue 18.
+       0.24 ns after the last read. ``benches/mismatch.sp`` runs to 19 ns,
+       and ``test_s2_last_read_too_close_to_the_end_fails`` in
+       ``tests/test_measure_mismatch.py`` refuses records that end 0.1 ns and
+       0.24 ns after their last read.
    * - S3
      - A trnoise cross-check injected at channel 1's outputs integrates from
        reset release to the read, at least 2.1 ns and not T_I, so the held
@@ -298,8 +312,9 @@ driven by a 1 ps input step. Each row names the issue that builds its test.
        peak signal current at nine corners (doc/sizing.rst). The least
        simulated ratio is 2.44, at ff −40 °C.
 
-Findings 1 and 10 have runs on the schematic of the analog core with ideal
-phases, as given in their rows, and S2 and S5 have their tests. Findings 1 to 10
+Findings 1, 4, 9 and 10 and case R2 have runs on the schematic of the analog
+core with ideal phases, as given in their rows, and S1, S2 and S5 have their
+tests. Findings 1 to 10
 were checked in the earlier review with single-device and two-switch ngspice
 runs and a numpy model, as recorded in "Design review of the architecture",
 and R1 to R3 were found by reading the plan and the specification. No other

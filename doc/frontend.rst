@@ -280,16 +280,140 @@ because the four channels of the schematic are identical and the phases are
 ideal, so SNDR equals SFDR within 0.06 dB. The margin over the specification's 40 dBc is
 kept for the clock generation, the layout and the interleaving spurs.
 
+Settling, droop and rate
+------------------------
+
+The settle bench (``benches/settle.sp``) drives ±200 mV differential DC that
+changes sign from frame to frame, so every channel integrates full scale of
+the other sign from the one it held before. ``kulmo/measure/settle.py`` counts
+the samples from 8 ns to 40 ns whose held value has the sign of the input, and
+reads the residue of each reset on each output just before its release step.
+The step is found on the output itself, at the knee where the settling reset
+hands over to the charge that the reset pfet injects as it opens, because no
+instant taken from the clock serves every corner (review case R2). Droop is
+the largest change of a held output from 650 ps after its window closes to
+the start of its reset.
+
+The figures below are from ``signoff run signoff/frontend.toml`` within
+``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 33d0ffb.
+
+.. list-table:: Settling on the schematic of core4 with ideal phases
+   :header-rows: 1
+   :widths: 16 16 18 18 16 16
+
+   * - Corner
+     - Rate (GS/s)
+     - Residue (mV)
+     - Droop (mV)
+     - Gain mismatch (%)
+     - Offset mismatch (mV)
+   * - tt 27 °C
+     - 1.0
+     - 0.120
+     - 0.0001
+     - 0.069
+     - 0.069
+   * - tt −40 °C
+     - 1.0
+     - 0.100
+     - 0.0001
+     - 0.066
+     - 0.066
+   * - tt 125 °C
+     - 1.0
+     - 0.142
+     - 0.0147
+     - 0.071
+     - 0.070
+   * - ss 27 °C
+     - 1.0
+     - 0.195
+     - 0.0001
+     - 0.084
+     - 0.084
+   * - ss −40 °C
+     - 1.0
+     - 0.166
+     - 0.0001
+     - 0.079
+     - 0.079
+   * - ss 125 °C
+     - 1.0
+     - 0.222
+     - 0.0021
+     - 0.087
+     - 0.087
+   * - ff 27 °C
+     - 1.0
+     - 0.083
+     - 0.0004
+     - 0.071
+     - 0.071
+   * - ff −40 °C
+     - 1.0
+     - 0.068
+     - 0.0001
+     - 0.069
+     - 0.069
+   * - ff 125 °C
+     - 1.0
+     - 0.104
+     - 0.0783
+     - 0.074
+     - 0.074
+
+The residue is read 800 ps into each reset slot, where the pfet's gate starts
+to rise, and the largest is on out2n at every corner. The droop reaches
+0.078 mV at ff 125 °C and stays under 0.001 mV at 27 °C and −40 °C.
+
+Channel mismatch
+----------------
+
+The mismatch bench (``benches/mismatch.sp``) holds +100 mV differential until
+a step centred on 12 ns, the opening of channel 1's window, and −100 mV after
+it. ``kulmo/measure/mismatch.py`` reads each channel's last window that closes
+before the step and its first window that opens half a slot or more after it,
+so channel 1's second sample comes from its window at 16 ns (review finding
+S1). In the tt 27 °C run of the table above, channel 1's window at the step
+held −68.9 mV against −82.3 mV one frame later. It loses 16 %, more than the
+2 to 7 % of the review's estimate, mainly because the make-before-break
+overlap starts that window 100 ps before the step, while the input is still
+positive.
+
+Without device mismatch the channels differ by 0.066 to 0.087 % in gain and
+0.066 to 0.087 mV in offset (table above). The two figures agree within 0.002
+at every corner, and the channel that sets both is channel 2 in the tt 27 °C
+record. Their common cause has not been traced.
+
+The 40 Monte Carlo samples at tt 27 °C of the same run gave a gain mismatch of
+0.30 % (median) and 0.670 % at worst (sample 39), and an offset mismatch of
+2.61 mV (median) and 5.87 mV at worst (sample 1), against the specification's
+3 % and 10 mV. The offsets of sample 1 alternate between the odd channels
+(+2.4 and +3.0 mV) and the even ones (−2.6 and −2.9 mV), so they come from the
+two branches of the demultiplexer. While both level-1 gates are high, the
+current of each side splits between the branches in a ratio that the
+thresholds of their switches set, and that charge goes into the next window.
+A probe run of the mismatch deck with the overlap at 50 ps in place of 100 ps
+(``signoff sim`` on an uncommitted copy of the deck, samples 1 to 5 at
+tt 27 °C) lowered each sample's offset mismatch to 0.59 to 0.64 of its value,
+5.87 to 3.44 mV for sample 1. The clock generation must therefore keep the
+level-1 overlap short, and the plan's estimate of under 1 mV for the
+differential offset does not hold at 100 ps.
+
 Hand comparisons
 ----------------
 
 ``make hand`` runs the sizing bench (``benches/sizing.sp``, whose operating
 point has channel 1's path on and its outputs held at 1.65 V) at tt 27 °C with
-``signoff sim`` and compares two
-figures of the fft run at the same corner with hand figures. Both must lie
-within 10 %. The run of commit 095ac26 above gave the figures below, and the
-CI run of commit 44a97e4, whose operating point came from the sizing bench,
-gave the same to the digits shown.
+``signoff sim`` and compares figures of the tt 27 °C runs with hand figures.
+The amplitude, the power and each channel's DC gain must lie within 10 %. The
+residue is compared on a settle run of its own, whose resets end 350 ps into
+their slots, before the S4 edge, and must lie within a factor of 1.5. Its hand
+figure is the excursion of a full-scale output, (standing current +
+Gm × 100 mV) T_I / C_I, times exp(−t / (R_on C_I)), with t = 200 ps while the
+reset gate is at 0 V and R_on measured with 10 mV across the reset switch at
+the operating point. The CI run of commit 33d0ffb gave the figures below, and
+the amplitude and power are unchanged from the run of commit 095ac26.
 
 .. list-table::
    :header-rows: 1
@@ -308,6 +432,15 @@ gave the same to the digits shown.
      - 1.2541 mW
      - 1.2519 mW
      - 0.998
+   * - channel gain at DC, Gm T_I / C_I, channels 1 to 4
+     - 0.8312
+     - 0.8229 to 0.8235
+     - 0.990 to 0.991
+   * - residue of the shortened reset, 327.5 mV × exp(−200 ps / (70.91 Ω ×
+       1054.7 fF))
+     - 22.58 mV
+     - 26.99 mV
+     - 1.195
 
 The sizing bench reads device operating points by name, which only the
 schematic keeps, and no row of the specification uses it, so ``signoff run``
