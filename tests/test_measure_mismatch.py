@@ -1,9 +1,8 @@
-import re
-
 import numpy as np
 import pytest
 
 from kulmo.measure import mismatch as measure
+from tests.records import printed, refusal, wrdata
 
 SLOT = 1e-9
 EDGE = 50e-12
@@ -54,9 +53,7 @@ def record(gains=(GAIN,) * 4, offsets=(0.0,) * 4, steps=(12e-9,), at_step=None, 
     times = np.append(times[times < end], end)
     columns = [times] + [np.interp(times, *waveform) for waveform in waveforms]
 
-    header = "".join(f" {name:<17}" for name in names)
-    rows = ["".join(f"{value: .10e} " for value in row) for row in zip(*columns)]
-    return "\n".join([header] + rows) + "\n"
+    return wrdata(names, columns)
 
 
 def run(tmp_path, text):
@@ -64,17 +61,8 @@ def run(tmp_path, text):
     return measure.main(["mismatch", str(tmp_path)])
 
 
-def printed(capsys):
-    out = capsys.readouterr().out
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", out, re.M)}
-    return figures, [line for line in out.splitlines() if line.startswith("*")]
-
-
 def refused(tmp_path, capsys, text, message):
-    assert run(tmp_path, text) == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert captured.err.startswith("mismatch: ") and message in captured.err
+    refusal(capsys, run(tmp_path, text), "mismatch", message)
 
 
 # gain and offset

@@ -1,9 +1,8 @@
-import re
-
 import numpy as np
 import pytest
 
 from kulmo.measure import settle as measure
+from tests.records import printed, refusal, wrdata
 
 VDD = 1.8
 SLOT = 1e-9
@@ -102,9 +101,7 @@ def record(residues=None, pedestals=None, releases=None, droops=None, wrong=(), 
     columns = [times] + [np.interp(times, *waveform) for waveform in waveforms]
     columns.insert(3, np.full(times.size, VDD))
 
-    header = "".join(f" {name:<17}" for name in names)
-    rows = ["".join(f"{value: .10e} " for value in row) for row in zip(*columns)]
-    return "\n".join([header] + rows) + "\n"
+    return wrdata(names, columns)
 
 
 def run(tmp_path, text):
@@ -112,17 +109,8 @@ def run(tmp_path, text):
     return measure.main(["settle", str(tmp_path)])
 
 
-def printed(capsys):
-    out = capsys.readouterr().out
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", out, re.M)}
-    return figures, [line for line in out.splitlines() if line.startswith("*")]
-
-
 def refused(tmp_path, capsys, text, message):
-    assert run(tmp_path, text) == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert captured.err.startswith("settle: ") and message in captured.err
+    refusal(capsys, run(tmp_path, text), "settle", message)
 
 
 # reset residue
