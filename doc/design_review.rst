@@ -134,8 +134,10 @@ Findings on the plan
      - Channel 1's outputs are held at 1.65 V, the holding currents are
        sensed by h elements, and the analysis is ``.noise v(node)``. The
        bench fails when the pair or a tail source is out of saturation.
-     - Step 6: noise bench and its trnoise cross-check at tt. Open under
-       ``frontend:spec:noise``.
+     - Step 6, built: noise bench and its trnoise cross-check at tt
+       (doc/frontend.rst). The run of commit c97e32c gave 0.30 to 0.48 mVrms
+       at nine corners, with the outputs held at 1.65 V. Open under
+       ``frontend:spec:noise`` until the layout.
    * - 9
      - A rate counted on gates sits on the specification's limit. Whole
        pulses in the span give 0.9375 GS/s and rising edges 1.000 GS/s, and a
@@ -288,7 +290,9 @@ driven by a 1 ps input step. Each row names the issue that builds its test.
      - The trnoise sources go on the two pair drains, where the
        demultiplexer steers them into the integrating channel alone, and
        every channel's held samples are read.
-     - Issue 19: the noise bench's cross-check at tt 27 °C. Not built yet.
+     - Issue 19, built: ``kulmo/measure/hand_noise.py`` in ``make hand``
+       puts the trnoise at both pair drains of a copy of core4 taken apart,
+       beside a noiseless copy, and reads every channel (doc/frontend.rst).
    * - S4
      - A saturation test of the noise bench on device operating points
        fails in every extracted run, because signoff renumbers the devices,
@@ -296,8 +300,10 @@ driven by a 1 ps input step. Each row names the issue that builds its test.
      - The test compares node voltages (pair drains, pair sources, tail
        drains) with minimum drain-source voltages per corner stated in the
        deck.
-     - Issue 19: the noise bench on the schematic, and in step 8 on the
-       extracted netlist. Not built yet.
+     - Issue 19, built on the schematic: ``benches/noise.sp`` states the
+       minimum drain-source voltages by temperature, and
+       ``kulmo/measure/noise.py`` refuses a run under them, with tests just
+       past each. The extracted netlist is step 8.
    * - S5
      - A replica of the R_S gate with its source on the midpoint of R_S
        returns its 42 µA through the tails, so each side carries 279 µA and
@@ -312,9 +318,9 @@ driven by a 1 ps input step. Each row names the issue that builds its test.
        peak signal current at nine corners (doc/sizing.rst). The least
        simulated ratio is 2.44, at ff −40 °C.
 
-Findings 1, 4, 9 and 10 and case R2 have runs on the schematic of the analog
-core with ideal phases, as given in their rows, and S1, S2 and S5 have their
-tests. Findings 1 to 10
+Findings 1, 4, 8, 9 and 10 and case R2 have runs on the schematic of the
+analog core with ideal phases, as given in their rows, and S1 to S5 have their
+tests or runs. Findings 1 to 10
 were checked in the earlier review with single-device and two-switch ngspice
 runs and a numpy model, as recorded in "Design review of the architecture",
 and R1 to R3 were found by reading the plan and the specification. No other

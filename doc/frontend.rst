@@ -400,6 +400,132 @@ tt 27 °C) lowered each sample's offset mismatch to 0.59 to 0.64 of its value,
 level-1 overlap short, and the plan's estimate of under 1 mV for the
 differential offset does not hold at 100 ps.
 
+Noise
+-----
+
+The noise bench (``benches/noise.sp``) holds core4 in channel 1's
+integration state with static phases, channel 1's outputs held at 1.65 V
+through 0 V sources, and turns the differential holding current into a voltage
+with h elements, because ngspice's ``.noise`` takes only a voltage as its
+output. ``kulmo/measure/noise.py`` weights the output current density by
+\|T_I sinc(π f T_I)\|² / C², integrates it from 10 kHz to 20 GHz, adds 2kT/C for
+the two outputs' resets and divides by the DC gain Gm T_I / C, with C the six
+MIM units and the 50 fF load. It refuses a run in which the pair or a tail
+is out of saturation, judged from node voltages against the minimum
+drain-source voltages stated in the deck (review case S4).
+
+The figures below are from ``signoff run signoff/frontend.toml`` within
+``taskset -c 0,1 bash .ci/run`` on a clean clone of commit c97e32c. Each share
+is the part of the held variance from that group of devices, with the reset
+as the 2kT/C term.
+
+.. list-table:: Input-referred noise on the schematic of core4
+   :header-rows: 1
+   :widths: 16 14 12 12 12 14 10 10
+
+   * - Corner
+     - Noise (mVrms)
+     - Tails (%)
+     - Pair (%)
+     - R_S (%)
+     - Common-mode sources (%)
+     - Reset (%)
+     - Demux (%)
+   * - tt 27 °C
+     - 0.377
+     - 62.3
+     - 16.0
+     - 8.8
+     - 4.5
+     - 7.9
+     - 0.5
+   * - tt −40 °C
+     - 0.304
+     - 61.1
+     - 18.7
+     - 8.8
+     - 4.3
+     - 6.7
+     - 0.4
+   * - tt 125 °C
+     - 0.478
+     - 63.2
+     - 13.7
+     - 8.7
+     - 4.6
+     - 9.1
+     - 0.7
+   * - ss 27 °C
+     - 0.373
+     - 61.1
+     - 16.7
+     - 8.9
+     - 4.6
+     - 8.1
+     - 0.5
+   * - ss −40 °C
+     - 0.301
+     - 60.0
+     - 19.4
+     - 8.8
+     - 4.5
+     - 6.9
+     - 0.4
+   * - ss 125 °C
+     - 0.476
+     - 62.2
+     - 14.2
+     - 8.7
+     - 4.8
+     - 9.4
+     - 0.8
+   * - ff 27 °C
+     - 0.379
+     - 63.3
+     - 15.5
+     - 8.8
+     - 4.4
+     - 7.6
+     - 0.5
+   * - ff −40 °C
+     - 0.306
+     - 62.0
+     - 18.2
+     - 8.7
+     - 4.2
+     - 6.5
+     - 0.3
+   * - ff 125 °C
+     - 0.478
+     - 64.0
+     - 13.2
+     - 8.7
+     - 4.5
+     - 8.8
+     - 0.7
+
+The noise is 0.30 to 0.48 mVrms against the specification's 1 mVrms, worst
+at 125 °C. The split tails carry about 62 % of it at every corner. Each tail
+is 16 units of 5 µm / 0.5 µm, whose 2 I_D / V_dsat is about 5 mS at tt 27 °C,
+and its noise current
+enters its own side of the pair, so it reaches the output nearly whole. A
+longer tail at the same current would lower that share at the cost of the
+headroom the tails keep at ss −40 °C.
+
+The cross-check in ``make hand`` (``kulmo/measure/hand_noise.py``) runs a
+transient of two copies of core4 on the fft bench's phases with a DC input.
+One copy is taken apart into its subcircuits so that trnoise current sources
+can be placed at its two pair drains, where the demultiplexer steers them into
+the integrating channel alone (review case S3). Each source carries half of
+the white floor of the tt 27 °C noise run (its median density from 100 MHz to
+1 GHz, above the flicker corner near 30 MHz), sampled every 20 ps. The held
+samples of every channel over 256 windows, less those of the noiseless copy,
+are compared with the post script's integral for that white density and must
+agree within 10 %. The CI run of commit c97e32c injected 8.89e-23 A²/Hz a side
+(half of 1.78e-22 A²/Hz) and held 0.2680 mVrms against an integral of
+0.2820 mVrms, a ratio of 0.950. With 256 samples the measured rms is known to
+about 4.4 % (one standard deviation).
+
 Hand comparisons
 ----------------
 
