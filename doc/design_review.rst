@@ -291,8 +291,10 @@ driven by a 1 ps input step. Each row names the issue that builds its test.
        demultiplexer steers them into the integrating channel alone, and
        every channel's held samples are read.
      - Issue 19, built: ``kulmo/measure/hand_noise.py`` in ``make hand``
-       puts the trnoise at both pair drains of a copy of core4 taken apart,
-       beside a noiseless copy, and reads every channel (doc/frontend.rst).
+       puts random currents at both pair drains of a copy of core4 taken
+       apart, beside a noiseless copy, and reads every channel
+       (doc/frontend.rst). They are trrandom sources, because trnoise did not
+       repeat from run to run.
    * - S4
      - A saturation test of the noise bench on device operating points
        fails in every extracted run, because signoff renumbers the devices,

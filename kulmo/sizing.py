@@ -16,6 +16,7 @@ from pathlib import Path
 from kulmo.measure import NUMBER, MeasureError
 from kulmo.measure import fft
 from kulmo.measure.hand import VACUUM_PERMITTIVITY
+from kulmo.measure.simulate import simulate
 from kulmo.sky130.models import ModelError, device, mim_capacitance
 from kulmo.spice import SpiceError, cards, number
 
@@ -363,19 +364,11 @@ def variant_name(alpha_units, rs_width):
 
 def run_variant(alpha_units, rs_width):
     name = variant_name(alpha_units, rs_width)
-    folder = SWEEP / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "core4.spice").write_text(variant(CORE.read_text(), alpha_units, rs_width))
-    config = SWEEP / f"{name}.toml"
-    config.write_text(f'include = "signoff/frontend.limits.toml"\n\n[library]\ncells = ["core4"]\nlayout = ""\n'
-                      f'schematic = "{folder.relative_to(ROOT) / "core4.spice"}"\n\n[[bench]]\nname = "fft"\n'
-                      f'deck = "benches/fft.sp"\npost = "python3 -m kulmo.measure.fft"\n')
-    # a run that fails leaves no fft.dat behind, and linearity() refuses the folder
-    runs = ROOT / "build" / "signoff" / f"{name}.sim.fft"
-    shutil.rmtree(runs, ignore_errors=True)
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), "fft", "--corner", ",".join(SWEEP_CORNERS)]
-    subprocess.run(command, cwd=ROOT, check=False, capture_output=True, text=True)
-    return runs / "spec" / "fft"
+    schematic = SWEEP / name / "core4.spice"
+    schematic.parent.mkdir(parents=True, exist_ok=True)
+    schematic.write_text(variant(CORE.read_text(), alpha_units, rs_width))
+    return simulate(f"sizing/{name}", "fft", "benches/fft.sp", SWEEP_CORNERS, schematic,
+                    "python3 -m kulmo.measure.fft")
 
 
 def linearity(folder):

@@ -37,10 +37,10 @@ def test_floor_is_the_median_above_the_flicker_corner():
 
 
 def test_deck_injects_half_the_differential_density_a_side():
-    text = hand_noise.deck(1.5e-5, "* phases")
+    text = hand_noise.deck_text(1.5e-5, "* phases")
     assert ".param amplitude=1.500000e-05 step=2e-11" in text
-    assert "inoisep dpa 0 dc 0 trnoise({amplitude} {step} 0 0)" in text
-    assert "inoisen dna 0 dc 0 trnoise({amplitude} {step} 0 0)" in text
+    assert "inoisep dpa 0 dc 0 trrandom(2 {step} 0 {amplitude} 0)" in text
+    assert "inoisen dna 0 dc 0 trrandom(2 {step} 0 {amplitude} 0)" in text
     assert text.count(" channel4\n") == 4 and text.count(" core4\n") == 1
 
 
@@ -63,7 +63,7 @@ def test_run_ending_at_its_last_read_fails(tmp_path):
         hand_noise.held_noise(tmp_path / "noise_check.dat")
 
 
-@pytest.mark.parametrize("ratio, status", [(0.899, 1), (0.901, 0), (1.099, 0), (1.101, 1)])
+@pytest.mark.parametrize("ratio, status", [(0.749, 1), (0.751, 0), (1.249, 0), (1.251, 1)])
 def test_agreement_limit(monkeypatch, capsys, ratio, status):
     monkeypatch.setattr(hand_noise, "compare", lambda noise, check: (["line"], ratio))
     assert hand_noise.main(["hand_noise", "noise", "check"]) == status

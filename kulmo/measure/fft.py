@@ -39,8 +39,9 @@ def value(field, where):
     raise MeasureError(f"{where}: {field} is NaN or infinite")
 
 
-def read_record(path, columns=COLUMNS):
-    """Time, clock and other columns of a wrdata file, refused unless rows are whole and time increases."""
+def read_table(path, check):
+    """Header names and rows of a wrdata file, refused unless check(names, file name) passes and every
+    row is whole and finite."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
@@ -49,11 +50,7 @@ def read_record(path, columns=COLUMNS):
         raise MeasureError(f"{path} is empty")
 
     names = lines[0].split()
-    for name in columns:
-        if name not in names:
-            raise MeasureError(f"{path.name} has no column {name}")
-        if names.count(name) > 1:
-            raise MeasureError(f"{path.name} names {name} twice")
+    check(names, path.name)
 
     rows = []
     for number, line in enumerate(lines[1:], start=2):
@@ -64,8 +61,20 @@ def read_record(path, columns=COLUMNS):
         rows.append([value(field, where) for field in fields])
     if not rows:
         raise MeasureError(f"{path.name} has a header but no data")
+    return names, np.array(rows)
 
-    table = np.array(rows)
+
+def read_record(path, columns=COLUMNS):
+    """Time, clock and other columns of a wrdata file, refused unless rows are whole and time increases."""
+    def check(names, file):
+        for name in columns:
+            if name not in names:
+                raise MeasureError(f"{file} has no column {name}")
+            if names.count(name) > 1:
+                raise MeasureError(f"{file} names {name} twice")
+
+    path = Path(path)
+    names, table = read_table(path, check)
     time = table[:, names.index("time")]
     backward = np.nonzero(np.diff(time) <= 0)[0]
     if backward.size:

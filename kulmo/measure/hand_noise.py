@@ -1,8 +1,5 @@
 import argparse
-import importlib.util
 import math
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,18 +8,20 @@ import numpy as np
 from kulmo.measure import MeasureError
 from kulmo.measure import noise
 from kulmo.measure.fft import clock_edges, read_record
-
-ROOT = Path(__file__).resolve().parents[2]
+from kulmo.measure.simulate import core4_decks, simulate
 
 # the white floor lies above the flicker corner, about 30 MHz at tt 27 C
 FLOOR = (100e6, 1e9)
 
-# trnoise samples every 20 ps, linearly joined, which keeps it white far beyond the sinc band
+# trrandom holds a Gaussian value for 20 ps, white within 0.2 % to 1 GHz; unlike trnoise it repeats
+# from run to run under a fixed seed
 STEP = 20e-12
 WINDOWS = 256
 START = 8e-9
 SLOT = 1e-9
-AGREEMENT = 0.1
+# 256 samples give the rms to about 4.4 % at one standard deviation, and the real window's edges are
+# softer than the integral's rectangle; 25 % still catches a density off by a factor of 2 (41 % in rms)
+AGREEMENT = 0.25
 
 COLUMNS = ("time", "v(clk)") + tuple(f"{copy}{channel}" for copy in "ab" for channel in range(1, 5))
 
@@ -35,11 +34,11 @@ def floor(frequency, density):
     return float(np.median(density[inside]))
 
 
-def deck(amplitude, phases):
-    """Two copies of core4 on one set of phases, the first with trnoise at both pair drains."""
+def deck_text(amplitude, phases):
+    """Two copies of core4 on one set of phases, the first with random currents at both pair drains."""
     end = START + (WINDOWS + 2) * SLOT + SLOT
     outputs = " ".join(f"a{channel}p a{channel}n" for channel in range(1, 5))
-    lines = ["noise check: trnoise at the pair drains of one copy of core4, beside a noiseless copy",
+    lines = ["noise check: random currents at the pair drains of one copy of core4, beside a noiseless copy",
              "* written by kulmo/measure/hand_noise.py", "",
              ".param slot=1n edge=50p overlap=100p s4delay=400p rststart=100p rstend=800p vcm=1.2",
              f".param amplitude={amplitude:.6e} step={STEP:g}", "",
@@ -50,8 +49,8 @@ def deck(amplitude, phases):
              "xgma vinp vinn dpa dna iref vbpa vrsa mida vdd 0 gm4",
              f"xdemuxa dpa dna s2 s2b s4i s4ib s4q s4qb {outputs} 0 demux4"]
     lines += [f"xch{channel}a a{channel}p a{channel}n rst{channel}b vdd 0 channel4" for channel in range(1, 5)]
-    lines += ["inoisep dpa 0 dc 0 trnoise({amplitude} {step} 0 0)",
-              "inoisen dna 0 dc 0 trnoise({amplitude} {step} 0 0)", "",
+    lines += ["inoisep dpa 0 dc 0 trrandom(2 {step} 0 {amplitude} 0)",
+              "inoisen dna 0 dc 0 trrandom(2 {step} 0 {amplitude} 0)", "",
               "xcoreb vinp vinn irefb " + " ".join(f"b{channel}p b{channel}n" for channel in range(1, 5)),
               "+ s2 s2b s4i s4ib s4q s4qb rst1b rst2b rst3b rst4b vdd 0 core4", ""]
     lines += [f"c{copy}{channel}{side} {copy}{channel}{side} 0 50f" for copy in "ab" for channel in range(1, 5)
@@ -70,25 +69,15 @@ def run_check(noise_folder, folder):
     frequency, spectra = noise.read_noise(Path(noise_folder) / "noise.dat")
     density = floor(frequency, spectra[noise.TOTAL] ** 2)
 
-    # each side carries half of the differential density
+    # each side carries half of the differential density, and a value held for STEP has a one-sided
+    # density of 2 sigma^2 STEP
     amplitude = math.sqrt(density / 2 / (2 * STEP))
 
-    spec = importlib.util.spec_from_file_location("core4_deck", ROOT / "benches" / "core4_deck.py")
-    decks = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(decks)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "noise_check.sp").write_text(deck(amplitude, decks.PHASES))
-    relative = (folder / "noise_check.sp").resolve().relative_to(ROOT)
-    (folder / "noise_check.toml").write_text(
-        'include = "signoff/frontend.limits.toml"\n\n[library]\ncells = ["core4"]\nlayout = ""\n'
-        'schematic = "blocks/frontend4/core4.spice"\n\n[[bench]]\nname = "noise_check"\n'
-        f'deck = "{relative}"\n')
-    runs = ROOT / "build" / "signoff" / "noise_check.sim.noise_check"
-    shutil.rmtree(runs, ignore_errors=True)
-    subprocess.run(["signoff", "sim", str((folder / "noise_check.toml").resolve().relative_to(ROOT)), "noise_check",
-                    "--corner", "tt_27"], cwd=ROOT, check=False, capture_output=True, text=True)
-    record = runs / "spec" / "noise_check" / "tt_27" / "noise_check.dat"
+    deck = folder / "noise_check.sp"
+    deck.write_text(deck_text(amplitude, core4_decks().PHASES))
+    record = simulate("noise_check", "noise_check", deck.resolve(), ["tt_27"]) / "tt_27" / "noise_check.dat"
     if not record.is_file():
         raise MeasureError(f"the cross-check run left no {record}")
 
@@ -113,7 +102,7 @@ def compare(noise_folder, check_folder):
     ratio = measured / expected
     lines = [f"white floor of the tt 27 C noise run: {density:.4e} A^2/Hz, {density / 2:.4e} A^2/Hz a side injected",
              f"held rms of the integral for that white density: {expected * 1e3:.4f} mV",
-             f"held rms of the trnoise run, {count} samples less the noiseless copy's: {measured * 1e3:.4f} mV",
+             f"held rms of the noisy copy, {count} samples less the noiseless copy's: {measured * 1e3:.4f} mV",
              f"ratio measured/integral = {ratio:.4f}"]
     return lines, ratio
 

@@ -1,8 +1,5 @@
 import argparse
-import importlib.util
 import math
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,8 +7,7 @@ from kulmo.measure import MeasureError
 from kulmo.measure import mismatch, settle
 from kulmo.measure.hand_fft import (INTEGRATION_TIME, figure, integration_capacitance, log,
                                     stage_transconductance)
-
-ROOT = Path(__file__).resolve().parents[2]
+from kulmo.measure.simulate import core4_decks, simulate
 
 # the short-reset settle run: each reset from 100 ps to 350 ps into its slot, so that it ends
 # before the S4 edge at 400 ps and leaves several mV
@@ -25,27 +21,13 @@ RESIDUE_FACTOR = 1.5
 
 
 def run_short_reset(folder):
-    """Writes the settle deck with its resets shortened and a configuration for it, and runs it at tt.
-
-    signoff sim exits with 1 here, because the residue row is missed on purpose, so the run is judged
-    by the record that it leaves.
-    """
-    spec = importlib.util.spec_from_file_location("core4_deck", ROOT / "benches" / "core4_deck.py")
-    decks = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(decks)
+    """Writes the settle deck with its resets shortened and runs it at tt 27 C."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "settle.sp").write_text(decks.deck("settle", f"{RESET_END * 1e12:g}p"))
-    deck = (folder / "settle.sp").resolve().relative_to(ROOT)
-    (folder / "short_reset.toml").write_text(
-        'include = "signoff/frontend.limits.toml"\n\n[library]\ncells = ["core4"]\nlayout = ""\n'
-        f'schematic = "blocks/frontend4/core4.spice"\n\n[[bench]]\nname = "settle"\ndeck = "{deck}"\n'
-        'post = "python3 -m kulmo.measure.settle"\n')
-    runs = ROOT / "build" / "signoff" / "short_reset.sim.settle"
-    shutil.rmtree(runs, ignore_errors=True)
-    subprocess.run(["signoff", "sim", str((folder / "short_reset.toml").resolve().relative_to(ROOT)), "settle",
-                    "--corner", "tt_27"], cwd=ROOT, check=False, capture_output=True, text=True)
-    record = runs / "spec" / "settle" / "tt_27" / "settle.dat"
+    deck = folder / "settle.sp"
+    deck.write_text(core4_decks().deck("settle", f"{RESET_END * 1e12:g}p"))
+    runs = simulate("short_reset", "settle", deck.resolve(), ["tt_27"], post="python3 -m kulmo.measure.settle")
+    record = runs / "tt_27" / "settle.dat"
     if not record.is_file():
         raise MeasureError(f"the short-reset run left no {record}")
 

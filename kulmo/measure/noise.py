@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from kulmo.measure import MeasureError, post_file
-from kulmo.measure.fft import value
+from kulmo.measure.fft import read_table
 from kulmo.measure.hand_fft import INTEGRATION_TIME, figure, integration_capacitance, log
 
 BOLTZMANN = 1.380649e-23
@@ -74,32 +74,17 @@ def operating_point(folder):
 def read_noise(path):
     """Frequencies and every density column of a noise.dat, refused unless the table is whole, no density
     is negative and the sweep spans the deck's."""
+    def check(names, file):
+        for name in (SCALE, TOTAL):
+            if name not in names:
+                raise MeasureError(f"{file} has no column {name}")
+        repeated = [name for name in names if name != SCALE and names.count(name) > 1]
+        if repeated:
+            raise MeasureError(f"{file} names {repeated[0]} more than once")
+
     path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    lines = path.read_text(errors="replace").splitlines()
-    if not any(line.strip() for line in lines):
-        raise MeasureError(f"{path} is empty")
+    names, table = read_table(path, check)
 
-    names = lines[0].split()
-    for name in (SCALE, TOTAL):
-        if name not in names:
-            raise MeasureError(f"{path.name} has no column {name}")
-    repeated = [name for name in names if name != SCALE and names.count(name) > 1]
-    if repeated:
-        raise MeasureError(f"{path.name} names {repeated[0]} more than once")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        where = f"{path.name} line {number}"
-        if len(fields) != len(names):
-            raise MeasureError(f"{where} has {len(fields)} fields where the header names {len(names)}")
-        rows.append([value(field, where) for field in fields])
-    if not rows:
-        raise MeasureError(f"{path.name} has a header but no data")
-
-    table = np.array(rows)
     negative = np.argwhere(table < 0)
     if negative.size:
         row, column = negative[0]

@@ -114,7 +114,7 @@ The analog core of the front end, `core4` in `blocks/frontend4/core4.spice`, is 
 | noise | `benches/noise.sp` | `vin_rms_mv` and the shares of the tails, pair, R_S, common-mode sources, demultiplexer, bias and reset, printed by `kulmo/measure/noise.py` from `.noise` with channel 1's outputs held at 1.65 V |
 | sizing | `benches/sizing.sp` | the pair's gm and gmb, R_S, gm·R_S, Gm, the bias branch currents, α and the standing-current ratio at the operating point, and the gain, common-mode drop and reset time constant of one held sample, judged by no row and run with `signoff sim signoff/frontend.toml sizing` |
 
-`python3 -m kulmo.measure.hand_fft SIZING_FOLDER FFT_FOLDER` compares the fft run's fundamental amplitude with Gm T_I sinc(π f T_I) v_id / C_I and its power with the bias branch currents of the sizing run times 1.8 V, each within 10 %. `python3 -m kulmo.measure.hand_settle SIZING_FOLDER MISMATCH_FOLDER SETTLE_FOLDER` compares each channel's gain with Gm T_I / C_I within 10 %, and the residue of a settle run with its resets shortened to end 350 ps into their slots (written and run by `--short-reset FOLDER`) with the excursion times exp(−t / (R_on C_I)) within a factor of 1.5. `python3 -m kulmo.measure.hand_noise NOISE_FOLDER CHECK_FOLDER` compares the noise integral for the white floor of a noise run with a transient that injects that floor as trnoise at the pair drains of one copy of core4 beside a noiseless copy (written and run by `--write FOLDER`), within 10 %. `make hand` runs all three. The planted fault c_i_halved (`tests/faults/c_i_halved.patch`) gives channel 3 three MIM units an output and must fail gain_mismatch_corners on the schematic.
+`python3 -m kulmo.measure.hand_fft SIZING_FOLDER FFT_FOLDER` compares the fft run's fundamental amplitude with Gm T_I sinc(π f T_I) v_id / C_I and its power with the bias branch currents of the sizing run times 1.8 V, each within 10 %. `python3 -m kulmo.measure.hand_settle SIZING_FOLDER MISMATCH_FOLDER SETTLE_FOLDER` compares each channel's gain with Gm T_I / C_I within 10 %, and the residue of a settle run with its resets shortened to end 350 ps into their slots (written and run by `--short-reset FOLDER`) with the excursion times exp(−t / (R_on C_I)) within a factor of 1.5. `python3 -m kulmo.measure.hand_noise NOISE_FOLDER CHECK_FOLDER` compares the noise integral for the white floor of a noise run with a transient that injects that floor as random currents (trrandom) at the pair drains of one copy of core4 beside a noiseless copy (written and run by `--write FOLDER`), within 25 %. `make hand` runs all three. The planted fault c_i_halved (`tests/faults/c_i_halved.patch`) gives channel 3 three MIM units an output and must fail gain_mismatch_corners on the schematic.
 
 ## Repository
 
