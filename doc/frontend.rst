@@ -527,7 +527,9 @@ the post script's integral for that white density, and must agree within
 25 %. The rms of 256 samples is known to about 4.4 % (one standard
 deviation), and the held samples see a window whose edges are softer than the
 integral's rectangle, so the two are expected to differ by several percent.
-25 % still catches a density off by a factor of 2.
+25 % still catches a density off by a factor of 2. The CI run of commit
+a08d402 injected 8.89e-23 A²/Hz a side (half of 1.78e-22 A²/Hz) and held
+0.2535 mVrms against an integral of 0.2820 mVrms, a ratio of 0.899.
 
 Hand comparisons
 ----------------
