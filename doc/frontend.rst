@@ -194,7 +194,7 @@ The table is from ``signoff run signoff/frontend.toml`` within
 ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 095ac26. The
 operating-point columns are from the sizing bench on the same schematic
 (``signoff sim signoff/frontend.toml sizing`` within ``make sizing`` at commit
-67d4126), and doc/sizing.rst sets them beside the hand figures.
+e8a8038), and doc/sizing.rst sets them beside the hand figures.
 
 .. list-table:: Schematic of core4 with ideal phases
    :header-rows: 1
