@@ -5,7 +5,8 @@ DRC and LVS do not see where a device is placed, so a pair or capacitor array
 drawn from a wrong pattern passes both. ``kulmo.check.centroid`` reads the GDS
 back and proves the placement from the layout alone::
 
-    python3 -m kulmo.check.centroid GDS CELL --groups NET NET ... [--mirror NET NET] [--partner mirror|turn]
+    python3 -m kulmo.check.centroid GDS CELL --groups NET NET ... [--ratio N:N...] [--mirror NET NET]
+        [--partner mirror|turn]
 
 The cell is flattened and its devices and nets are extracted with klayout.db's
 LayoutToNetlist. Every gate is classified by the layers over it, and every
@@ -33,18 +34,35 @@ Each group is named by a net, which is found from the labels of the top cell
 itself on the text or pin purpose of li or a metal. A MOS device belongs to the
 group of its source or drain net, so a pair is grouped by da and db and a
 mirror by ref and out. A capacitor belongs to the group of its top plate. A
-device on two group nets is refused, because it cannot be placed in one group,
-and dummies, whose terminals are on no group net, are left out.
+device on two group nets is refused, because it cannot be placed in one group.
+Every device on no group net is a dummy: the dummy fingers at the ends of a
+row, whose gates and drains are on the source, and the dummy units of an
+array, whose top plates are tied to the bottom plate.
 
 For every group the check prints the device count, the kinds, the total gate
 or plate area and the area-weighted centroid. Areas and centroids are computed
 exactly from the outlines of the gate or plate shapes.
 
-The check passes when both of these hold within 5 nm:
+The check passes when all of these hold:
 
-- The centroids of all groups coincide. The worst pair is printed and judged.
+- The centroids of all groups coincide within 5 nm. The worst pair is printed
+  and judged.
 - Every device has a partner of its own group, kind and size (W and L, or plate
-  area and perimeter) at its image about the common centroid of all groups.
+  area and perimeter) within 5 nm of its image about the common centroid of all
+  groups.
+- Every dummy has a dummy of its kind and size within 5 nm of its image under
+  the same rule, so a deleted or moved dummy leaves its partner alone.
+- Every device of the groups has one kind and size, exactly. The most common
+  size is printed, and each device of another size is a miss.
+- The total gate or plate areas of the groups stand in the ratio that
+  ``--ratio`` declares (1:1 for a pair, m:n for a mirror, the unit counts of an
+  array), exactly. Each group's area and its error against its share are
+  printed. Without ``--ratio`` the groups must have equal areas.
+
+Sizes and areas are compared exactly because the layout lies on a 5 nm grid,
+so a gate one grid step longer, or a plate one grid step wider, already fails.
+A unit at the centre of an array is its own partner under the half turn, and
+only the size rule sees it grow.
 
 The image is taken about the vertical axis through the common centroid for
 MOS groups, so the partner lies in the same row, as the pair and mirror
@@ -84,8 +102,11 @@ layer by layer. Shapes of other nets and cuts are not compared.
 Output
 ------
 
-One table for each set of groups, the worst centroid offset, the axis and the
-partner count are printed, followed by a line for each miss and the verdict::
+One table for each set of groups, the worst centroid offset, the axis, the
+partner and dummy counts, the common size and the areas against the ratio are
+printed, followed by a line for each miss and the verdict. The output below is
+``python3 -m kulmo.check.centroid build/gds/pair_e.gds pair_e --groups da db
+--ratio 1:1`` on a build of commit 0a4d71b::
 
     pair_e  build/gds/pair_e.gds
     net      devices  kind                     area um2         x um         y um
@@ -94,6 +115,9 @@ partner count are printed, followed by a line for each miss and the verdict::
     centroids: worst offset 0.00 nm (da to db), bound 5 nm
     axis: x = 2.7950 um, y = 3.1950 um
     partners: 16 of 16 devices mirrored about the axis in their own row
+    dummies: 4, 0 without a partner mirrored about the axis in their own row
+    sizes: 16 of 16 devices are nfet_01v8 W 2 um L 0.25 um
+    ratio: da 4.0000 um2 (1, +0.0000 %), db 4.0000 um2 (1, +0.0000 %)
     pair_e: pass
 
 ===== ====================================================================
@@ -103,7 +127,8 @@ Exit  Meaning
 1     at least one miss, each printed on a line beginning ``miss:``
 2     the check cannot be made: a missing or unreadable file, a database
       unit other than 1 nm, an unknown top cell, a net with no label or a label on no shape, a group with no
-      device, a net named twice, or a device that cannot be classified
+      device, a net named twice, a device that cannot be classified, or a
+      ratio that is not one positive whole number a group
 ===== ====================================================================
 
 Catalogue
@@ -116,9 +141,9 @@ run fails. ``make`` and ``make test`` run it after the build.
 ============================== =============================
 Cells                          Arguments
 ============================== =============================
-pair_a to pair_f               ``--groups da db``
-mirror_a to mirror_c           ``--groups ref out``
-caparray_a to caparray_e       ``--groups ta tb ...``, one a group
+pair_a to pair_f               ``--groups da db --ratio 1:1``
+mirror_a to mirror_c           ``--groups ref out --ratio m:n``, the mirror's ratio
+caparray_a to caparray_e       ``--groups ta tb ... --ratio``, the unit counts
 route_b                        ``--mirror outp outn``
 ============================== =============================
 
@@ -139,6 +164,20 @@ centroid then lies 530 nm, half a unit pitch, right of the B centroid. DRC and L
 patch applied (``signoff run --only drc,lvs`` on a copy that lists pair_e
 only), and the ``[[fault]]`` entry in ``signoff/primitives.toml`` runs the
 check on pair_e, which exits with 1 and prints ``over the 5 nm bound``.
+
+Wiring that the check cannot see
+--------------------------------
+
+A gate that ends on the other side's gate bar moves a unit from one side of a
+pair to the other electrically while every shape stays where it was, so the
+centroid check passes it. ``tests/faults/gate_on_other_bar.patch`` draws the
+first unit of every row with two gate bars that way, and pair_a's unit 0 (an A
+unit) is then driven by gb. ``signoff run signoff/primitives.toml --only lvs``
+on a patched copy of commit 0a4d71b failed all six pairs against the
+generator's netlists, pair_a with "nfet_01v8: 3 in the layout, 2 in the
+schematic ... port gb also has 1 nfet_01v8 gate", and passed the other cells.
+The ``[[fault]]`` entry gate_on_other_bar in ``signoff/primitives.toml`` keeps
+that catch in CI as a fault of lvs on pair_a.
 
 Not checked
 -----------

@@ -147,11 +147,11 @@ ROUTES = {
 def matched():
     """Each cell whose placement the centroid check reads back, with the check's arguments."""
     for name in PAIRS:
-        yield name, ["--groups", "da", "db"]
-    for name in MIRRORS:
-        yield name, ["--groups", "ref", "out"]
+        yield name, ["--groups", "da", "db", "--ratio", "1:1"]
+    for name, entry in MIRRORS.items():
+        yield name, ["--groups", "ref", "out", "--ratio", ":".join(map(str, entry["ratio"]))]
     for name, entry in ARRAYS.items():
-        yield name, ["--groups", *top_ports(len(entry["groups"]))]
+        yield name, ["--groups", *top_ports(len(entry["groups"])), "--ratio", ":".join(map(str, entry["groups"]))]
     for name, entry in ROUTES.items():
         for pair in entry.get("pairs", []):
             yield name, ["--mirror", *pair]

@@ -23,9 +23,16 @@ def written(tmp_path, name):
     return gds
 
 
-def passes(gds, cell, groups=(), mirror=None, partner=None):
-    lines, count = check(gds, cell, groups, mirror, partner)
+def passes(gds, cell, groups=(), mirror=None, partner=None, ratio=None):
+    lines, count = check(gds, cell, groups, mirror, partner, ratio)
     return count == 0, "\n".join(lines)
+
+
+def catalogue_arguments(name):
+    """Groups and ratio of a cell's run in make centroid."""
+    arguments = dict(matched())[name]
+    end = arguments.index("--ratio")
+    return arguments[1:end], arguments[end + 1]
 
 
 def centre_of(report, net):
@@ -56,9 +63,8 @@ def test_drawn_pairs_pass(tmp_path, pattern, kind):
 
 @pytest.mark.parametrize("name", ["pair_a", "pair_d", "mirror_b", "caparray_a", "caparray_d"])
 def test_catalogue_cells_pass(tmp_path, name):
-    arguments = dict(matched())[name]
-    groups = arguments[1:]
-    ok, report = passes(written(tmp_path, name), name, groups)
+    groups, ratio = catalogue_arguments(name)
+    ok, report = passes(written(tmp_path, name), name, groups, ratio=ratio)
     assert ok, report
 
 
@@ -358,3 +364,107 @@ def test_module_runs(tmp_path):
                          capture_output=True, text=True)
     assert run.returncode == 1
     assert "has no partner of its group and size" in run.stdout
+
+
+# dummies, sizes and the ratio of areas
+
+def edited(tmp_path, name, edit):
+    """A copy of a built catalogue cell, flattened and changed by edit(layout, top)."""
+    layout = kdb.Layout()
+    layout.read(str(written(tmp_path, name)))
+    top = layout.cell(name)
+    top.flatten(-1, True)
+    edit(layout, top)
+    path = tmp_path / f"{name}_edited.gds"
+    layout.write(str(path))
+    return path
+
+
+def gates_of(layout, top):
+    """Poly over diffusion of the flat cell, one box a finger, left to right."""
+    poly = kdb.Region(top.shapes(layout.find_layer(*layers.POLY)))
+    diff = kdb.Region(top.shapes(layout.find_layer(*layers.DIFF)))
+    return sorted((poly & diff).each(), key=lambda polygon: polygon.bbox().left)
+
+
+def delete_left_dummy(layout, top):
+    box = gates_of(layout, top)[0].bbox()
+    shapes = top.shapes(layout.find_layer(*layers.POLY))
+    gate = kdb.Region(box)
+    for shape in list(shapes.each()):
+        if not kdb.Region(shape.polygon).interacting(gate).is_empty():
+            shapes.erase(shape)
+
+
+def widen_finger(index, step=5):
+    def edit(layout, top):
+        box = gates_of(layout, top)[index].bbox()
+        top.shapes(layout.find_layer(*layers.POLY)).insert(kdb.Box(box.right, box.bottom, box.right + step, box.top))
+    return edit
+
+
+def test_a_deleted_dummy_finger_leaves_its_partner_alone(tmp_path):
+    groups, ratio = catalogue_arguments("pair_a")
+    ok, report = passes(edited(tmp_path, "pair_a", delete_left_dummy), "pair_a", groups, ratio=ratio)
+    assert not ok
+    assert "dummies: 1, 1 without a partner" in report
+    assert "miss: the dummy nfet_01v8 at" in report
+
+
+def test_a_deleted_corner_dummy_unit_of_an_array(tmp_path):
+    def delete_corner(layout, top):
+        shapes = top.shapes(layout.find_layer(*layers.CAPM))
+        corner = min(shapes.each(), key=lambda shape: (shape.bbox().left, shape.bbox().bottom))
+        shapes.erase(corner)
+
+    groups, ratio = catalogue_arguments("caparray_b")
+    ok, report = passes(edited(tmp_path, "caparray_b", delete_corner), "caparray_b", groups, ratio=ratio)
+    assert not ok
+    assert "without a partner half a turn" in report and "miss: the dummy cap_mim_m3_1" in report
+
+
+@pytest.mark.parametrize("step, ok", [(0, True), (5, False)])
+def test_one_finger_a_grid_step_longer(tmp_path, step, ok):
+    groups, ratio = catalogue_arguments("pair_a")
+    found, report = passes(edited(tmp_path, "pair_a", widen_finger(1, step)), "pair_a", groups, ratio=ratio)
+    assert found is ok, report
+    if not ok:
+        assert "W 1 um L 0.155 um, not W 1 um L 0.15 um" in report
+        assert "miss: the areas are not in the ratio 1:1" in report
+
+
+def test_a_unit_of_an_array_a_grid_step_wider(tmp_path):
+    def widen(layout, top):
+        shapes = top.shapes(layout.find_layer(*layers.CAPM))
+        middle = top.bbox().center()
+        unit = min(shapes.each(), key=lambda shape: shape.bbox().center().distance(middle))
+        box = unit.bbox()
+        shapes.insert(kdb.Box(box.right, box.bottom, box.right + 5, box.top))
+
+    groups, ratio = catalogue_arguments("caparray_a")
+    ok, report = passes(edited(tmp_path, "caparray_a", widen), "caparray_a", groups, ratio=ratio)
+    assert not ok
+    assert "miss: the cap_mim_m3_1 at" in report and "miss: the areas are not in the ratio 4:4" in report
+
+
+@pytest.mark.parametrize("order", [("da", "db"), ("db", "da")])
+def test_a_ratio_a_grid_step_off_in_either_order(tmp_path, order):
+    gds = device_rows(tmp_path / "rows.gds", pattern="ABBA", widths={(0, 0): 1005})
+    ok, report = passes(gds, "rows", list(order), ratio="1:1")
+    assert not ok
+    assert "da 0.3008 um2 (1, +0.1248 %)" in report and "db 0.3000 um2 (1, -0.1248 %)" in report
+    assert "miss: the areas are not in the ratio 1:1" in report
+
+
+@pytest.mark.parametrize("groups, ratio, ok", [(["ref", "out"], "1:4", True), (["out", "ref"], "4:1", True),
+                                               (["ref", "out"], "4:1", False), (["out", "ref"], "1:4", False),
+                                               (["ref", "out"], None, False)])
+def test_declared_ratio_of_a_mirror(tmp_path, groups, ratio, ok):
+    found, report = passes(written(tmp_path, "mirror_b"), "mirror_b", groups, ratio=ratio)
+    assert found is ok, report
+
+
+@pytest.mark.parametrize("ratio", ["1:x", "1:1:1", "0:1", "1:", "-1:1"])
+def test_a_garbled_ratio_is_refused(tmp_path, ratio):
+    with pytest.raises(Refused, match="ratio"):
+        check(written(tmp_path, "pair_a"), "pair_a", ["da", "db"], ratio=ratio)

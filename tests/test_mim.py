@@ -84,6 +84,9 @@ def devices(netlist):
     pytest.param({"pattern": "ABBA-BA"}, "pattern", "unequal", id="ragged-rows"),
     pytest.param({"pattern": "ABBA-BAAA"}, "pattern", "5 A units", id="wrong-counts"),
     pytest.param({"pattern": "AABB"}, "pattern", "not centred", id="off-centre"),
+    pytest.param({"groups": (4, 4), "pattern": "ABBABAAB"}, "pattern", "the A unit in row 0, column 0 has a B unit",
+                 id="no-half-turn"),
+    pytest.param({"groups": (4, 4), "pattern": "ABBA-BAAB"}, "pattern", "under a half turn", id="mirrored-rows"),
 ])
 def test_bad_parameter_is_refused_before_drawing(layout, change, parameter, reason):
     message = refused(layout, **change)
@@ -308,7 +311,7 @@ def test_random_unequal_wiring_follows_the_unit_count(layout, w, l, groups):
 
 
 def test_given_pattern_wiring_follows_the_unit_count(layout):
-    assert_proportional(mim_array(layout, "cell", 4.0, 4.0, (4, 4), pattern="ABBA-BAAB"))
+    assert_proportional(mim_array(layout, "cell", 4.0, 4.0, (4, 4), pattern="ABBA-ABBA"))
 
 
 def test_proportion_check_sees_a_longer_stub(layout):

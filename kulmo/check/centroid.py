@@ -1,5 +1,6 @@
 """Centroid and symmetry check of matched devices, read back from a GDS:
-python3 -m kulmo.check.centroid GDS CELL --groups NET ... [--mirror NET NET] [--partner mirror|turn]"""
+python3 -m kulmo.check.centroid GDS CELL --groups NET ... [--ratio N:N...] [--mirror NET NET]
+[--partner mirror|turn]"""
 
 import argparse
 import itertools
@@ -265,11 +266,57 @@ def nearest(miss):
     return "" if miss is None else f" (nearest {miss:.2f} nm off)"
 
 
-def check_groups(extraction, nets, names, partner):
+def parse_ratio(text, count):
+    """Whole numbers of the declared ratio of the groups' areas, one a group."""
+    if text is None:
+        return [1] * count
+    parts = text.split(":")
+    if len(parts) != count or not all(part.isdigit() and int(part) > 0 for part in parts):
+        raise Refused(f"ratio {text} must give {count} positive whole numbers joined by ':'")
+    return [int(part) for part in parts]
+
+
+def check_sizes(groups, ratio):
+    """Lines, the misses of devices of another size, and the miss of areas out of the ratio or None."""
+    lines, misses = [], []
+    everything = [device for group in groups for device in group.devices]
+    counts = {}
+    for device in everything:
+        counts[(device.kind, device.size)] = counts.get((device.kind, device.size), 0) + 1
+    common = max(counts, key=lambda size: (counts[size], size))
+    odd = [device for device in everything if (device.kind, device.size) != common]
+    lines.append(f"sizes: {len(everything) - len(odd)} of {len(everything)} devices are {common[0]} "
+                 f"{describe(common)}")
+    misses += [f"miss: the {device.kind} at {device.at()} is {describe((device.kind, device.size))}, "
+               f"not {describe(common)}" for device in odd]
+
+    # areas against the declared ratio, exact
+    share = sum(group.area for group in groups) / sum(ratio)
+    errors = [(group.area / (share * part) - 1) * 100 for group, part in zip(groups, ratio)]
+    lines.append("ratio: " + ", ".join(f"{group.name} {float(group.area) / 1e6:.4f} um2 ({part}, "
+                                       f"{float(error):+.4f} %)" for group, part, error in zip(groups, ratio, errors)))
+    off = [(group, error) for group, error in zip(groups, errors) if error != 0]
+    areas = None
+    if off:
+        worst, error = max(off, key=lambda item: abs(item[1]))
+        areas = (f"miss: the areas are not in the ratio {':'.join(map(str, ratio))}, {worst.name} is "
+                 f"{float(error):+.4f} % off its share")
+    return lines, misses, areas
+
+
+def describe(size):
+    kind, (first, second) = size
+    if kind in MOS_KINDS:
+        return f"W {first / 1000:g} um L {second / 1000:g} um"
+    return f"{first / 1e6:g} um2 with {second / 1000:g} um of edge"
+
+
+def check_groups(extraction, nets, names, partner, ratio=None):
     """Report lines, miss lines, the miss count and the common centroid of groups that must share one."""
     found = members(extraction.devices, names, nets)
     groups = [Group(name, found[name]) for name in names]
     everything = [device for group in groups for device in group.devices]
+    parts = parse_ratio(ratio, len(groups))
     axis = weighted(everything)
     lines, misses = table(groups), []
 
@@ -298,6 +345,20 @@ def check_groups(extraction, nets, names, partner):
     count = len(misses) + len(lonely)
     misses += listed([f"miss: the {device.kind} at {device.at()} has no partner of its group and size "
                       f"{where}{nearest(miss)}" for device, miss in lonely])
+
+    # dummies, every device in no group, under the same rule
+    dummies = [device for device in extraction.devices if not any(device is other for other in everything)]
+    alone = partners(dummies, dummies, axis, turn)
+    lines.append(f"dummies: {len(dummies)}, {len(alone)} without a partner {where}")
+    count += len(alone)
+    misses += listed([f"miss: the dummy {device.kind} at {device.at()} has no partner of its size "
+                      f"{where}{nearest(miss)}" for device, miss in alone])
+
+    # one size, areas in the ratio
+    found, sizes, areas = check_sizes(groups, parts)
+    lines += found
+    misses += listed(sizes) + ([areas] if areas else [])
+    count += len(sizes) + (1 if areas else 0)
     return lines, misses, count, axis
 
 
@@ -339,7 +400,7 @@ def check_mirror(extraction, nets, pair, axis):
     return lines, misses, count
 
 
-def check(gds, cell, groups=(), mirror=None, partner=None):
+def check(gds, cell, groups=(), mirror=None, partner=None, ratio=None):
     """Lines of the report and the number of misses."""
     layout, top = read(gds, cell)
     labels = top_labels(layout, top)
@@ -354,7 +415,7 @@ def check(gds, cell, groups=(), mirror=None, partner=None):
 
     lines, misses, count, axis = [f"{cell}  {gds}"], [], 0, None
     if groups:
-        found, missed, counted, axis = check_groups(extraction, nets, list(groups), partner)
+        found, missed, counted, axis = check_groups(extraction, nets, list(groups), partner, ratio)
         lines += found
         misses += missed
         count += counted
@@ -373,11 +434,14 @@ def main(argv=None):
     parser.add_argument("--groups", nargs="+", default=[], metavar="NET")
     parser.add_argument("--mirror", nargs=2, metavar="NET")
     parser.add_argument("--partner", choices=("mirror", "turn"))
+    parser.add_argument("--ratio", metavar="N:N", help="areas of the groups, 1:1:... when left out")
     args = parser.parse_args(argv)
     if not args.groups and not args.mirror:
         parser.error("give --groups, --mirror or both")
+    if args.ratio and not args.groups:
+        parser.error("--ratio needs --groups")
     return verdict("centroid", args.cell,
-                   lambda: check(args.gds, args.cell, args.groups, args.mirror, args.partner))
+                   lambda: check(args.gds, args.cell, args.groups, args.mirror, args.partner, args.ratio))
 
 
 if __name__ == "__main__":

@@ -189,7 +189,8 @@ def outline(width, length, rows, groups):
 
 
 def parse_placement(pattern, groups):
-    """Rows of a given placement, refused unless it holds each group's units around one centroid."""
+    """Rows of a given placement, refused unless it holds each group's units around one centroid and
+    every unit has one of its group at its image under a half turn, the rule of the centroid check."""
     letters = string.ascii_uppercase[:len(groups)]
     if not isinstance(pattern, str) or not pattern:
         raise ValueError(f"pattern = {pattern!r} is not a string of rows such as 'ABAB-BABA'")
@@ -209,6 +210,12 @@ def parse_placement(pattern, groups):
         along = sum(2 * number - (height - 1) for _, number in spots)
         if across or along:
             raise ValueError(f"pattern = {pattern!r}: the {letter} units are not centred on the array")
+    for number, row in enumerate(rows):
+        for column, letter in enumerate(row):
+            image = rows[height - 1 - number][width - 1 - column]
+            if image != letter:
+                raise ValueError(f"pattern = {pattern!r}: the {letter} unit in row {number}, column {column} "
+                                 f"has a {image} unit at its image under a half turn, not an {letter} unit")
     return rows
 
 
