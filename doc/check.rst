@@ -106,7 +106,7 @@ One table for each set of groups, the worst centroid offset, the axis, the
 partner and dummy counts, the common size and the areas against the ratio are
 printed, followed by a line for each miss and the verdict. The output below is
 ``python3 -m kulmo.check.centroid build/gds/pair_e.gds pair_e --groups da db
---ratio 1:1`` on a build of commit 0a4d71b::
+--ratio 1:1`` on a build of commit 5336fcd::
 
     pair_e  build/gds/pair_e.gds
     net      devices  kind                     area um2         x um         y um
@@ -173,7 +173,7 @@ pair to the other electrically while every shape stays where it was, so the
 centroid check passes it. ``tests/faults/gate_on_other_bar.patch`` draws the
 first unit of every row with two gate bars that way, and pair_a's unit 0 (an A
 unit) is then driven by gb. ``signoff run signoff/primitives.toml --only lvs``
-on a patched copy of commit 0a4d71b failed all six pairs against the
+on a patched copy of commit 5336fcd failed all six pairs against the
 generator's netlists, pair_a with "nfet_01v8: 3 in the layout, 2 in the
 schematic ... port gb also has 1 nfet_01v8 gate", and passed the other cells.
 The ``[[fault]]`` entry gate_on_other_bar in ``signoff/primitives.toml`` keeps
