@@ -131,14 +131,16 @@ def along(side, distance):
 
 
 def ringed_device(path, name="ringed", device="nfet", ring="p", side=6120, band=290, licon_spacing=340,
-                  mcon_spacing=360, gap=0, well=None):
+                  mcon_spacing=360, gap=0, well=None, slot=None, bridge=0, nwell=()):
     """Write one gate in the middle of a square tap ring and return the path.
 
     ring is "p" or "n", or a list of (kind, side) for nested rings, and contacts are placed on the
     centre line at the given spacings from the lower left corner. gap cuts a slit that wide across the
     left side of the outermost ring. well is "ring" (nwell over the outermost ring and all inside it),
     "device" (over the gate only) or "none", and by default the first for an outer n+ ring, else the
-    second for a pfet and the last for an nfet."""
+    second for a pfet and the last for an nfet. slot is (half, width) in nm and cuts a square frame that
+    wide through the well from half its side out, less a bridge that wide across its left side at the
+    gate's height. nwell lists further nwell boxes (left, bottom, right, top) in nm."""
     layout = new_layout()
     cell = layout.create_cell(name)
 
@@ -176,10 +178,19 @@ def ringed_device(path, name="ringed", device="nfet", ring="p", side=6120, band=
     reach = max(length for _, length in rings) // 2 + band
     if well is None:
         well = "ring" if rings[-1][0] == "n" else "device" if device == "pfet" else "none"
+    shapes = kdb.Region()
     if well == "ring":
-        draw(layers.NWELL, -reach - 200, -reach - 200, reach + 200, reach + 200)
+        shapes.insert(kdb.Box(-reach - 200, -reach - 200, reach + 200, reach + 200))
     elif well == "device":
-        draw(layers.NWELL, -700, -450, 700, 450)
+        shapes.insert(kdb.Box(-700, -450, 700, 450))
+    if slot:
+        half, width = slot
+        frame = kdb.Region(kdb.Box(-half - width, -half - width, half + width, half + width))
+        frame -= kdb.Region(kdb.Box(-half, -half, half, half))
+        shapes -= frame - kdb.Region(kdb.Box(-half - width, 0, -half, bridge))
+    for box in nwell:
+        shapes.insert(kdb.Box(*box))
+    cell.shapes(layout.layer(*layers.NWELL)).insert(shapes)
 
     path = Path(path)
     layout.write(str(path))

@@ -86,9 +86,11 @@ def test_nfet_in_an_n_ring(tmp_path):
 
 
 def test_pfet_in_a_p_ring(tmp_path):
+    # the ring turns p+ inside the ring's own nwell
     count, text = report(written(tmp_path, "ring_pmos", swap(layers.NSDM, layers.PSDM)), "ring_pmos")
-    assert count == 6
+    assert count == 7
     assert "lies in p+ ring 1, where an n+ ring is needed" in text
+    assert "p+ ring 1 touches nwell" in text
 
 
 def test_n_ring_outside_nwell(tmp_path):
@@ -111,6 +113,48 @@ def test_one_licon_taken_out(tmp_path):
     count, text = report(written(tmp_path, "ring_nmos", change), "ring_nmos")
     assert count == 1
     assert "p+ ring 1 leaves more than 0.34 um between its licons" in text
+
+
+def split_well(bridge=0):
+    """Cuts the ring's nwell all round between its hole and the unit's own well, less a bridge that wide."""
+    def change(cell, layout):
+        nwell = layout.layer(*layers.NWELL)
+        tap = kdb.Region(cell.shapes(layout.layer(*layers.TAP))).merged()
+        hole = (kdb.Region(tap.bbox()) - tap).bbox()
+        unit = kdb.Region()
+        for instance in cell.each_inst():
+            unit += kdb.Region(instance.cell.begin_shapes_rec(nwell)).transformed(instance.trans)
+        inner = unit.bbox().enlarged(50, 50)
+        slot = kdb.Region(hole.enlarged(-50, -50)) - kdb.Region(inner)
+        slot -= kdb.Region(kdb.Box(hole.left, inner.center().y, inner.left, inner.center().y + bridge))
+        well = kdb.Region(cell.shapes(nwell))
+        cell.shapes(nwell).clear()
+        cell.shapes(nwell).insert(well - slot)
+    return change
+
+
+def well_over_tap(cell, layout):
+    cell.shapes(layout.layer(*layers.NWELL)).insert(kdb.Region(cell.shapes(layout.layer(*layers.TAP))).merged())
+
+
+SPLIT = "lies in n+ ring 1, but in an nwell apart from the ring's"
+TOUCHED = "p+ ring 1 touches nwell near"
+
+
+@pytest.mark.parametrize("name, change, message, count", [
+    ("ring_pmos", split_well(), SPLIT, 6), ("ring_nmos", well_over_tap, f"{TOUCHED} (1.005, -0.950) um", 1)])
+def test_planted_well_faults(tmp_path, capsys, name, change, message, count):
+    assert main([str(written(tmp_path / "plain", name)), name]) == 0
+    assert capsys.readouterr().out.endswith(f"{name}: pass\n")
+    assert main([str(written(tmp_path / "planted", name, change)), name]) == 1
+    out = capsys.readouterr().out
+    assert out.count(message) == count and out.count("miss: ") == count, out
+    assert out.endswith(f"{name}: FAIL, {count} miss{'es' if count > 1 else ''}\n")
+
+
+def test_split_well_joined_by_one_grid_step(tmp_path):
+    count, text = report(written(tmp_path, "ring_pmos", split_well(bridge=5)), "ring_pmos")
+    assert count == 0, text
 
 
 # drawn rings and the limits
@@ -158,6 +202,45 @@ def test_nested_rings_of_both_kinds(tmp_path, rings):
     count, text = report(ringed_device(tmp_path / "ring.gds", ring=rings, well="none"), "ringed")
     assert count == 0, text
     assert ring_of(text, "nfet_01v8") == "p+ ring 1"
+
+
+@pytest.mark.parametrize("bridge, ok", [(5, True), (0, False)])
+def test_drawn_well_bridge(tmp_path, bridge, ok):
+    count, text = report(ringed_device(tmp_path / "ring.gds", device="pfet", ring="n", slot=(1500, 200),
+                                       bridge=bridge), "ringed")
+    assert (count == 0) is ok, text
+    assert (SPLIT in text) is not ok
+
+
+@pytest.mark.parametrize("rings", [[("n", 3060), ("n", 6120)], [("n", 6120), ("n", 3060)]])
+@pytest.mark.parametrize("half, ok", [(2000, True), (1000, False)])
+def test_split_well_in_nested_n_rings(tmp_path, rings, half, ok):
+    # a slot between the rings leaves the outer ring a well of its own, which is allowed
+    count, text = report(ringed_device(tmp_path / "ring.gds", device="pfet", ring=rings, slot=(half, 200)),
+                         "ringed")
+    assert ring_of(text, "pfet_01v8") == "n+ ring 1"
+    assert count == (0 if ok else 1), text
+    assert (SPLIT in text) is not ok
+
+
+# the ring of side 6120 spans 2915 to 3205 nm from the middle
+@pytest.mark.parametrize("place", [
+    lambda space: (2000, -1000, 2915 - space, 1000),
+    lambda space: (3205 + space, -1000, 4500, 1000),
+    lambda space: (3205 + space, 3205 + space, 4500, 4500)], ids=["inside", "outside", "corner"])
+@pytest.mark.parametrize("space, ok", [(5, True), (0, False), (-5, False)])
+def test_nwell_near_a_p_ring(tmp_path, place, space, ok):
+    count, text = report(ringed_device(tmp_path / "ring.gds", nwell=[place(space)]), "ringed")
+    assert (count == 0) is ok, text
+    assert (TOUCHED in text) is not ok
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_nwell_touching_a_p_ring_twice(tmp_path, order):
+    boxes = [(-4500, -1000, -3205, 1000), (3205, 500, 4500, 1000)][::order]
+    count, text = report(ringed_device(tmp_path / "ring.gds", nwell=boxes), "ringed")
+    assert count == 1, text
+    assert f"{TOUCHED} (-3.205, 0.000) um and 1 more places" in text
 
 
 def test_regions(tmp_path):

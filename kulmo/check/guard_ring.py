@@ -148,6 +148,8 @@ def check(gds, cell, regions=()):
             devices.append((kind, gate, right[0]))
             if right[0] not in judged:
                 judged.append(right[0])
+            if need == "n" and kdb.Region(gate).inside(r["nwell"].interacting(right[0].material)).is_empty():
+                misses.append(f"miss: {where} lies in {right[0].name}, but in an nwell apart from the ring's")
             continue
         devices.append((kind, gate, holding[0] if holding else None))
         if any(ring.kind == need for ring in holding):
@@ -160,6 +162,20 @@ def check(gds, cell, regions=()):
             opened = "" if gap is None else (f", and the {need}+ ring around it is open at {spot(gap[0])}, "
                                              f"a gap of {gap[1]} nm")
             misses.append(f"miss: {where} lies in no closed ring{opened}")
+
+    # the nwell is grown by 1 nm, so that a well abutting the tap, even at a corner, counts as one over it
+    # and closer spacing is left to difftap.11 in the kit's DRC
+    grown = r["nwell"].sized(1)
+    for ring in rings:
+        if ring.kind == "p" and any(ring.holds(gate) for _, gate in chosen):
+            touch = sorted((ring.material & grown).merged().each(),
+                           key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
+            if touch:
+                # the middle of a ring-shaped overlap is off the tap, so its lowest strip is named
+                strip = min((part.bbox() for part in touch[0].decompose_trapezoids()),
+                            key=lambda box: (box.bottom, box.left))
+                more = f" and {len(touch) - 1} more places" if len(touch) > 1 else ""
+                misses.append(f"miss: {ring.name} touches nwell near {spot(strip)}{more}")
 
     for ring in judged:
         for cut, stretch in ring.stretches.items():
