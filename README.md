@@ -24,8 +24,8 @@ On a fresh machine, from the repository's root:
 | `make test` | the same with pytest first, which is what CI runs (`.ci/run`) |
 | `make build` | builds every layout and netlist from source into `build/gds` and `build/spice` only |
 | `make sizing` | runs the sizing bench at nine corners and the linearity sweep with `signoff sim`, prints the hand sizing beside them and writes both into `doc/sizing_tables.rst` (doc/sizing.rst); not part of `make test` |
-| `python3 -m kulmo.check.centroid GDS CELL --groups NET ...` | reads a cell back from its GDS and checks that the named groups share a centroid within 5 nm and that every device has its partner, and with `--mirror P N` that two nets are mirror images (doc/check.rst) |
-| `python3 -m kulmo.check.guard_ring GDS CELL` | checks that every nfet gate lies in a closed p+ ring and every pfet gate in a closed n+ ring in nwell, each contacted to met1 along its length (doc/guard_ring.rst) |
+| `python3 -m kulmo.check.centroid GDS CELL --groups NET ... [--ratio N:N...]` | reads a cell back from its GDS and checks that the named groups share a centroid within 5 nm, that every device and every dummy has its partner, that the groups' devices have one size and their areas the declared ratio, and with `--mirror P N` that two nets are mirror images (doc/check.rst) |
+| `python3 -m kulmo.check.guard_ring GDS CELL` | checks that every nfet gate lies in a closed p+ ring that no nwell touches and every pfet gate in a closed n+ ring whose nwell is one piece with the gate's, each contacted to met1 along its length (doc/guard_ring.rst) |
 | `python3 -m kulmo.route.benchmark` | routes random channels of 50, 200 and 800 nets with fixed seeds and prints the time, tracks, density and constraint depth of each |
 
 ## Primitives
@@ -63,9 +63,9 @@ A MIM unit-capacitor array places cap_mim_m3_1 units of groups A, B, ... on a co
 
 ## Checks
 
-Placement is invisible to DRC and LVS, so `kulmo.check.centroid` reads a cell back from its GDS, extracts its nfet_01v8, nfet_01v8_lvt, pfet_01v8 and cap_mim_m3_1 devices with klayout.db's LayoutToNetlist, and groups them by the labelled net of each side (drain for a pair or mirror, top plate for a capacitor group). The groups' area-weighted centroids must coincide within 5 nm, and every device must have a partner of its group and size at its image about the common centroid, mirrored in its own row for MOS devices and turned half a turn for a MIM array. Two nets given with `--mirror` must have mirror-image devices and metal. It exits with 1 on a miss and with 2 when it cannot check. `make centroid` runs it on every pair, mirror and MIM array of the catalogue and on route_b's outputs, and the planted fault centroid_swap is caught by it. doc/check.rst gives the rules and the figures.
+Placement is invisible to DRC and LVS, so `kulmo.check.centroid` reads a cell back from its GDS, extracts its nfet_01v8, nfet_01v8_lvt, pfet_01v8 and cap_mim_m3_1 devices with klayout.db's LayoutToNetlist, and groups them by the labelled net of each side (drain for a pair or mirror, top plate for a capacitor group). The groups' area-weighted centroids must coincide within 5 nm, and every device must have a partner of its group and size at its image about the common centroid, mirrored in its own row for MOS devices and turned half a turn for a MIM array. Every dummy needs a dummy partner under the same rule, every device of the groups has one size, and the groups' total areas stand in the ratio given by `--ratio`, exactly. Two nets given with `--mirror` must have mirror-image devices and metal. It exits with 1 on a miss and with 2 when it cannot check. `make centroid` runs it on every pair, mirror and MIM array of the catalogue and on route_b's outputs, and the planted fault centroid_swap is caught by it. doc/check.rst gives the rules and the figures.
 
-The kit's DRC has no guard-ring rule, so `kulmo.check.guard_ring` checks from the GDS that every nfet gate lies in the hole of a closed p+ tap ring and every pfet gate in a closed n+ tap ring wholly in nwell, and that no stretch of such a ring longer than one contact pitch is left without a licon or an mcon. `make rings` runs it on ring_nmos, ring_pmos and ring_nlvt, and the planted fault guard_ring_deleted is caught by it. doc/guard_ring.rst gives the rule.
+The kit's DRC has no guard-ring rule, so `kulmo.check.guard_ring` checks from the GDS that every nfet gate lies in the hole of a closed p+ tap ring that no nwell touches and every pfet gate in a closed n+ tap ring wholly in an nwell that is one piece with the gate's, and that no stretch of such a ring longer than one contact pitch is left without a licon or an mcon. `make rings` runs it on ring_nmos, ring_pmos and ring_nlvt, and the planted fault guard_ring_deleted is caught by it. doc/guard_ring.rst gives the rule.
 
 ## Signed-off cells
 
