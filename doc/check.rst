@@ -147,11 +147,13 @@ caparray_a to caparray_e       ``--groups ta tb ... --ratio``, the unit counts
 route_b                        ``--mirror outp outn``
 ============================== =============================
 
-In the ``make centroid`` step of ``.ci/run`` on a clean clone of commit
-0795a91, all 15 runs pass.
-The worst centroid offset of every pair, mirror and array is 0.00 nm, every
-device has its partner, and the 32 devices of route_b's outputs have their
-images on the other output, with li, met1 and met2 mirror images.
+In the ``make centroid`` step of ``taskset -c 0,1 bash .ci/run`` on a clean
+clone of commit f01717a, all 15 runs pass. The worst centroid offset of every
+pair, mirror and array is 0.00 nm, every device and every dummy has its
+partner (2 to 8 dummy fingers in a pair or mirror, 16 to 32 dummy units in an
+array), every group's devices have one size, and every ratio error is
+0.0000 %. The 32 devices of route_b's outputs have their images on the other
+output, with li, met1 and met2 mirror images.
 
 Planted fault
 -------------
