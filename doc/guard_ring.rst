@@ -127,7 +127,9 @@ Catalogue
 ``make rings`` runs ``python3 -m kulmo.check.cells guard_ring build/gds``,
 which applies the rule to every cell that ``kulmo.catalogue.ringed`` lists
 (ring_nmos, ring_pmos and ring_nlvt, the catalogue's only cells drawn with a
-guard ring), and ``make`` and ``make test`` run it after the build.
+guard ring), and ``make`` and ``make test`` run it after the build. In the
+``make rings`` step of ``taskset -c 0,1 bash .ci/run`` on a clean clone of
+commit f01717a, all three pass with the well rules in place.
 
 ``tests/faults/guard_ring_deleted.patch`` takes the tap and p+ implant of
 ring_nmos's ring out, keeping its met1, contacts and port b. Its ``[[fault]]``
