@@ -215,6 +215,22 @@ def test_two_net_cycle_is_refused_naming_both(layout, technology):
     assert "sense" in message and "drive" in message
 
 
+def test_cycle_is_named_in_order_of_net_names(technology):
+    # sense lies in two cycles, with drive and with bias, so the search order decides which is named
+    pins = [("sense", 2, "top"), ("sense", 6, "top"), ("sense", 4, "bottom"), ("sense", 8, "bottom"),
+            ("drive", 6, "bottom"), ("drive", 8, "top"), ("bias", 2, "bottom"), ("bias", 4, "top")]
+    rng = random.Random(5)
+    messages = set()
+    for attempt in range(60):
+        order = list(pins)
+        if attempt % 2:
+            rng.shuffle(order)
+        with pytest.raises(ValueError) as error:
+            plan(order, 0, 10, ("met1", "met2"), (), None, technology)
+        messages.add(str(error.value))
+    assert messages == {"the vertical constraints of nets bias, sense form a cycle"}
+
+
 @pytest.mark.parametrize("name", ROUTES)
 def test_catalogue_tracks_cover_density_and_depth(name):
     channel = build(name).channel

@@ -17,28 +17,32 @@ FLIPS = {(False, False): kdb.Trans.R0, (True, False): kdb.Trans.M90,
 
 
 def placements(rows, gap):
-    """The transformation of every unit, the bottom row from x = 0 and the top row centred over it.
+    """The transformation of every unit, both rows laid out symmetrically about the cell's centre line.
 
     A mirrored unit is flipped about its own vertical centre line, and the top row is turned
-    upside down so that its units face the channel. Both rows are kept whole 10 nm steps wide,
-    so that their common centre line lies on the grid.
+    upside down so that its units face the channel. The cell is a whole number of 10 nm steps
+    wide, so that the centre line lies on the grid.
     """
-    flips, spots, widths = {}, {}, {}
+    flips, boxes, totals, spots = {}, {}, {}, {}
     for row in ROWS:
         flips[row] = [kdb.Trans(FLIPS[mirrored, row == "top"]) for _, mirrored in rows[row]]
-        total = sum(unit.cell.bbox().transformed(flip).width() for (unit, _), flip in zip(rows[row], flips[row]))
-        total += gap * (len(rows[row]) - 1)
-        widths[row] = total + total % (2 * GRID_NM)
-    width = max(widths.values())
+        boxes[row] = [unit.cell.bbox().transformed(flip) for (unit, _), flip in zip(rows[row], flips[row])]
+        totals[row] = sum(box.width() for box in boxes[row]) + gap * (len(rows[row]) - 1)
+    width = max(total + total % (2 * GRID_NM) for total in totals.values())
+
+    # left edges at twice their size, from the centre line
     for row in ROWS:
-        x = (width - widths[row]) // 2
         spots[row] = []
-        for index, ((unit, _), flip) in enumerate(zip(rows[row], flips[row])):
-            box = unit.cell.bbox().transformed(flip)
-            if index == len(rows[row]) - 1:
-                x = (width + widths[row]) // 2 - box.width()
-            spots[row].append(kdb.Trans(x - box.left, -box.bottom) * flip)
-            x += box.width() + gap
+        twice = width - totals[row]
+        for box, flip in zip(boxes[row], flips[row]):
+            left = twice
+            # a row an odd number of grid steps wide puts every edge half a step off the grid, so each unit
+            # moves half a step away from the centre line, which keeps mirror images and widens only the
+            # gap at the centre by one step
+            if left % (2 * GRID_NM):
+                left += -GRID_NM if left + box.width() <= width else GRID_NM
+            spots[row].append(kdb.Trans(left // 2 - box.left, -box.bottom) * flip)
+            twice += 2 * (box.width() + gap)
     return spots, width
 
 
@@ -159,10 +163,53 @@ def connections(rows, nets):
 
 
 def check_pairs(pairs, nets):
+    paired = set()
     for pair in pairs:
-        if not isinstance(pair, (tuple, list)) or len(pair) != 2 or any(net not in nets for net in pair):
+        if (not isinstance(pair, (tuple, list)) or len(pair) != 2 or any(net not in nets for net in pair)
+                or pair[0] == pair[1]):
             raise ValueError(f"pairs: {pair!r} is not two of the nets")
+        for net in pair:
+            if net in paired:
+                raise ValueError(f"pairs: net {net} is in two pairs")
+            paired.add(net)
     return [tuple(pair) for pair in pairs]
+
+
+def image_unit(rows, spots, width, row, index):
+    """The index of the unit at the image of a unit about the cell's centre line, and why it is no mirror
+    image of it (None where it is)."""
+    boxes = [spots[row][number] * unit.cell.bbox() for number, (unit, _) in enumerate(rows[row])]
+    box = boxes[index]
+    twin = next((number for number, place in enumerate(boxes)
+                 if (place.left, place.right) == (width - box.right, width - box.left)), None)
+    if twin is None:
+        return None, f"no unit of the {row} row lies at its image"
+    (unit, mirrored), (partner, flipped) = rows[row][index], rows[row][twin]
+    if twin == index:
+        return twin, "its unit is its own image"
+    if partner.params != unit.params:
+        return twin, f"unit {twin} at its image has other parameters"
+    if flipped == mirrored:
+        return twin, f"unit {twin} at its image is not mirrored against it"
+    return twin, None
+
+
+def check_images(rows, spots, width, nets, taken, pairs):
+    """Every port of each net of a pair with its image on the other net; returns the unit at the image of each
+    unit that holds one."""
+    twins = {}
+    for first, second in pairs:
+        for net, other in ((first, second), (second, first)):
+            for row, index, port in nets[net]:
+                twin, reason = image_unit(rows, spots, width, row, index)
+                found = taken.get((row, twin, port))
+                if reason is None and found != other:
+                    reason = f"port {port} of unit {twin} at its image is on {found or 'no net'}"
+                if reason:
+                    raise ValueError(f"pair ({first}, {second}): port {(row, index, port)!r} of {net} has no image "
+                                     f"on {other} about x = {width / 2 * DBU:g} um, because {reason}")
+                twins[row, index] = twin
+    return twins
 
 
 def stub_widths(nets, pairs, currents, layers_pair, technology):
@@ -179,28 +226,40 @@ def stub_widths(nets, pairs, currents, layers_pair, technology):
     return widths
 
 
-def place_stubs(layout, rows, spots, taken, widths, branch):
-    """(row, unit index, port, net, centre x, width, landing) of every stub, the top row not yet lifted."""
+def place_stubs(layout, rows, spots, taken, widths, branch, twins):
+    """(row, unit index, port, net, centre x, width, landing) of every stub, the top row not yet lifted.
+
+    twins maps each unit that holds a port of a mirrored pair to the unit at its image.
+    """
     stubs = []
     for row in ROWS:
         for index, (unit, _) in enumerate(rows[row]):
             trans = spots[row][index]
-            used = [(port, net) for (side, number, port), net in taken.items() if side == row and number == index]
-            used.sort(key=lambda item: unit.pins.index(item[0]))
+            used = {port: net for (side, number, port), net in taken.items() if side == row and number == index}
             if not used:
                 continue
 
-            # slots are found on the unit as drawn, so that a mirrored unit has mirrored stubs
-            sizes = [widths[net] for _, net in used]
-            reach = [size // 2 + clearance(branch, size) for size in sizes]
-            centres = slots([unit.ports[port].box for port, _ in used], sizes, reach)
+            # slots are found on the unit as drawn, so that a mirrored unit has mirrored stubs. A unit of a pair
+            # keeps room for the stubs of its twin as well, so that other nets on the two cannot shift them apart.
+            sizes = {port: widths[net] for port, net in used.items()}
+            twin = twins.get((row, index))
+            for (side, number, port), net in taken.items():
+                if (side, number) == (row, twin):
+                    sizes[port] = max(sizes.get(port, 0), widths[net])
+            ports = sorted(sizes, key=unit.pins.index)
+            reach = [sizes[port] // 2 + clearance(branch, sizes[port]) for port in ports]
+            centres = slots([unit.ports[port].box for port in ports], [sizes[port] for port in ports], reach)
             if centres is None:
+                beside = "" if twin is None else f" with those of unit {twin} at its image"
                 raise ValueError(f"unit {index} of the {row} row ({unit.name}) is too narrow for stubs to "
-                                 f"{', '.join(port for port, _ in used)}")
-            centres = [(trans * kdb.Point(centre, 0)).x for centre in centres]
+                                 f"{', '.join(ports)}{beside}")
 
             diffusion = kdb.Region(unit.cell.begin_shapes_rec(layout.layer(*layers.DIFF))).bbox().transformed(trans)
-            for (port, net), centre, size in zip(used, centres, sizes):
+            for port, centre in zip(ports, centres):
+                if port not in used:
+                    continue
+                net, size = used[port], widths[used[port]]
+                centre = (trans * kdb.Point(centre, 0)).x
                 box = unit.ports[port].box.transformed(trans)
                 outward = box.center().y - diffusion.center().y
                 stubs.append((row, index, port, net, centre, size, landing(box, centre, size, outward)))
@@ -251,7 +310,8 @@ def routed_rows(layout, name, rows, nets, layers_pair=("met1", "met2"), pairs=()
     # stubs, then the channel from the top of the bottom row
     widths = stub_widths(nets, pairs, currents or {}, layers_pair, technology)
     spots, width = placements(rows, spacing)
-    stubs = place_stubs(layout, rows, spots, taken, widths, branch)
+    twins = check_images(rows, spots, width, nets, taken, pairs)
+    stubs = place_stubs(layout, rows, spots, taken, widths, branch, twins)
     base = max((spots["bottom"][index] * unit.cell.bbox()).top for index, (unit, _) in enumerate(rows["bottom"]))
     edge_pins = [(net, centre * DBU, row) for row, _, _, net, centre, _, _ in stubs]
     axis = width // 2 * DBU

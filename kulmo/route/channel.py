@@ -335,13 +335,18 @@ def constrain(nets, owner, branch):
 
 
 def find_cycle(nodes):
-    """The nets of one cycle of the constraint graph, or None."""
+    """The nets of one cycle of the constraint graph, or None, searched in order of net names so that one
+    input always gives one cycle."""
     by_id = {id(node): node for node in nodes}
+
+    def ordered(keys):
+        return iter(sorted(keys, key=lambda key: by_id[key].names))
+
     state = {}
-    for start in nodes:
+    for start in sorted(nodes, key=lambda node: node.names):
         if id(start) in state:
             continue
-        path, stack = [], [(id(start), iter(sorted(start.below)))]
+        path, stack = [], [(id(start), ordered(start.below))]
         state[id(start)] = 1
         path.append(id(start))
         while stack:
@@ -358,7 +363,7 @@ def find_cycle(nodes):
             if child not in state:
                 state[child] = 1
                 path.append(child)
-                stack.append((child, iter(sorted(by_id[child].below))))
+                stack.append((child, ordered(by_id[child].below)))
     return None
 
 
