@@ -28,11 +28,13 @@ A top pin whose branch would come within spacing of another net's bottom
 branch must have its trunk above that net's trunk. These vertical constraints
 form a directed graph. A cycle in it cannot be routed without doglegs, which
 the router does not draw, so it is refused with the names of the nets in the
-cycle. Tracks are then filled from the top by the left-edge algorithm. Each
-track takes, in order of their left ends, the nets whose upper neighbours in
-the graph are already placed and whose spans clear the nets already on the
-track. Without constraints this gives as many tracks as the channel density,
-and with them at least as many as the longest chain of the graph.
+cycle. The graph is searched in order of net names, so one input always names
+the same cycle. Tracks are then filled from the top by the left-edge
+algorithm. Each track takes, in order of their left ends, the nets whose upper
+neighbours in the graph are already placed and whose spans clear the nets
+already on the track. Without constraints this gives as many tracks as the
+channel density, and with them at least as many as the longest chain of the
+graph.
 
 Each trunk runs over its outermost branches and is lengthened symmetrically
 where it would fall under the layer's minimum area. A span is the trunk with
@@ -97,21 +99,29 @@ grows to 1.45 µm, because a junction of 2.53 µm by 1.05 µm holds 12 via2 and
 Routed unit rows
 ----------------
 
-``kulmo.primitives.rows.routed_rows`` places MOS units in a bottom row from
-the left and a top row turned upside down, centred over it, so that both rows
-face the channel with their gates. A unit may be mirrored about its own centre
-line, and the units of a mirrored pair's two sides are mirrored so that their
-stubs are too. Each connected port is reached by a met2 stub from the channel
-edge, which lands on the port's met1 with one row of via1. The port is one
-via1 high, so the row holds as many cuts as the net's current needs at
-0.0819 mA a cut, and the stub is as wide as that row or as the net's branch,
-whichever is wider (8.0 µm for 2 mA, 4.16 µm for 1 mA). The stubs of a unit are
-placed on the unit as drawn, in the first order from the left in which every
-stub lies over its own port and keeps its branch spacing from the next, and a
-unit too narrow for its stubs is refused. Ports left open become pins of the
-cell. The netlist is written from the units' netlists and the requested nets,
-never from the drawn routes, so LVS shows that the router made exactly the
-connections asked for.
+``kulmo.primitives.rows.routed_rows`` places MOS units in a bottom row and a
+top row turned upside down, so that both rows face the channel with their
+gates. Both rows are laid out symmetrically about the cell's centre line, and
+a unit may be mirrored about its own centre line. Each connected port is
+reached by a met2 stub from the channel edge, which lands on the port's met1
+with one row of via1. The port is one via1 high, so the row holds as many cuts
+as the net's current needs at 0.0819 mA a cut, and the stub is as wide as that
+row or as the net's branch, whichever is wider (8.0 µm for 2 mA, 4.16 µm for
+1 mA). The stubs of a unit are placed on the unit as drawn, in the first order
+from the left in which every stub lies over its own port and keeps its branch
+spacing from the next, and a unit too narrow for its stubs is refused. Ports
+left open become pins of the cell. The netlist is written from the units'
+netlists and the requested nets, never from the drawn routes, so LVS shows that
+the router made exactly the connections asked for.
+
+The cell is a whole number of 10 nm steps wide, so its centre line lies on the
+grid. A row whose width is an odd number of 5 nm steps cannot be centred on
+it, so the units left of the centre line are moved 2.5 nm to the left and the
+others 2.5 nm to the right. Units placed as mirror images stay mirror images,
+and only the gap at the centre line grows, by 5 nm. Two pairs of mirrored
+twins at a gap of 1.275 µm are placed 1.275, 1.28 and 1.275 µm apart, and a
+unit on the centre line that is an odd number of steps wide (an nfet with two
+tap rows) keeps the gap on its left and widens the one on its right.
 
 The rows are kept at least the unit spacing apart, also across a channel
 lower than that, because a pfet with a second tap row has nwell up to its edge.
@@ -123,9 +133,70 @@ that differ only in case, which LVS takes as one.
 A random probe outside the repository (140 routed cells of random units, nets,
 currents and layer pairs, and 60 bare channels, fixed seeds) was judged by
 ``signoff run --only drc,lvs,pex`` at commit 8470521. Every routed cell passed
-drc, lvs and pex, and every bare channel passed drc and pex. signoff does not
-run LVS on a cell without devices, so the bare channels were checked for opens
-and shorts with klayout.db's LayoutToNetlist instead, and all passed.
+drc, lvs and pex, and every bare channel passed drc and pex. signoff runs LVS
+on a cell without devices as well, and fails it with "the schematic holds no
+device", so the bare channels were checked for opens and shorts with
+klayout.db's LayoutToNetlist instead, and all passed.
+
+Mirrored pairs in rows
+----------------------
+
+A pair of nets in ``routed_rows`` is mirrored about the cell's centre line.
+Every port of either net must have its image on the other net, which means the
+same port of the unit at the image of its own unit, in the same row. The two
+units must have the same parameters and be mirrored against each other (one
+flipped about its own centre line and the other not). The ports of the pair's
+first net are checked in the order given, then those of the second, and the
+first port without an image is refused before anything is drawn.
+
+========================================== ===============================================
+Input                                      Reason given after the port
+========================================== ===============================================
+The port's unit lies on the centre line    its unit is its own image
+No unit spans the image of its unit        no unit of the bottom row lies at its image
+The twin has other parameters              unit 1 at its image has other parameters
+Both twins are flipped, or neither is      unit 1 at its image is not mirrored against it
+The image port is on another net or open   port d of unit 1 at its image is on no net
+========================================== ===============================================
+
+A whole message reads "pair (outp, outn): port ('bottom', 0, 'd') of outp has
+no image on outn about x = 3.435 um, because unit 1 at its image is not
+mirrored against it". A pair that names one net twice, or a net that is in two
+pairs, is refused as well.
+
+A unit that holds a port of a pair keeps room for the stubs of the unit at its
+image as well as its own, with the wider stub of each port, so the stubs and
+landings of the two sides are images of each other whatever other nets the two
+units carry. A unit too narrow for both sets of stubs is refused, naming the
+unit at its image. The units' own metal, the stubs, the landings and the
+channel of the two nets are then mirror images, and the centroid check reads
+this back with ``--mirror``. ``make centroid`` runs it on every pair of every
+routed catalogue cell, as ``kulmo.catalogue.matched`` lists them (route_b's
+outp and outn).
+
+A random draw outside the repository (``rows_random.py``, seed 31337) built
+400 inputs at commit fa1f1ea. Each had rows of units in mirrored twins, with
+an optional unit on the centre line, random sizes, gaps from 1.27 µm to 1.5 µm
+and a mirrored pair of two or three ports a side. In 123 of them one fault was
+planted: twins flipped alike, a twin with w 5 nm larger, an image port of
+another name, in the other row, on the same side or left open, or a pair on
+one unit at the centre. Each accepted cell was judged by the centroid check with ``--mirror``,
+by comparing every metal and cut of the two nets about the centre line, and by
+``signoff run --only drc,lvs``.
+
+================================================== =====
+Result                                             Cells
+================================================== =====
+Planted fault, refused as a port without an image  123
+No fault, accepted                                 136
+No fault, refused as too narrow for the stubs      136
+No fault, refused for a constraint cycle           5
+================================================== =====
+
+Of the 136 accepted cells, 42 have a row an odd number of 5 nm steps wide.
+Every one passed drc and lvs, and in every one the metal and cuts of the two
+nets are mirror images. The centroid check passed 132 of them and refused the
+other 4, whose pairs are on gates or bodies only (see Limits).
 
 Catalogue cells
 ---------------
@@ -189,3 +260,8 @@ sized for current, so the current-density rule holds in the channel, the
 stubs and the landings but not inside the units. A net has one trunk and no
 doglegs, so a cyclic constraint is refused rather than routed. A mirrored pair
 holds the whole track between its two nets.
+
+The centroid check groups a net by the sources and drains on it, so it
+refuses a mirrored pair whose nets reach only gates or bodies ("group outp has
+no device"). ``routed_rows`` draws such a pair as mirror images, but the check
+cannot confirm it.
