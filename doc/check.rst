@@ -92,7 +92,8 @@ Mirrored nets
 
 ``--mirror P N`` checks two nets that must be mirror images, such as the
 outputs of a differential pair routed as a mirrored pair. Their devices are
-grouped as above, and every device of one net must have a device of the same
+grouped as above, or by their gates when neither net reaches a source or drain
+(a mirrored pair of inputs), and every device of one net must have a device of the same
 kind and size on the other at its image about the vertical axis. The axis is
 the common centroid of ``--groups`` when they are given, and otherwise lies
 midway between the centroids of the two nets. The shapes of the two nets on

@@ -468,3 +468,17 @@ def test_declared_ratio_of_a_mirror(tmp_path, groups, ratio, ok):
 def test_a_garbled_ratio_is_refused(tmp_path, ratio):
     with pytest.raises(Refused, match="ratio"):
         check(written(tmp_path, "pair_a"), "pair_a", ["da", "db"], ratio=ratio)
+
+
+def test_gate_nets_are_grouped_by_their_gates():
+    from kulmo.check.centroid import members
+
+    def fet(x, gate, drain):
+        return Device("nfet_01v8", (1000, 150), frozenset({drain, 9}), Fraction(150000), Fraction(x), Fraction(0),
+                      gate)
+
+    devices = [fet(0, 1, 5), fet(1000, 2, 6), fet(2000, 1, 7)]
+    found = members(devices, ["inp", "inn"], {"inp": 1, "inn": 2}, gates=True)
+    assert [len(found["inp"]), len(found["inn"])] == [2, 1]
+    with pytest.raises(Refused, match="group inp has no device"):
+        members(devices, ["inp", "inn"], {"inp": 1, "inn": 2})

@@ -103,9 +103,6 @@ def test_catalogue_pairs_run_in_make_centroid(tmp_path, name):
             assert_mirrored(tmp_path, built, pair)
 
 
-@pytest.mark.xfail(strict=True, raises=Refused,
-                   reason="listed miss: the centroid check's --mirror groups a net by the sources and drains on it, "
-                          "so it refuses a mirrored pair of gate nets (group inp has no device)")
 def test_mirrored_gate_pair_passes_the_check(layout, tmp_path):
     nets = {"inp": [("bottom", 0, "g"), ("top", 0, "g")], "inn": [("bottom", 1, "g"), ("top", 1, "g")], **SUB}
     built = routed_rows(layout, "rows", twin_rows(layout), nets, pairs=[("inp", "inn")])

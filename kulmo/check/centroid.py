@@ -40,6 +40,7 @@ class Device:
     area: Fraction
     x: Fraction
     y: Fraction
+    gate: object = None
 
     def at(self):
         return f"({float(self.x) / 1000:.4f}, {float(self.y) / 1000:.4f}) um"
@@ -177,7 +178,8 @@ class Extraction:
             ends = ("A",)
         nets = frozenset(self.net_id(device.net_for_terminal(device.device_class().terminal_id(end)))
                          for end in ends)
-        return Device(kind, size, nets, area, x, y)
+        gate = self.net_id(device.net_for_terminal(terminal)) if kind in MOS_KINDS else None
+        return Device(kind, size, nets, area, x, y, gate)
 
     @staticmethod
     def net_id(net):
@@ -214,11 +216,12 @@ class Extraction:
         return rows
 
 
-def members(devices, names, nets):
-    """Devices of each named net, and a refusal for one that joins two of them."""
+def members(devices, names, nets, gates=False):
+    """Devices of each named net, by their source and drain or with gates=True by their gate, and a
+    refusal for one that joins two of them."""
     found = {name: [] for name in names}
     for device in devices:
-        joined = [name for name in names if nets[name] in device.nets]
+        joined = [name for name in names if (device.gate == nets[name] if gates else nets[name] in device.nets)]
         if len(joined) > 1:
             raise Refused(f"cannot classify the {device.kind} at {device.at()}: it joins {' and '.join(joined)}")
         if joined:
@@ -366,7 +369,10 @@ def check_mirror(extraction, nets, pair, axis):
     """Report lines, miss lines and the miss count of two nets that must be mirror images, about the given
     axis or their own."""
     first, second = pair
-    found = members(extraction.devices, list(pair), nets)
+
+    # a pair of input nets reaches its devices through their gates alone
+    on_gates = all(not any(nets[name] in device.nets for device in extraction.devices) for name in pair)
+    found = members(extraction.devices, list(pair), nets, on_gates)
     sides = [Group(name, found[name]) for name in pair]
     (x1, y1), (x2, y2) = sides[0].centre, sides[1].centre
     if axis is None:
