@@ -195,8 +195,9 @@ No fault, refused for a constraint cycle           5
 
 Of the 136 accepted cells, 42 have a row an odd number of 5 nm steps wide.
 Every one passed drc and lvs, and in every one the metal and cuts of the two
-nets are mirror images. The centroid check passed 132 of them and refused the
-other 4, whose pairs are on gates or bodies only (see Limits).
+nets are mirror images. The centroid check of that commit passed 132 of them
+and refused the other 4, whose pairs are on gates or bodies only. Since commit
+080e3aa it groups a pair of gate nets by their gates (see Limits).
 
 Catalogue cells
 ---------------
@@ -261,7 +262,8 @@ stubs and the landings but not inside the units. A net has one trunk and no
 doglegs, so a cyclic constraint is refused rather than routed. A mirrored pair
 holds the whole track between its two nets.
 
-The centroid check groups a net by the sources and drains on it, so it
-refuses a mirrored pair whose nets reach only gates or bodies ("group outp has
-no device"). ``routed_rows`` draws such a pair as mirror images, but the check
-cannot confirm it.
+The centroid check groups a net by the sources and drains on it, or by the
+gates on it when neither net of the pair reaches a source or drain, as for a
+mirrored pair of inputs. It still refuses a pair whose nets reach only bodies
+("group outp has no device"), which ``routed_rows`` draws as mirror images but
+the check cannot confirm.
