@@ -13,9 +13,10 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from kulmo.measure import NUMBER, MeasureError
+from kulmo.measure import MeasureError
 from kulmo.measure import fft
 from kulmo.measure.hand import VACUUM_PERMITTIVITY
+from kulmo.measure.hand_fft import figure
 from kulmo.measure.simulate import simulate
 from kulmo.sky130.models import ModelError, device, mim_capacitance
 from kulmo.spice import SpiceError, cards, number
@@ -281,15 +282,10 @@ QUANTITIES = (
 
 def simulated(text, where):
     """The sizing bench's figures from its run.log, each printed exactly once."""
-    found = {}
-    for name, _, _ in QUANTITIES:
-        values = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-        if len(values) != 1:
-            raise SizingError(f"{where} prints {name} {len(values)} times")
-        if not NUMBER.fullmatch(values[0]):
-            raise SizingError(f"{where}: {name} = {values[0]} is not a number")
-        found[name] = float(values[0])
-    return found
+    try:
+        return {name: figure(text, name, where) for name, _, _ in QUANTITIES}
+    except MeasureError as error:
+        raise SizingError(str(error)) from error
 
 
 def marks(name, hand_value, simulated_value):
