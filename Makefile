@@ -1,7 +1,8 @@
 PYTHON ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the timing study has a configuration of its own corners, which make timing runs
+CONFIGS := $(filter-out %.limits.toml signoff/timing.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps build centroid rings signoff hand sizing test pytest clean
+.PHONY: all deps build centroid rings signoff hand sizing timing test pytest clean
 
 # signoff writes a configuration's table only once a bench of its specification has run
 all: deps build centroid rings signoff hand
@@ -54,6 +55,11 @@ hand: signoff
 # doc/sizing_tables.rst; not part of make test
 sizing: deps
 	$(PYTHON) -m kulmo.sizing --rst doc/sizing_tables.rst
+
+# the timing bench of frontend4 at eleven corners and 40 mismatch samples, written into
+# doc/timing_tables.rst; not part of make test
+timing: deps
+	$(PYTHON) -m kulmo.timing_study --rst doc/timing_tables.rst
 
 pytest: deps
 	$(PYTHON) -m pytest -q

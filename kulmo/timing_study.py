@@ -1,0 +1,223 @@
+"""The timing bench of frontend4 at the study's eleven corners and over mismatch samples, tabled.
+
+Run by make timing: python3 -m kulmo.timing_study --rst doc/timing_tables.rst
+"""
+
+import argparse
+import math
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from kulmo.measure import NUMBER
+from kulmo.measure import timing
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "timing.toml"
+RUNS = ROOT / "build" / "signoff" / "timing.sim.timing" / "spec" / "timing"
+SAMPLES = 40
+SAMPLE_CORNER = "tt_27"
+
+# every figure of the post script with its unit, and the sense in which it worsens; the margins
+# come from the post script's own list
+FIGURES = (("window_error_ps", "ps", "max"), ("window_odd_ps", "ps", None), ("window_even_ps", "ps", None),
+           ("overlap_ps", "ps", "max"), ("make_before_break_ps", "ps", "min"), ("s4_delay_ps", "ps", "max"),
+           ("s4_after_break_ps", "ps", "min"), ("reset_after_s4_ps", "ps", "min"),
+           ("reset_to_make_ps", "ps", "min"), ("reset_to_window_ps", "ps", "min"),
+           ("reset_width_ps", "ps", "min"), ("reset_edge_ps", "ps", "max"), ("hold_to_reset_ps", "ps", "min"),
+           ("pair_drain_dip_mv", "mV", "max"), ("clock_lag_min_ps", "ps", "min"),
+           ("clock_lag_max_ps", "ps", "max"), ("valid_start_ps", "ps", "max"), ("valid_end_ps", "ps", "min"),
+           ("static_state_errors", "", "max"), ("startup_errors", "", "max"), ("margins_missed", "", "max"))
+
+RELATION = {"at most": "≤", "at least": "≥", "above": ">"}
+
+
+class StudyError(ValueError):
+    pass
+
+
+def corners(text):
+    names = [corner["name"] for corner in tomllib.loads(text).get("corner", [])]
+    if not names:
+        raise StudyError("the study's configuration names no corner")
+    return names
+
+
+def figures(folder):
+    """Every 'name = number' line of a run's post.log, refused if a figure of the study is missing or
+    printed twice, or if a line that names a figure does not hold a number."""
+    path = Path(folder) / "post.log"
+    if not path.is_file():
+        raise StudyError(f"{path} is missing")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if not match:
+            continue
+        name, value = match.groups()
+        if not NUMBER.fullmatch(value):
+            raise StudyError(f"{path}: {name} = {value} is not a number")
+        if name in found:
+            raise StudyError(f"{path} prints {name} twice")
+        found[name] = float(value)
+    missing = [name for name, _, _ in FIGURES if name not in found]
+    if missing:
+        raise StudyError(f"{path} prints no {', '.join(missing)}")
+    return found
+
+
+def limits():
+    """The margin text of each judged figure, from the post script's list."""
+    found = {}
+    for name, relation, limit in timing.MARGINS:
+        bound = limit.replace("_ps", "") if isinstance(limit, str) else f"{limit:g}"
+        found[name] = f"{RELATION[relation]} {bound}"
+    return found
+
+
+def worst(values, sense):
+    """The key whose value is greatest ('max') or least ('min'), the first one on a tie."""
+    if not values:
+        raise StudyError("no run to choose from")
+    if sense not in ("min", "max"):
+        raise StudyError(f"{sense} is neither min nor max")
+    pick = max if sense == "max" else min
+    return pick(values, key=lambda key: values[key])
+
+
+def number(value):
+    return f"{value:.0f}" if value == int(value) and abs(value) < 1e6 else f"{value:.4g}"
+
+
+def corner_table(runs):
+    """runs: corner -> figures. A list-table of every figure at every corner, its margin and its worst corner."""
+    names = list(runs)
+    margins = limits()
+    lines = [".. list-table:: Timing figures at the study's corners", "   :header-rows: 1", "",
+             "   * - Figure", "     - Margin"] + [f"     - {corner}" for corner in names] + ["     - Worst"]
+    for name, unit, sense in FIGURES:
+        label = f"{name} ({unit})" if unit else name
+        lines += [f"   * - {label}", f"     - {margins.get(name, '')}"]
+        lines += [f"     - {number(runs[corner][name])}" for corner in names]
+        lines.append(f"     - {worst({corner: runs[corner][name] for corner in names}, sense)}" if sense
+                     else "     -")
+    return lines
+
+
+def startup_table(runs):
+    lines = [".. list-table:: First channel and clkp periods to its window after each rstb release",
+             "   :header-rows: 1", "", "   * - Corner"]
+    releases = range(1, timing.RELEASES + 1)
+    phases = [runs[next(iter(runs))][f"release{number}_phase_ps"] for number in releases]
+    lines += [f"     - {phase:.0f} ps" for phase in phases]
+    for corner, found in runs.items():
+        lines.append(f"   * - {corner}")
+        lines += [f"     - {found[f'release{number}_channel']:.0f} after {found[f'release{number}_periods']:.0f}"
+                  for number in releases]
+    return lines
+
+
+def spread(values):
+    count = len(values)
+    mean = sum(values) / count
+    deviation = math.sqrt(sum((value - mean) ** 2 for value in values) / (count - 1)) if count > 1 else 0.0
+    return mean, deviation
+
+
+def sample_table(samples):
+    """samples: sample number -> figures. Least, mean, greatest, standard deviation and worst sample."""
+    margins = limits()
+    lines = [".. list-table:: Timing figures over the mismatch samples", "   :header-rows: 1", "",
+             "   * - Figure", "     - Margin", "     - Least", "     - Mean", "     - Greatest",
+             "     - Standard deviation", "     - Worst sample"]
+    for name, unit, sense in FIGURES:
+        values = {sample: found[name] for sample, found in samples.items()}
+        mean, deviation = spread(list(values.values()))
+        label = f"{name} ({unit})" if unit else name
+        lines += [f"   * - {label}", f"     - {margins.get(name, '')}", f"     - {number(min(values.values()))}",
+                  f"     - {mean:.4g}", f"     - {number(max(values.values()))}", f"     - {deviation:.3g}",
+                  f"     - {worst(values, sense)}" if sense else "     -"]
+    return lines
+
+
+def sample_folders(root, corner):
+    found = {}
+    for folder in root.glob(f"{corner}_sample_*"):
+        suffix = folder.name.rsplit("_", 1)[1]
+        if suffix.isdigit():
+            found[int(suffix)] = folder
+    return dict(sorted(found.items()))
+
+
+def run(arguments):
+    shutil.rmtree(RUNS.parent.parent, ignore_errors=True)
+    return subprocess.run(["signoff", "sim", str(CONFIG.relative_to(ROOT)), "timing"] + arguments,
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def commit():
+    result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    return result.stdout.strip() or "an unknown commit"
+
+
+def study(count):
+    """Runs the bench at every corner, then over count samples, and reads each run's figures.
+
+    signoff sim's status is not used, because a run whose margins miss fails on purpose and is still
+    tabled; a run that printed no figures is refused by figures().
+    """
+    names = corners(CONFIG.read_text())
+    run([])
+    runs = {corner: figures(RUNS / corner) for corner in names}
+    samples = {}
+    if count:
+        run(["--corner", SAMPLE_CORNER, "--samples", str(count)])
+        folders = sample_folders(RUNS, SAMPLE_CORNER)
+        if len(folders) != count:
+            raise StudyError(f"{len(folders)} sample runs where {count} were asked for")
+        samples = {number: figures(folder) for number, folder in folders.items()}
+    return runs, samples
+
+
+def document(runs, samples, made):
+    lines = [f".. generated by make timing (python3 -m kulmo.timing_study) at commit {made}; do not edit", "",
+             "Corners", "-------", ""] + corner_table(runs) + ["", "Start-up", "--------", ""]
+    lines += startup_table(runs) + [""]
+    if samples:
+        odd = spread([found["window_odd_ps"] for found in samples.values()])
+        worst_sample = worst({number: found["window_error_ps"] for number, found in samples.items()}, "max")
+        lines += ["Mismatch", "--------", "",
+                  f"{len(samples)} samples at {SAMPLE_CORNER}. The odd window has a standard deviation of "
+                  f"{odd[1]:.2f} ps about a mean of {odd[0]:.2f} ps, and the largest window-edge error is "
+                  f"{samples[worst_sample]['window_error_ps']:.2f} ps, in sample {worst_sample}.", ""]
+        lines += sample_table(samples) + [""]
+    return "\n".join(lines)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m kulmo.timing_study")
+    parser.add_argument("--rst", type=Path, help="write the tables into this file")
+    parser.add_argument("--samples", type=int, default=SAMPLES, help="mismatch samples at tt_27, 0 for none")
+    arguments = parser.parse_args(argv[1:])
+    try:
+        runs, samples = study(arguments.samples)
+    except (StudyError, OSError) as error:
+        print(f"timing study: {error}", file=sys.stderr)
+        return 1
+    text = document(runs, samples, commit())
+    print(text)
+    if arguments.rst:
+        arguments.rst.write_text(text)
+    missed = {corner: found["margins_missed"] for corner, found in (runs | {
+        f"sample {number}": found for number, found in samples.items()}).items() if found["margins_missed"]}
+    if missed:
+        print(f"timing study: margins missed at {', '.join(missed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
