@@ -37,8 +37,9 @@ signoff: build
 
 # pair_e's gate capacitance, caparray_a's group A capacitance, and the front end's amplitude,
 # power, channel gains and the residue of a shortened reset in the last tt run against their
-# hand calculations, and its noise integral against a transient with trnoise at the pair drains; the front end's operating point comes from its sizing bench, which no row
-# of the specification uses, so signoff run skips it
+# hand calculations, its noise integral against a transient with trnoise at the pair drains, and
+# the clock generation's power against C vdd^2 f over its switched nets; the front end's operating
+# point comes from its sizing bench, which no row of the specification uses, so signoff run skips it
 hand: signoff
 	$(PYTHON) -m kulmo.measure.hand build/signoff/primitives/spec/pair/tt_27
 	$(PYTHON) -m kulmo.measure.hand_mim build/signoff/primitives/spec/caparray/tt_27
@@ -50,6 +51,9 @@ hand: signoff
 	$(PYTHON) -m kulmo.measure.hand_noise build/signoff/frontend/spec/noise/tt_27 --write build/hand
 	$(PYTHON) -m kulmo.measure.hand_noise build/signoff/frontend/spec/noise/tt_27 \
 		build/signoff/noise_check.sim.noise_check/spec/noise_check/tt_27
+	$(PYTHON) -m kulmo.measure.hand_clock --write build/hand
+	$(PYTHON) -m kulmo.measure.hand_clock build/signoff/clock_frontend.sim.clock_frontend/spec/clock_frontend/tt_27 \
+		build/signoff/clock_core.sim.clock_core/spec/clock_core/tt_27
 
 # hand sizing beside the sizing bench at nine corners and the linearity sweep, written into
 # doc/sizing_tables.rst; not part of make test

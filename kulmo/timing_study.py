@@ -88,8 +88,17 @@ def worst(values, sense):
     return pick(values, key=lambda key: values[key])
 
 
-def number(value):
-    return f"{value:.0f}" if value == int(value) and abs(value) < 1e6 else f"{value:.4g}"
+def number(value, unit):
+    """A figure to 0.01 ps, 0.1 mV or a whole count."""
+    return {"ps": f"{value:.2f}", "mV": f"{value:.1f}"}.get(unit, f"{value:.0f}")
+
+
+def worst_text(values, sense):
+    if not sense:
+        return ""
+    if len(set(values.values())) == 1:
+        return "all equal"
+    return str(worst(values, sense))
 
 
 def corner_table(runs):
@@ -100,10 +109,9 @@ def corner_table(runs):
              "   * - Figure", "     - Margin"] + [f"     - {corner}" for corner in names] + ["     - Worst"]
     for name, unit, sense in FIGURES:
         label = f"{name} ({unit})" if unit else name
-        lines += [f"   * - {label}", f"     - {margins.get(name, '')}"]
-        lines += [f"     - {number(runs[corner][name])}" for corner in names]
-        lines.append(f"     - {worst({corner: runs[corner][name] for corner in names}, sense)}" if sense
-                     else "     -")
+        lines += [f"   * - {label}", f"     - {margins.get(name, '')}".rstrip()]
+        lines += [f"     - {number(runs[corner][name], unit)}" for corner in names]
+        lines.append(f"     - {worst_text({corner: runs[corner][name] for corner in names}, sense)}".rstrip())
     return lines
 
 
@@ -137,9 +145,10 @@ def sample_table(samples):
         values = {sample: found[name] for sample, found in samples.items()}
         mean, deviation = spread(list(values.values()))
         label = f"{name} ({unit})" if unit else name
-        lines += [f"   * - {label}", f"     - {margins.get(name, '')}", f"     - {number(min(values.values()))}",
-                  f"     - {mean:.4g}", f"     - {number(max(values.values()))}", f"     - {deviation:.3g}",
-                  f"     - {worst(values, sense)}" if sense else "     -"]
+        lines += [f"   * - {label}", f"     - {margins.get(name, '')}".rstrip(),
+                  f"     - {number(min(values.values()), unit)}", f"     - {number(mean, unit)}",
+                  f"     - {number(max(values.values()), unit)}", f"     - {number(deviation, unit)}",
+                  f"     - {worst_text(values, sense)}".rstrip()]
     return lines
 
 

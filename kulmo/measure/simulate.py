@@ -22,7 +22,7 @@ def relative(path):
     return path.resolve().relative_to(ROOT) if path.is_absolute() else path
 
 
-def simulate(name, bench, deck, corners, schematic=CORE, post=None):
+def simulate(name, bench, deck, corners, schematic=CORE, post=None, cells=("core4",)):
     """Writes build/NAME.toml for one bench and runs it with signoff sim at the given corners.
 
     The run folders are emptied first, so a run that fails leaves no record behind. signoff sim's exit
@@ -31,7 +31,8 @@ def simulate(name, bench, deck, corners, schematic=CORE, post=None):
     """
     config = ROOT / "build" / f"{name}.toml"
     config.parent.mkdir(parents=True, exist_ok=True)
-    lines = ['include = "signoff/frontend.limits.toml"', "", "[library]", 'cells = ["core4"]', 'layout = ""',
+    listed = ", ".join(f'"{cell}"' for cell in cells)
+    lines = ['include = "signoff/frontend.limits.toml"', "", "[library]", f"cells = [{listed}]", 'layout = ""',
              f'schematic = "{relative(schematic)}"', "", "[[bench]]", f'name = "{bench}"',
              f'deck = "{relative(deck)}"']
     if post:
