@@ -39,6 +39,20 @@ c4n out4n 0 50f
 
 .control
 tran 2p 124n 0 5p
+
+* four figures read again by ngspice's own measure on single edges of the main span, which make
+* timing compares with the post script's at tt 27 C
+let half = 0.5 * v(vdd)[0]
+meas tran window_meas trig v(xfe.s2b) val=$&half td=12n fall=1 targ v(xfe.s2) val=$&half td=12n fall=1
+meas tran overlap_meas trig v(xfe.s2) val=$&half td=11.5n rise=1 targ v(xfe.s2b) val=$&half td=11.5n fall=1
+meas tran lag_meas trig v(clkp) val=$&half td=12.5n fall=1 targ v(xfe.s2) val=1.4 td=12.5n fall=1
+meas tran reset_meas trig v(xfe.rst1b) val=$&half td=12n fall=1 targ v(xfe.rst1b) val=$&half td=12n rise=1
+let window_meas_ps = window_meas * 1e12
+let overlap_meas_ps = overlap_meas * 1e12
+let lag_meas_ps = lag_meas * 1e12
+let reset_meas_ps = reset_meas * 1e12
+print window_meas_ps overlap_meas_ps lag_meas_ps reset_meas_ps
+
 let clkp = v(clkp)
 let clkn = v(clkn)
 let rstb = v(rstb)

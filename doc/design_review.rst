@@ -100,8 +100,12 @@ Findings on the plan
      - The S4 delay is at most 500 ps. Every reset ends at least 250 ps
        after the S4 edge of its channel and is timed from that channel's
        level-2 gate.
-     - Step 7: timing bench (``make timing``) at nine corners, and the
-       settle bench with the slow S4 path. Open under
+     - Step 7: timing bench (``make timing``) at nine corners, and the settle
+       bench with the slow S4 path. Issue 29, built: the timing bench on
+       frontend4 in ``make timing`` at commit ba3238a (doc/timing.rst) gave an
+       S4 delay of 268.5 ps at most (ss 125 °C) and every reset ending 588 ps
+       or more after its S4 edge, at eleven corners and over 40 samples. The
+       settle bench on frontend4 is issue 30. Open under
        ``block:frontend4_schematic``.
    * - 6
      - Make-before-break by crossing level cannot hold the pair drains. The
@@ -113,8 +117,14 @@ Findings on the plan
        each window is bounded by falling edges measured at the switch
        threshold. The pair-drain dip and the hand-over charge are budgeted
        for the chosen drive, and the headroom table is corrected.
-     - Step 7: timing bench (level-1 overlap and pair-drain dip) and fft
-       bench. Open under ``block:frontend4_schematic``.
+     - Step 7: timing bench (level-1 overlap and pair-drain dip) and fft bench.
+       Issue 29, built: the level-1 NANDs sense each other's driven line, and
+       ``make timing`` at commit ba3238a (doc/timing.rst) gave a
+       make-before-break margin of 34.6 ps or more and an overlap of 64 to 97
+       ps at eleven corners. The pair drains fall 87 to 102 mV below their
+       level in the window for about 30 ps after each outgoing line falls. Its
+       effect on the held samples is left to the fft and mismatch benches on
+       frontend4 (issue 30). Open under ``block:frontend4_schematic``.
    * - 7
      - A 0.5 % duty error of the 2 ns S2 period is 10 ps, not 5 ps. It gives
        a 2 % odd/even gain error and leaves no margin to the specification's
@@ -123,8 +133,12 @@ Findings on the plan
      - The window-edge error is at most 5 ps (0.25 % duty of S2) at every
        corner, which gives 1 % at DC. SFDR at 492 MHz is insensitive to it,
        at about −74 dBc.
-     - Step 7: timing bench, and the mismatch bench at nine corners. Open
-       under ``frontend:spec:gain_mismatch_corners``.
+     - Step 7: timing bench, and the mismatch bench at nine corners. Issue 29,
+       built: ``make timing`` at commit ba3238a (doc/timing.rst) gave a
+       window-edge error of 0.21 ps at most at eleven corners, and over 40
+       samples at tt 27 °C a standard deviation of 0.96 ps of the odd window
+       and a worst error of 2.48 ps. The mismatch bench on frontend4 is issue
+       30. Open under ``frontend:spec:gain_mismatch_corners``.
    * - 8
      - The noise bench cannot run as written, because ngspice 45 refuses
        ``.noise i(vx)``. With the outputs held at 0 V the pair sits at
@@ -171,8 +185,9 @@ Cases from the second reading
 -----------------------------
 
 A second reading of the plan against the specification found three more
-cases. They were not simulated when found. R2's settle bench is built, and the
-parts that test R1 and R3 are not built yet.
+cases. They were not simulated when found. R2's settle bench is built on the
+core with ideal phases, and R1 and R3 are tested by the timing bench on the
+schematic of frontend4.
 
 .. list-table::
    :header-rows: 1
@@ -198,7 +213,11 @@ parts that test R1 and R3 are not built yet.
        while clkp is low. The port table states the setup and hold times of
        rstb to clkp. The benches must release rstb at instants across the
        whole clock period at every corner.
-     - not built yet
+     - built on the schematic of frontend4 (issue 29): rstb clears two
+       flip-flops clocked by the fall of s2, and ``make timing`` at commit
+       ba3238a (doc/timing.rst) released rstb at eight instants over one clkp
+       period at eleven corners, each followed by channel 1 first. The settle
+       and fft benches on frontend4 release it at two instants from issue 30.
      - ``block:frontend4_schematic`` (clock generation, step 7)
    * - R2
      - The fixed residue instant falls before the level-2 kick at slow
@@ -234,7 +253,11 @@ parts that test R1 and R3 are not built yet.
      - The port table and the datasheet give the start and end of the valid
        interval relative to clkp over all corners. The timing bench must print
        both ends and check them.
-     - not built yet
+     - built on the schematic of frontend4 (issue 29): ``make timing`` at
+       commit ba3238a (doc/timing.rst) gave every output within 0.5 mV of its
+       mid-hold value from 1307 ps (ss 125 °C) to 3348 ps (ff −40 °C) after the
+       rising clock edge that launches its window. The port table and the
+       datasheet are not written yet.
      - ``block:frontend4_schematic`` (timing bench, step 7) and
        ``views:datasheet`` (step 10)
 
@@ -320,9 +343,98 @@ driven by a 1 ps input step. Each row names the issue that builds its test.
        peak signal current at nine corners (doc/sizing.rst). The least
        simulated ratio is 2.44, at ff −40 °C.
 
+Review of step 7
+----------------
+
+Before the clock generation was built, one reader with no part in the plan
+read the requirements, the plan with its section on clock generation, the
+core as built and the level-1 spike, and checked the cases with small ngspice
+decks of the level-1 drive, a transmission-gate divider and core4 with ideal
+phases moved in time. Four of the five faults were accepted and the plan was
+fixed before the work was filed. T4 was not accepted, and T6, reported as
+holding with a small margin, was made a rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 30 28
+
+   * - #
+     - Case
+     - Fix in the design
+     - Test
+   * - T1
+     - With clockgen4 in place every window lags the clkp edge that launches
+       it, by 187 ps at ff −40 °C to 382 ps at ss −40 °C in the reader's run.
+       An input step on a clkp edge then falls inside a window, and at
+       tt 27 °C a lag of 261 ps gave a matched core 18.7 % gain mismatch and
+       21.8 mV offset mismatch. The settle steps leave channel 4 with 24 to
+       62 % of full scale.
+     - The decks state the lag's range from the timing bench, and every
+       derived instant holds over it. The mismatch step lies half a slot
+       after a clkp edge, and the settle steps follow the lag at the middle
+       of its range.
+     - Issue 29, built: the timing bench prints the lag, 219.8 ps (ff −40 °C)
+       to 307.5 ps (ss 125 °C) at the 1.4 V threshold in ``make timing`` at
+       commit ba3238a (doc/timing.rst). The decks on frontend4 and a
+       post-script test with a lagged record are issue 30.
+   * - T2
+     - A reset ended a fixed delay after its S4 edge lasts only 260 to
+       340 ps where the S4 path is fast (5.8 mV of residue at ff −40 °C) and
+       ends after the incoming level-1 line has risen where it is slow
+       (4.4 mV at ss 125 °C).
+     - Both ends of each reset are timed from the clock inputs, its end from
+       the edge that launches the channel's incoming line through a path
+       shorter than the level-1 drive. The timing bench prints
+       ``reset_width_ps`` and ``reset_to_make_ps``.
+     - Issue 29, built: each reset ends through its NAND's clock pfet and two
+       inverters, and ``make timing`` at commit ba3238a (doc/timing.rst) gave
+       resets of 636 ps or more (ss 125 °C) ending 49.8 ps or more before the
+       make edge (ff −40 °C) at eleven corners. The settle bench on frontend4
+       at nine corners is issue 30.
+   * - T3
+     - The spike's level-1 drive had S2 low while clkp is high, so at the
+       noise bench's static point channel 1's path is off, the pair drains
+       sit at 20 mV and the saturation check fails at every corner.
+     - S2's NAND takes clkn and S2b's takes clkp. The timing bench prints
+       ``static_state_errors`` for rstb low and clkp high.
+     - Issue 29, built: ``static_state_errors`` was 0 at eleven corners and
+       over 40 samples in ``make timing`` at commit ba3238a (doc/timing.rst).
+       The noise bench on frontend4 is issue 30.
+   * - T4
+     - An ngspice run that loads the kit took 34 s before it solved a single
+       resistor, so the frontend runs of CI would take it to about 77
+       minutes.
+     - Not accepted. The load was measured on the binned library under
+       libs.tech/ngspice. signoff loads the combined continuous models in
+       0.41 s a run, and its 76 frontend runs took 134 s on 2 cores in the CI
+       run of commit 0ca2a2b. No project script runs ngspice on the binned
+       library.
+     - The CI time on 2 cores in step 8.
+   * - T5
+     - A hand sum of the reset and level-1 lines alone came out 31 to 34 %
+       below the clock generation's power, because the level-1 drive, the
+       divider and the level-2 lines drew 0.68 mW at tt 27 °C.
+     - The hand figure is C vdd² f over every switched net with the drivers'
+       own capacitance, within 30 %.
+     - Issue 29, built: ``kulmo/measure/hand_clock.py`` in ``make hand``
+       sums 85 nets of clockgen4 and the ten phase lines from the kit's
+       models. At tt 27 °C the clock generation drew 1.750 mW against a hand
+       figure of 1.785 mW, a ratio of 0.981.
+   * - T6
+     - A latch opened on the rise of the other level-1 line changes its
+       level-2 phase while its own branch still conducts. In the reader's runs
+       S4Q crossed 50 % only 41 to 120 ps after S2b fell through 1.4 V.
+     - Each latch is transparent while its own branch's line is low. The
+       timing bench prints ``s4_after_break_ps``, which must be positive.
+     - Issue 29, built: ``make timing`` at commit ba3238a (doc/timing.rst) gave
+       an ``s4_after_break_ps`` of 139.0 ps or more (ff −40 °C) at eleven
+       corners.
+
 Findings 1, 4, 8, 9 and 10 and case R2 have runs on the schematic of the
 analog core with ideal phases, as given in their rows, and S1 to S5 have their
-tests or runs. Findings 1 to 10
+tests or runs. Findings 5, 6 and 7, cases R1 and R3 and T1, T2, T3 and T6 have
+runs of the timing bench on the schematic of frontend4, and T5 the power
+comparison of ``make hand``. Findings 1 to 10
 were checked in the earlier review with single-device and two-switch ngspice
 runs and a numpy model, as recorded in "Design review of the architecture",
 and R1 to R3 were found by reading the plan and the specification. No other

@@ -8,9 +8,10 @@ nfet_01v8_lvt switches. Each channel integrates its current on a pair of MIM
 capacitors, holds the result for two slots and is reset to vdd in the slot
 before its next window. The analog core, ``core4`` in
 ``blocks/frontend4/core4.spice``, holds the transconductor, its bias, the
-demultiplexer and the four channels. Its clock generation (``clockgen4``) is
-not built yet, so every figure below was simulated with the phases driven by
-ideal pulse sources in the testbench, on the schematic.
+demultiplexer and the four channels. Its clock generation, ``clockgen4``, is
+described in doc/timing.rst, but the benches of the specification still drive
+core4's phases from ideal pulse sources, so every figure below was simulated
+that way, on the schematic.
 
 Analog core
 -----------

@@ -237,7 +237,74 @@ The span's figures are taken from the events between 8 ns and 24 ns, and
 rstb stays high for a frame after it, so that every reset that starts in the
 span has its window.
 
+The deck also measures four figures on single edges of the span with
+ngspice's own ``meas`` (an odd window, an overlap, a clock lag and a reset of
+channel 1), and ``make timing`` requires each to agree at tt 27 °C with the
+post script's figure, within 1 ps for the window and the lag, 3 ps for the
+overlap and 5 ps for the reset, which differ by under 3 ps from event to
+event. A window read from the wrong edge would be an overlap (about 80 ps)
+off.
+
 Results
 -------
+
+The tables at the end are from ``make timing`` at commit ba3238a, the timing
+bench at the eleven corners and over 40 mismatch samples at tt 27 °C. Every
+margin holds at every corner and in every sample.
+
+The tightest margins lie at the two ends of the process. At ss 125 °C the
+shortest reset lasts 636 ps against 600 ps. At ff −40 °C the reset ends
+114 ps before its window opens and starts 118 ps after the hold ends, each
+against 100 ps, and 49.8 ps before its channel's incoming line rises. The
+make-before-break margin is 34.6 ps or more and the overlap 64 to 97 ps, so
+the aims of 20 ps and 150 ps are met. The S4 delay is 268.5 ps at most, and
+every reset ends 588 ps or more after its S4 edge. The reset gates rise in
+58 ps or less.
+
+The window edges lag the clock edge that launches them by 219.8 ps
+(ff −40 °C) to 307.5 ps (ss 125 °C), taken where the falling line passes
+1.4 V. The decks of the specification derive their instants from this range.
+
+Without device mismatch the window-edge error is 0.21 ps or less. Over the 40
+samples the odd window has a standard deviation of 0.96 ps, against the
+1.5 ps that the window-edge budget allows, and the largest error is 2.48 ps
+(sample 27).
+
+Through each overlap both level-1 gates are high, and the pair drains ride up
+on their coupling. When the outgoing switch opens, its channel charge pulls
+the pair drains 87 to 102 mV below their level in the window for about 30 ps
+(``pair_drain_dip_mv``). What that moves into the held samples is measured by
+the fft and mismatch benches once they drive frontend4.
+
+Each output stays within 0.5 mV of its mid-hold value from 1307 ps
+(ss 125 °C) to 3348 ps (ff −40 °C) after the rising clock edge that launches
+its window (clkp's for channels 1 and 3, clkn's for 2 and 4). A sub-ADC
+strobed in that interval sees a settled output at every corner (review case
+R3).
+
+After each of the eight releases of rstb at every corner, the first window
+that follows the first reset is channel 1's. A release from 125 ps to
+1125 ps after a clkp rise gives that window two clkp periods later, and one
+from 1625 ps on three periods later. A release at 1375 ps gives three, or
+two at ss −40 °C, because the first flip-flop takes rstb on the fall of s2
+about 1.2 to 1.3 ns after the clkp rise. rstb therefore needs no setup or
+hold time for the channel order, and a release near that instant only moves
+the start by one clkp period (review case R1).
+
+Power
+-----
+
+At tt 27 °C, with the input at its common mode and averaged from 24 ns to
+40 ns, frontend4 draws 3.005 mW from vdd and core4 on ideal phases 1.255 mW,
+so the clock generation takes 1.750 mW. The hand sum of C vdd² f over the 85
+switched nets of clockgen4 and the ten phase lines into core4 gives
+1.785 mW, a ratio of 0.981 (``make hand``, ``kulmo/measure/hand_clock.py``).
+s2 and s2b take 119 µW each and the four reset gates 105 µW each. The first
+resets after a release recharge the outputs that were drained while rstb was
+low, which adds about 0.45 mW to an average from 8 ns, so the average starts
+at 24 ns.
+
+Tables
+------
 
 .. include:: timing_tables.rst

@@ -23,7 +23,7 @@ On a fresh machine, from the repository's root:
 | `make` | installs the Python packages, builds every layout and netlist from source into `build/`, runs the centroid check on every matched cell (`make centroid`) and the guard-ring rule on every ringed cell (`make rings`), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`, compares pair_e's gate capacitance, caparray_a's group A and the front end's fundamental amplitude and power at tt 27 °C with their hand calculations (`make hand`), then prints each configuration's specification table (`build/signoff/NAME/spec/table.md`, which signoff writes once a bench of the specification has run) |
 | `make test` | the same with pytest first, which is what CI runs (`.ci/run`) |
 | `make build` | builds every layout and netlist from source into `build/gds` and `build/spice` only |
-| `make timing` | runs the timing bench of frontend4 at the nine corners and at sf and fs at 27 °C (`signoff/timing.toml`) and over 40 mismatch samples at tt 27 °C with `signoff sim`, and writes every figure into `doc/timing_tables.rst` (doc/timing.rst); not part of `make test`, and it fails if any margin is missed |
+| `make timing` | runs the timing bench of frontend4 at the nine corners and at sf and fs at 27 °C (`signoff/timing.toml`) and over 40 mismatch samples at tt 27 °C with `signoff sim`, and writes every figure into `doc/timing_tables.rst` (doc/timing.rst); not part of `make test`, and it fails if any margin is missed or if four single-edge measures of the deck disagree with the post script's figures at tt 27 °C |
 | `make sizing` | runs the sizing bench at nine corners and the linearity sweep with `signoff sim`, prints the hand sizing beside them and writes both into `doc/sizing_tables.rst` (doc/sizing.rst); not part of `make test` |
 | `python3 -m kulmo.check.centroid GDS CELL --groups NET ... [--ratio N:N...]` | reads a cell back from its GDS and checks that the named groups share a centroid within 5 nm, that every device and every dummy has its partner, that the groups' devices have one size and their areas the declared ratio, and with `--mirror P N` that two nets are mirror images (doc/check.rst) |
 | `python3 -m kulmo.check.guard_ring GDS CELL` | checks that every nfet gate lies in a closed p+ ring that no nwell touches and every pfet gate in a closed n+ ring whose nwell is one piece with the gate's, each contacted to met1 along its length (doc/guard_ring.rst) |
