@@ -102,7 +102,7 @@ Findings on the plan
        level-2 gate.
      - Step 7: timing bench (``make timing``) at nine corners, and the settle
        bench with the slow S4 path. Issue 29, built: the timing bench on
-       frontend4 in ``make timing`` at commit ba3238a (doc/timing.rst) gave an
+       frontend4 in ``make timing`` at commit d7129ae (doc/timing.rst) gave an
        S4 delay of 268.5 ps at most (ss 125 °C) and every reset ending 588 ps
        or more after its S4 edge, at eleven corners and over 40 samples. The
        settle bench on frontend4 is issue 30. Open under
@@ -119,7 +119,7 @@ Findings on the plan
        for the chosen drive, and the headroom table is corrected.
      - Step 7: timing bench (level-1 overlap and pair-drain dip) and fft bench.
        Issue 29, built: the level-1 NANDs sense each other's driven line, and
-       ``make timing`` at commit ba3238a (doc/timing.rst) gave a
+       ``make timing`` at commit d7129ae (doc/timing.rst) gave a
        make-before-break margin of 34.6 ps or more and an overlap of 64 to 97
        ps at eleven corners. The pair drains fall 87 to 102 mV below their
        level in the window for about 30 ps after each outgoing line falls. Its
@@ -134,7 +134,7 @@ Findings on the plan
        corner, which gives 1 % at DC. SFDR at 492 MHz is insensitive to it,
        at about −74 dBc.
      - Step 7: timing bench, and the mismatch bench at nine corners. Issue 29,
-       built: ``make timing`` at commit ba3238a (doc/timing.rst) gave a
+       built: ``make timing`` at commit d7129ae (doc/timing.rst) gave a
        window-edge error of 0.21 ps at most at eleven corners, and over 40
        samples at tt 27 °C a standard deviation of 0.96 ps of the odd window
        and a worst error of 2.48 ps. The mismatch bench on frontend4 is issue
@@ -215,7 +215,7 @@ schematic of frontend4.
        whole clock period at every corner.
      - built on the schematic of frontend4 (issue 29): rstb clears two
        flip-flops clocked by the fall of s2, and ``make timing`` at commit
-       ba3238a (doc/timing.rst) released rstb at eight instants over one clkp
+       d7129ae (doc/timing.rst) released rstb at eight instants over one clkp
        period at eleven corners, each followed by channel 1 first. The settle
        and fft benches on frontend4 release it at two instants from issue 30.
      - ``block:frontend4_schematic`` (clock generation, step 7)
@@ -254,8 +254,8 @@ schematic of frontend4.
        interval relative to clkp over all corners. The timing bench must print
        both ends and check them.
      - built on the schematic of frontend4 (issue 29): ``make timing`` at
-       commit ba3238a (doc/timing.rst) gave every output within 0.5 mV of its
-       mid-hold value from 1307 ps (ss 125 °C) to 3348 ps (ff −40 °C) after the
+       commit d7129ae (doc/timing.rst) gave every output within 0.5 mV of its
+       mid-hold value from 1306.9 ps (ss 125 °C) to 3348.5 ps (ff −40 °C) after the
        rising clock edge that launches its window. The port table and the
        datasheet are not written yet.
      - ``block:frontend4_schematic`` (timing bench, step 7) and
@@ -375,7 +375,7 @@ holding with a small margin, was made a rule.
        of its range.
      - Issue 29, built: the timing bench prints the lag, 219.8 ps (ff −40 °C)
        to 307.5 ps (ss 125 °C) at the 1.4 V threshold in ``make timing`` at
-       commit ba3238a (doc/timing.rst). The decks on frontend4 and a
+       commit d7129ae (doc/timing.rst). The decks on frontend4 and a
        post-script test with a lagged record are issue 30.
    * - T2
      - A reset ended a fixed delay after its S4 edge lasts only 260 to
@@ -387,7 +387,7 @@ holding with a small margin, was made a rule.
        shorter than the level-1 drive. The timing bench prints
        ``reset_width_ps`` and ``reset_to_make_ps``.
      - Issue 29, built: each reset ends through its NAND's clock pfet and two
-       inverters, and ``make timing`` at commit ba3238a (doc/timing.rst) gave
+       inverters, and ``make timing`` at commit d7129ae (doc/timing.rst) gave
        resets of 636 ps or more (ss 125 °C) ending 49.8 ps or more before the
        make edge (ff −40 °C) at eleven corners. The settle bench on frontend4
        at nine corners is issue 30.
@@ -398,7 +398,7 @@ holding with a small margin, was made a rule.
      - S2's NAND takes clkn and S2b's takes clkp. The timing bench prints
        ``static_state_errors`` for rstb low and clkp high.
      - Issue 29, built: ``static_state_errors`` was 0 at eleven corners and
-       over 40 samples in ``make timing`` at commit ba3238a (doc/timing.rst).
+       over 40 samples in ``make timing`` at commit d7129ae (doc/timing.rst).
        The noise bench on frontend4 is issue 30.
    * - T4
      - An ngspice run that loads the kit took 34 s before it solved a single
@@ -416,17 +416,17 @@ holding with a small margin, was made a rule.
        divider and the level-2 lines drew 0.68 mW at tt 27 °C.
      - The hand figure is C vdd² f over every switched net with the drivers'
        own capacitance, within 30 %.
-     - Issue 29, built: ``kulmo/measure/hand_clock.py`` in ``make hand``
-       sums 85 nets of clockgen4 and the ten phase lines from the kit's
-       models. At tt 27 °C the clock generation drew 1.750 mW against a hand
-       figure of 1.785 mW, a ratio of 0.981.
+     - Issue 29, built: ``kulmo/measure/hand_clock.py`` in ``make hand`` sums
+       85 nets of clockgen4 and the ten phase lines from the kit's models. In
+       the CI run of commit ba3238a, at tt 27 °C, the clock generation drew
+       1.750 mW against a hand figure of 1.785 mW, a ratio of 0.981.
    * - T6
      - A latch opened on the rise of the other level-1 line changes its
        level-2 phase while its own branch still conducts. In the reader's runs
        S4Q crossed 50 % only 41 to 120 ps after S2b fell through 1.4 V.
      - Each latch is transparent while its own branch's line is low. The
        timing bench prints ``s4_after_break_ps``, which must be positive.
-     - Issue 29, built: ``make timing`` at commit ba3238a (doc/timing.rst) gave
+     - Issue 29, built: ``make timing`` at commit d7129ae (doc/timing.rst) gave
        an ``s4_after_break_ps`` of 139.0 ps or more (ff −40 °C) at eleven
        corners.
 

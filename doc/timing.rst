@@ -79,11 +79,11 @@ Monte Carlo offsets are pessimistic by up to that square root.
 The window's spread under mismatch comes from every stage in the two paths,
 the input chain of one side and both NANDs and drivers for each edge. The
 spike of the plan, with minimum-size gates, had a standard deviation of about
-3 ps. A first version of this drive with the spike's widths had 3.3 ps over
-16 samples with ``m`` multipliers and 1.57 ps once each device was one device
-of its whole width. Doubling the input chain gave 1.30 ps and widening the
-NAND and driver gave 1.10 ps, both over 16 samples, and the widths above gave
-the figure in the mismatch table below.
+3 ps. In scratch runs of the timing bench, a first version of this drive with
+the spike's widths had 3.3 ps over 16 samples with ``m`` multipliers and 1.57
+ps once each device was one device of its whole width. Doubling the input
+chain gave 1.30 ps and widening the NAND and driver gave 1.10 ps, both over 16
+samples, and the widths above gave the figure in the mismatch table below.
 
 Divider
 -------
@@ -130,20 +130,20 @@ inverter (8 / 24 µm) gives a release edge of about 60 ps into the reset gate.
 rstb retiming
 -------------
 
-rstb clears two flip-flops (``dffr``, transmission-gate master and slave
-with a NAND and a NOR for the clear) at once, and their output ``run`` rises
-on the second fall of s2 after release. s2 falls one level-1 delay after clkp
-falls, so the release is retimed to a falling edge of clkp as the level-1
-drive delivers it. The flip-flops are clocked by s2 rather than by clkp
-itself, so that ``run`` rises after s2b has risen and the s4q latch has
-closed, which holds by construction. A latch that is still open when ``run``
-rises takes s4i (high) at once, which would put channel 2 in the slot that
-must be channel 4's. A variant of this circuit with the flip-flops clocked
-from clkp (an inverter on clkp in place of the one on s2) still started with
-channel 1 after all eight releases at tt 27 °C and ss 125 °C, because there
-the flip-flop's delay outlasted the rise of s2b, but it rests on that race.
-While rstb is low and clkp is high, s2 is high, s2b low, s4i high and every
-reset off, the static point of the noise bench.
+rstb clears two flip-flops (``dffr``, transmission-gate master and slave with
+a NAND and a NOR for the clear) at once, and their output ``run`` rises on the
+second fall of s2 after release. s2 falls one level-1 delay after clkp falls,
+so the release is retimed to a falling edge of clkp as the level-1 drive
+delivers it. The flip-flops are clocked by s2 rather than by clkp itself, so
+that ``run`` rises after s2b has risen and the s4q latch has closed, which
+holds by construction. A latch that is still open when ``run`` rises takes s4i
+(high) at once, which would put channel 2 in the slot that must be channel
+4's. A scratch variant of this circuit with the flip-flops clocked from clkp
+(an inverter on clkp in place of the one on s2) still started with channel 1
+after all eight releases at tt 27 °C and ss 125 °C, so its ``run`` rose after
+the s4q latch had closed there, but that rests on a race between the flip-flop
+and the level-1 drive. While rstb is low and clkp is high, s2 is high, s2b
+low, s4i high and every reset off, the static point of the noise bench.
 
 Timing bench
 ------------
@@ -248,7 +248,7 @@ off.
 Results
 -------
 
-The tables at the end are from ``make timing`` at commit ba3238a, the timing
+The tables at the end are from ``make timing`` at commit d7129ae, the timing
 bench at the eleven corners and over 40 mismatch samples at tt 27 °C. Every
 margin holds at every corner and in every sample.
 
@@ -276,8 +276,8 @@ the pair drains 87 to 102 mV below their level in the window for about 30 ps
 (``pair_drain_dip_mv``). What that moves into the held samples is measured by
 the fft and mismatch benches once they drive frontend4.
 
-Each output stays within 0.5 mV of its mid-hold value from 1307 ps
-(ss 125 °C) to 3348 ps (ff −40 °C) after the rising clock edge that launches
+Each output stays within 0.5 mV of its mid-hold value from 1306.9 ps
+(ss 125 °C) to 3348.5 ps (ff −40 °C) after the rising clock edge that launches
 its window (clkp's for channels 1 and 3, clkn's for 2 and 4). A sub-ADC
 strobed in that interval sees a settled output at every corner (review case
 R3).
@@ -294,15 +294,15 @@ the start by one clkp period (review case R1).
 Power
 -----
 
-At tt 27 °C, with the input at its common mode and averaged from 24 ns to
-40 ns, frontend4 draws 3.005 mW from vdd and core4 on ideal phases 1.255 mW,
-so the clock generation takes 1.750 mW. The hand sum of C vdd² f over the 85
-switched nets of clockgen4 and the ten phase lines into core4 gives
-1.785 mW, a ratio of 0.981 (``make hand``, ``kulmo/measure/hand_clock.py``).
-s2 and s2b take 119 µW each and the four reset gates 105 µW each. The first
-resets after a release recharge the outputs that were drained while rstb was
-low, which adds about 0.45 mW to an average from 8 ns, so the average starts
-at 24 ns.
+At tt 27 °C, with the input at its common mode and averaged from 24 ns to 40
+ns, frontend4 draws 3.005 mW from vdd and core4 on ideal phases 1.255 mW, so
+the clock generation takes 1.750 mW. The hand sum of C vdd² f over the 85
+switched nets of clockgen4 and the ten phase lines into core4 gives 1.785 mW,
+a ratio of 0.981 (``kulmo/measure/hand_clock.py`` in ``make hand`` within the
+CI run of commit ba3238a). s2 and s2b take 119 µW each and the four reset
+gates 105 µW each. The first resets after a release recharge the outputs that
+were drained while rstb was low, which adds about 0.45 mW to an average from 8
+ns, so the average starts at 24 ns.
 
 Tables
 ------
