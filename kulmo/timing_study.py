@@ -15,6 +15,7 @@ from pathlib import Path
 from kulmo.measure import NUMBER, MeasureError
 from kulmo.measure import timing
 from kulmo.measure.hand_fft import figure
+from kulmo.sizing import commit
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "timing.toml"
@@ -209,11 +210,6 @@ def run(arguments):
     shutil.rmtree(RUNS.parent.parent, ignore_errors=True)
     return subprocess.run(["signoff", "sim", str(CONFIG.relative_to(ROOT)), "timing"] + arguments,
                           cwd=ROOT, capture_output=True, text=True)
-
-
-def commit():
-    result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
-    return result.stdout.strip() or "an unknown commit"
 
 
 def study(count):
