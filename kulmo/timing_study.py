@@ -14,7 +14,7 @@ from pathlib import Path
 
 from kulmo.measure import NUMBER, MeasureError
 from kulmo.measure import timing
-from kulmo.measure.hand_fft import figure
+from kulmo.measure.record import figure
 from kulmo.sizing import commit
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from kulmo.measure import hand_fft
+from kulmo.measure.record import integration_capacitance
 from tests.test_measure_fft import INDEX, record
 
 GM_MS = 2.8
@@ -43,7 +44,7 @@ def test_body_effect_lowers_gm_as_in_the_signal_path_figures():
 
 def test_amplitude_by_hand():
     # 1 mS into 1054.7 fF for 1 ns gives 0.9482 V/V, sinc at 492.1875 MHz is 0.6465
-    assert hand_fft.integration_capacitance() == pytest.approx(1054.67e-15, rel=1e-5)
+    assert integration_capacitance() == pytest.approx(1054.67e-15, rel=1e-5)
     assert hand_fft.amplitude_hand(1e-3) == pytest.approx(0.2 * 0.94816 * 0.64651, rel=1e-4)
 
 

@@ -3,7 +3,8 @@ import math
 import pytest
 
 from kulmo.measure import hand_settle
-from kulmo.measure.hand_fft import integration_capacitance, stage_transconductance
+from kulmo.measure.hand_fft import stage_transconductance
+from kulmo.measure.record import integration_capacitance
 
 GM_MS, GMB_MS, RS_KOHM, STANDING_UA, RESET_OHM = 2.8, 0.54, 1.3, 258.0, 71.0
 

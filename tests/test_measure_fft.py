@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from kulmo.measure import fft as measure
+from kulmo.measure.record import read_record
 
 AMPLITUDE = 0.1
 SLOT = 1e-9
@@ -188,7 +189,7 @@ def test_spectrum_with_nothing_but_the_fundamental_fails():
 def test_record_on_the_bench_clock_reads_one_slot_after_each_window(tmp_path, capsys):
     samples = sine() + hd(3, 50.0)
     (tmp_path / "fft.dat").write_text(record(samples))
-    read, reads = measure.sample(*measure.read_record(tmp_path / "fft.dat"))
+    read, reads = measure.sample(*read_record(tmp_path / "fft.dat", measure.COLUMNS))
     assert reads == pytest.approx(np.arange(10, 138) * 1e-9, abs=1e-15)
     assert read == pytest.approx(samples, abs=1e-12)
     assert measure.main(["fft", str(tmp_path)]) == 0
@@ -198,7 +199,7 @@ def test_record_on_the_bench_clock_reads_one_slot_after_each_window(tmp_path, ca
 @pytest.mark.parametrize("shift, first_read", [(-0.9e-12, 10e-9), (-1.1e-12, 12e-9)])
 def test_record_starts_at_8_ns_within_a_picosecond(tmp_path, shift, first_read):
     (tmp_path / "fft.dat").write_text(record(sine(), end=140e-9, shift=shift))
-    reads = measure.sample(*measure.read_record(tmp_path / "fft.dat"))[1]
+    reads = measure.sample(*read_record(tmp_path / "fft.dat", measure.COLUMNS))[1]
     assert reads[0] == pytest.approx(first_read + shift, abs=1e-15)
 
 

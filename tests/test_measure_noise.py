@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from kulmo.measure import noise as measure
-from kulmo.measure.hand_fft import INTEGRATION_TIME, integration_capacitance
+from kulmo.measure.record import INTEGRATION_TIME, integration_capacitance
 from tests.records import printed, refusal, wrdata
 
 CAPACITANCE = integration_capacitance()

@@ -4,122 +4,21 @@ Run by signoff after each run of benches/fft.sp: python3 -m kulmo.measure.fft
 """
 
 import math
-import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from kulmo.measure import NUMBER, MeasureError, post_file
+from kulmo.measure import MeasureError, post_file
+from kulmo.measure.record import CHANNELS, check_end, clock_edges, read_record
 
 COLUMNS = ("time", "v(clk)", "d1", "d2", "d3", "d4")
-CHANNELS = 4
 
 # coherent input of the deck, 63 cycles in 128 samples
 SAMPLES = 128
 CYCLES = 63
 
-# record timing and refusal limits
-START = 8e-9
-ROUNDING = 1e-12
-SPACING = 0.01
-MARGIN = 0.25e-9
+# a coherent input leaves the bin beside the fundamental at least this far below it
 LEAK_DB = 40.0
-
-NONFINITE = re.compile(r"[-+]?(?:nan|inf(?:inity)?)", re.IGNORECASE)
-
-
-def value(field, where):
-    if NUMBER.fullmatch(field):
-        number = float(field)
-        if math.isfinite(number):
-            return number
-    elif not NONFINITE.fullmatch(field):
-        raise MeasureError(f"{where}: {field} is not a number")
-    raise MeasureError(f"{where}: {field} is NaN or infinite")
-
-
-def read_table(path, check):
-    """Header names and rows of a wrdata file, refused unless check(names, file name) passes and every
-    row is whole and finite."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    lines = path.read_text(errors="replace").splitlines()
-    if not any(line.strip() for line in lines):
-        raise MeasureError(f"{path} is empty")
-
-    names = lines[0].split()
-    check(names, path.name)
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        where = f"{path.name} line {number}"
-        if len(fields) != len(names):
-            raise MeasureError(f"{where} has {len(fields)} fields where the header names {len(names)}")
-        rows.append([value(field, where) for field in fields])
-    if not rows:
-        raise MeasureError(f"{path.name} has a header but no data")
-    return names, np.array(rows)
-
-
-def read_record(path, columns=COLUMNS):
-    """Time, clock and other columns of a wrdata file, refused unless rows are whole and time increases."""
-    def check(names, file):
-        for name in columns:
-            if name not in names:
-                raise MeasureError(f"{file} has no column {name}")
-            if names.count(name) > 1:
-                raise MeasureError(f"{file} names {name} twice")
-
-    path = Path(path)
-    names, table = read_table(path, check)
-    time = table[:, names.index("time")]
-    backward = np.nonzero(np.diff(time) <= 0)[0]
-    if backward.size:
-        raise MeasureError(f"{path.name} line {backward[0] + 3}: time does not increase")
-    outputs = np.array([table[:, names.index(name)] for name in columns[2:]])
-    return time, table[:, names.index("v(clk)")], outputs
-
-
-def crossings(time, clock):
-    """Instants at which the clock passes the middle of its own range, and which of them are rising."""
-    middle = (clock.min() + clock.max()) / 2
-    high = clock >= middle
-    before = np.nonzero(high[1:] != high[:-1])[0]
-    after = before + 1
-    fraction = (middle - clock[before]) / (clock[after] - clock[before])
-    return time[before] + fraction * (time[after] - time[before]), high[after]
-
-
-def clock_edges(time, clock, needed, every=False):
-    """Clock crossings from the first rising one at START, the first needed of them or with every all."""
-    instants, rising = crossings(time, clock)
-    starts = np.nonzero(rising & (instants >= START - ROUNDING))[0]
-    found = instants.size - starts[0] if starts.size else 0
-    if found < needed:
-        raise MeasureError(f"short record, {found} clock crossings from {START * 1e9:g} ns "
-                           f"where {needed} are needed")
-
-    # crossings of a single level alternate by construction, so a glitch on the clock shows up
-    # as uneven spacing instead
-    edges = instants[starts[0]:] if every else instants[starts[0]:starts[0] + needed]
-    slots = np.diff(edges)
-    median = np.median(slots)
-    uneven = np.nonzero(np.abs(slots / median - 1) > SPACING)[0]
-    if uneven.size:
-        first = uneven[0]
-        raise MeasureError(f"uneven clock, the slot from {edges[first] * 1e9:.4f} ns lasts "
-                           f"{slots[first] * 1e12:.2f} ps against a median of {median * 1e12:.2f} ps")
-    return edges
-
-
-def check_end(read, end):
-    """Refuses a run that ends less than MARGIN after its last read."""
-    if read > end - MARGIN:
-        raise MeasureError(f"the last read at {read * 1e9:.4f} ns is less than {MARGIN * 1e9:g} ns "
-                           f"before the end of the run at {end * 1e9:.4f} ns")
 
 
 def sample(time, clock, outputs):
@@ -208,7 +107,7 @@ def report(samples, reads):
 
 
 def main(argv):
-    return post_file("fft", argv, "fft.dat", lambda path: report(*sample(*read_record(path))))
+    return post_file("fft", argv, "fft.dat", lambda path: report(*sample(*read_record(path, COLUMNS))))
 
 
 if __name__ == "__main__":

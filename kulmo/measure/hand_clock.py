@@ -5,7 +5,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from kulmo.measure import MeasureError
-from kulmo.measure.hand_fft import figure, log
+from kulmo.measure.record import figure, log
 from kulmo.measure.simulate import core4_decks, simulate
 from kulmo.sky130.models import ModelError, device
 from kulmo.spice import SpiceError, cards, number

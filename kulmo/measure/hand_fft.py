@@ -1,48 +1,18 @@
 import math
-import re
 import sys
 from pathlib import Path
 
-from kulmo.measure import NUMBER, MeasureError
+from kulmo.measure import MeasureError
 from kulmo.measure import fft
-from kulmo.measure.hand_mim import unit_capacitance
+from kulmo.measure.record import INTEGRATION_TIME, figure, integration_capacitance, log, read_record
 
-# the fft bench: 400 mVpp differential, 1 ns windows, 50 fF on each output
+# the fft bench: 400 mVpp differential
 DIFFERENTIAL_AMPLITUDE = 0.2
-INTEGRATION_TIME = 1e-9
 FREQUENCY = fft.CYCLES / fft.SAMPLES / INTEGRATION_TIME
-LOAD = 50e-15
 SUPPLY = 1.8
-
-# C_I is six 9 x 9 um MIM units
-UNITS = 6
-UNIT_SIDE = 9.0
 
 RATIO_LOW = 0.9
 RATIO_HIGH = 1.1
-
-
-def figure(text, name, where):
-    """The one value printed as 'name = number' in a log."""
-    values = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-    if not values:
-        raise MeasureError(f"{where} prints no {name}")
-    if len(values) > 1:
-        raise MeasureError(f"{where} prints {name} {len(values)} times")
-    if not NUMBER.fullmatch(values[0]):
-        raise MeasureError(f"{where}: {name} = {values[0]} is not a number")
-    return float(values[0])
-
-
-def log(folder, name="run.log"):
-    path = Path(folder) / name
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    return path.read_text(errors="replace"), str(path)
-
-
-def integration_capacitance():
-    return UNITS * unit_capacitance(UNIT_SIDE, UNIT_SIDE) + LOAD
 
 
 def stage_transconductance(gm, gmb, rs):
@@ -71,7 +41,7 @@ def compare(sizing_folder, fft_folder):
 
     text, where = log(fft_folder)
     power = figure(text, "power_mw", where) * 1e-3
-    samples, _ = fft.sample(*fft.read_record(Path(fft_folder) / "fft.dat"))
+    samples, _ = fft.sample(*read_record(Path(fft_folder) / "fft.dat", fft.COLUMNS))
     amplitude = fft.figures(samples)["amplitude_mv"] * 1e-3
 
     transconductance = stage_transconductance(gm, gmb, rs)

@@ -2,6 +2,7 @@ import math
 import sys
 
 from kulmo.measure.hand import FEMTOFARADS, HandError, load, number, subcircuit, wiring
+from kulmo.measure.record import unit_capacitance
 
 CELL = "caparray_a"
 GROUP = "a"
@@ -13,11 +14,7 @@ UNITS = 4
 WIDTH = 10.0
 LENGTH = 10.0
 
-# the bench takes its models from $PDK_ROOT/sky130A/libs.tech/combined, whose unit in
-# continuous/models_capacitors.spice is sw_cap_mim_ca * (w + dw) * (l + dw) with no perimeter
-# term; sw_cap_mim_ca (F/um^2) and sw_cap_mim_dw (m) at tt are in continuous/parameters_cap_nom.spice
-AREA_CAPACITANCE = 2e-15
-WIDENING = 0.15
+# the unit's model, with its source in the kit, is kulmo.measure.record.unit_capacitance
 
 # The ngspice tree of the kit (libs.ref cap_mim_m3_1 with camimc 2 fF/um^2, cpmimc 0.19 fF/um and
 # m3_dw -0.025 um) gives 826.33 fF for the same group, 0.26 % more.
@@ -28,10 +25,6 @@ WIDENING = 0.15
 
 RATIO_LOW = 0.97
 RATIO_HIGH = 1.03
-
-
-def unit_capacitance(width=WIDTH, length=LENGTH):
-    return AREA_CAPACITANCE * (width + WIDENING) * (length + WIDENING)
 
 
 def parameters(fields, what):
@@ -75,7 +68,7 @@ def units(text, cell=CELL, top=TOP):
 
 def hand_terms(cells):
     terms = {
-        "mim": units(cells) * unit_capacitance(),
+        "mim": units(cells) * unit_capacitance(WIDTH, LENGTH),
         "wiring": wiring(cells, CELL, TOP),
     }
     return {name: value * FEMTOFARADS for name, value in terms.items()}

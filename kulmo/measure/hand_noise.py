@@ -7,7 +7,7 @@ import numpy as np
 
 from kulmo.measure import MeasureError
 from kulmo.measure import noise
-from kulmo.measure.fft import clock_edges, read_record
+from kulmo.measure.record import clock_edges, read_record
 from kulmo.measure.simulate import core4_decks, simulate
 
 # the white floor lies above the flicker corner, about 30 MHz at tt 27 C

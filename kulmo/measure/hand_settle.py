@@ -5,8 +5,8 @@ from pathlib import Path
 
 from kulmo.measure import MeasureError
 from kulmo.measure import mismatch, settle
-from kulmo.measure.hand_fft import (INTEGRATION_TIME, figure, integration_capacitance, log,
-                                    stage_transconductance)
+from kulmo.measure.hand_fft import stage_transconductance
+from kulmo.measure.record import INTEGRATION_TIME, figure, integration_capacitance, log
 from kulmo.measure.simulate import core4_decks, simulate
 
 # the short-reset settle run: each reset from 100 ps to 350 ps into its slot, so that it ends

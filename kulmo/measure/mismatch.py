@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from kulmo.measure import MeasureError, post_file
-from kulmo.measure.fft import CHANNELS, ROUNDING, check_end, clock_edges, crossings, read_record
+from kulmo.measure.record import CHANNELS, ROUNDING, check_end, clock_edges, crossings, read_record
 
 COLUMNS = ("time", "v(clk)", "input") + tuple(f"d{channel}" for channel in range(1, CHANNELS + 1))
 

@@ -11,8 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from kulmo.measure import MeasureError, post_file
-from kulmo.measure.fft import read_table
-from kulmo.measure.hand_fft import INTEGRATION_TIME, figure, integration_capacitance, log
+from kulmo.measure.record import INTEGRATION_TIME, figure, integration_capacitance, log, read_table
 
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15

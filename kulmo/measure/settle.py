@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from kulmo.measure import MeasureError, post_file
-from kulmo.measure.fft import CHANNELS, check_end, clock_edges, read_record
+from kulmo.measure.record import CHANNELS, check_end, clock_edges, read_record
 
 SIDES = ("p", "n")
 COLUMNS = ("time", "v(clk)", "input", "v(vdd)") + tuple(

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from kulmo.measure import MeasureError, post_file
-from kulmo.measure.fft import read_table
+from kulmo.measure.record import check_columns, check_time, read_table
 
 # margins in ps
 WINDOW_ERROR = 5.0
@@ -91,23 +91,13 @@ def first_after(instants, instant, what):
     return instants[index]
 
 
-def check_names(names, file):
-    for name in COLUMNS:
-        if name not in names:
-            raise MeasureError(f"{file} has no column {name}")
-        if names.count(name) > 1:
-            raise MeasureError(f"{file} names {name} twice")
-
-
 class Record:
     """Columns of timing.dat, with the crossings, windows and channels read from them."""
 
     def __init__(self, path):
-        names, table = read_table(path, check_names)
+        names, table = read_table(path, check_columns(COLUMNS))
         self.time = table[:, names.index("time")]
-        backward = np.nonzero(np.diff(self.time) <= 0)[0]
-        if backward.size:
-            raise MeasureError(f"{Path(path).name} line {backward[0] + 3}: time does not increase")
+        check_time(self.time, Path(path).name)
         self.columns = {name: table[:, names.index(name)] for name in COLUMNS[1:]}
         self.found = {}
         self.channels = {}
