@@ -1,6 +1,7 @@
 PYTHON ?= python3
-# the timing study has a configuration of its own corners, which make timing runs
-CONFIGS := $(filter-out %.limits.toml signoff/timing.toml,$(wildcard signoff/*.toml))
+# the timing study and the sizing bench have configurations of their own, which make timing, make
+# sizing and make hand run
+CONFIGS := $(filter-out %.limits.toml signoff/timing.toml signoff/sizing.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps build centroid rings signoff hand sizing timing test pytest clean
 
@@ -43,10 +44,10 @@ signoff: build
 hand: signoff
 	$(PYTHON) -m kulmo.measure.hand build/signoff/primitives/spec/pair/tt_27
 	$(PYTHON) -m kulmo.measure.hand_mim build/signoff/primitives/spec/caparray/tt_27
-	signoff sim signoff/frontend.toml sizing --corner tt_27
-	$(PYTHON) -m kulmo.measure.hand_fft build/signoff/frontend.sim.sizing/spec/sizing/tt_27 build/signoff/frontend/spec/fft/tt_27
+	signoff sim signoff/sizing.toml sizing --corner tt_27
+	$(PYTHON) -m kulmo.measure.hand_fft build/signoff/sizing.sim.sizing/spec/sizing/tt_27 build/signoff/frontend/spec/fft/tt_27
 	$(PYTHON) -m kulmo.measure.hand_settle --short-reset build/hand
-	$(PYTHON) -m kulmo.measure.hand_settle build/signoff/frontend.sim.sizing/spec/sizing/tt_27 \
+	$(PYTHON) -m kulmo.measure.hand_settle build/signoff/sizing.sim.sizing/spec/sizing/tt_27 \
 		build/signoff/frontend/spec/mismatch/tt_27 build/signoff/short_reset.sim.settle/spec/settle/tt_27
 	$(PYTHON) -m kulmo.measure.hand_noise build/signoff/frontend/spec/noise/tt_27 --write build/hand
 	$(PYTHON) -m kulmo.measure.hand_noise build/signoff/frontend/spec/noise/tt_27 \

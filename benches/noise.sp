@@ -1,12 +1,16 @@
-noise: input-referred noise of one held sample of core4, channel 1 integrating
+noise: input-referred noise of one held sample of frontend4, channel 1 integrating
 
-* static phases: s2 high and s4i on channel 1, every reset off; channel 1's outputs are held at
-* 1.65 V through 0 V sources whose currents the h elements turn into volts (1 V per A), because
-* .noise takes only a voltage as its output
+* rstb low and clkp high: the clock generation holds s2 high, s4i on channel 1 and every reset off
+* (the Clock generation section of the architecture); channel 1's outputs are held at 1.65 V
+* through 0 V sources whose currents the h elements turn into volts (1 V per A), because .noise
+* takes only a voltage as its output
 .param vcm=1.2
 
 vdd vdd 0 {vdd}
 iref vdd iref 20u
+vclkp clkp 0 {vdd}
+vclkn clkn 0 0
+vrstb rstb 0 0
 vinp vinp 0 dc {vcm} ac 0.5
 vinn vinn 0 dc {vcm} ac -0.5
 
@@ -25,8 +29,7 @@ vout3n out3n 0 1.65
 vout4p out4p 0 1.65
 vout4n out4n 0 1.65
 
-xcore vinp vinn iref out1p out1n out2p out2n out3p out3n out4p out4n
-+ vdd 0 vdd 0 0 vdd vdd vdd vdd vdd vdd 0 core4
+xfe vinp vinn clkp clkn rstb iref out1p out1n out2p out2n out3p out3n out4p out4n vdd 0 frontend4
 
 * minimum drain-source voltages, the worst process's vdsat at each temperature plus about 25 %;
 * node voltages stand in for device operating points, which an extracted netlist renames
@@ -36,8 +39,8 @@ btemp temperature 0 v={temper}
 
 .control
 op
-let pair_vds_v = min(v(xcore.dp) - v(xcore.xgm.sn), v(xcore.dn) - v(xcore.xgm.sp))
-let tail_vds_v = min(v(xcore.xgm.sp), v(xcore.xgm.sn))
+let pair_vds_v = min(v(xfe.xcore.dp) - v(xfe.xcore.xgm.sn), v(xfe.xcore.dn) - v(xfe.xcore.xgm.sp))
+let tail_vds_v = min(v(xfe.xcore.xgm.sp), v(xfe.xcore.xgm.sn))
 let pair_vds_min_v = v(pairmin)
 let tail_vds_min_v = v(tailmin)
 let temperature_c = v(temperature)

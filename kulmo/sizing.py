@@ -24,7 +24,7 @@ from kulmo.spice import SpiceError, cards, number
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "blocks" / "frontend4" / "core4.spice"
 LIMITS = ROOT / "signoff" / "frontend.limits.toml"
-CONFIG = ROOT / "signoff" / "frontend.toml"
+CONFIG = ROOT / "signoff" / "sizing.toml"
 SWEEP = ROOT / "build" / "sizing"
 
 # operating conditions of the benches
@@ -436,10 +436,10 @@ def main(argv):
     arguments = parser.parse_args(argv[1:])
 
     try:
-        shutil.rmtree(ROOT / "build" / "signoff" / "frontend.sim.sizing", ignore_errors=True)
+        shutil.rmtree(ROOT / "build" / "signoff" / "sizing.sim.sizing", ignore_errors=True)
         subprocess.run(["signoff", "sim", str(CONFIG.relative_to(ROOT)), "sizing"], cwd=ROOT, check=True,
                        capture_output=True, text=True)
-        run_folder = ROOT / "build" / "signoff" / "frontend.sim.sizing" / "spec" / "sizing"
+        run_folder = ROOT / "build" / "signoff" / "sizing.sim.sizing" / "spec" / "sizing"
         rows = compare(run_folder, CORE.read_text(), LIMITS.read_text())
         sweep = [] if arguments.no_sweep else sweep_rows(CORE.read_text())
     except (SizingError, ModelError, subprocess.CalledProcessError, OSError) as error:

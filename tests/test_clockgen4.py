@@ -80,3 +80,15 @@ def test_timing_bench_instantiates_frontend4_with_every_port():
     text = (ROOT / "benches" / "timing.sp").read_text()
     instances = [fields for fields in cards(text) if fields[-1] == "frontend4"]
     assert [len(fields) for fields in instances] == [len(FRONTEND_PORTS) + 2]
+
+
+@pytest.mark.parametrize("deck", ["fft.sp", "settle.sp", "mismatch.sp", "noise.sp", "timing.sp"])
+def test_benches_instantiate_frontend4_with_every_port(deck):
+    text = (ROOT / "benches" / deck).read_text()
+    instances = [fields for fields in cards(text) if fields[-1] == "frontend4"]
+    assert [len(fields) for fields in instances] == [len(FRONTEND_PORTS) + 2]
+
+
+def test_frontend4_holds_no_ideal_element():
+    text = "\n".join(path.read_text() for path in (BLOCK / "core4.spice", CLOCK, FRONTEND))
+    assert elements_outside_kit(re.sub(r"^\.include.*$", "", text, flags=re.MULTILINE)) == []

@@ -62,8 +62,7 @@ def test_an_ideal_or_foreign_element_is_found(element):
     assert len(elements_outside_kit(text)) == 1
 
 
-@pytest.mark.parametrize("deck, count", [("fft.sp", 1), ("sizing.sp", 2)])
-def test_benches_instantiate_core4_with_every_port(deck, count):
-    text = (ROOT / "benches" / deck).read_text()
+def test_sizing_bench_instantiates_core4_with_every_port():
+    text = (ROOT / "benches" / "sizing.sp").read_text()
     instances = [fields for fields in cards(text) if fields[-1] == "core4"]
-    assert [len(fields) for fields in instances] == [len(PORTS) + 2] * count
+    assert [len(fields) for fields in instances] == [len(PORTS) + 2] * 2

@@ -1,10 +1,10 @@
-from pathlib import Path
-
 import pytest
 
 from tests.phases import PhaseError, violations
+from tests.test_frontend_decks import generator
 
-DECK = (Path(__file__).resolve().parent.parent / "benches" / "fft.sp").read_text()
+# the ideal phases of core4 that make hand's runs use
+DECK = generator().deck("fft", core4=True)
 
 
 def changed(old, new):

@@ -1,7 +1,7 @@
 import pytest
 
 from kulmo.measure import MeasureError, hand_clock
-from kulmo.measure.simulate import ROOT, core4_decks
+from kulmo.measure.simulate import ROOT, frontend_decks
 
 BLOCKS = ROOT / "blocks" / "frontend4"
 CORE_POWER_MW = 1.255
@@ -146,7 +146,7 @@ def test_wrong_arguments_fail(capsys, arguments):
 def test_decks():
     decks = hand_clock.decks()
     timing = (ROOT / "benches" / "timing.sp").read_text().splitlines()
-    core4 = core4_decks()
+    core4 = frontend_decks()
     for text in decks.values():
         assert text.splitlines()[1] == "* written by kulmo/measure/hand_clock.py"
         assert "meas tran supply_a avg i(vdd) from=24n to=40n" in text
@@ -156,7 +156,7 @@ def test_decks():
     for source in ("vclkp", "vclkn", "iref"):
         assert [line for line in frontend if line.startswith(source + " ")] == \
             [line for line in timing if line.startswith(source + " ")]
-    assert core4.TIMING in decks["clock_core"] and core4.PHASES in decks["clock_core"]
+    assert core4.IDEAL_TIMING in decks["clock_core"] and core4.PHASES in decks["clock_core"]
 
 
 def fake_simulate(tmp_path, figures):

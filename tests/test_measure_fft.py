@@ -5,12 +5,17 @@ import numpy as np
 import pytest
 
 from kulmo.measure import fft as measure
-from kulmo.measure.record import read_record
+from kulmo.measure.record import LAG_LONGEST, LAG_SHORTEST, read_record
 
 AMPLITUDE = 0.1
+VDD = 1.8
 SLOT = 1e-9
 EDGE = 50e-12
 INDEX = np.arange(measure.SAMPLES)
+
+# an output is reset from 100 ps into the slot before its window, down to 0 by 300 ps
+RESET_START = 100e-12
+RESET_END = 300e-12
 
 # output offset common to every channel, far above any spur but left out as DC
 COMMON = 0.02
@@ -45,29 +50,44 @@ def quarter_rate(dbc):
     return np.resize([offset, 0.0, -offset, 0.0], measure.SAMPLES)
 
 
-def record(samples, end=138e-9, shift=0.0, late=0.0, names=measure.COLUMNS):
-    """An fft.dat as wrdata writes it, with the clock of the bench and each output held between reads.
-
-    Every clock crossing is moved by shift, and the one at 71 ns by late on top.
-    """
-    edges = np.arange(2, 142) * SLOT + shift
-    edges[71 - 2] += late
-
-    # clock, rising on the even nanoseconds
+def output(opens, values):
+    """Corners of a differential output reset to 0 in the slot before each window, integrated over the window
+    and held until its next reset."""
     corners = [(0.0, 0.0)]
-    for number, edge in enumerate(edges):
-        low, high = (0.0, 1.8) if number % 2 == 0 else (1.8, 0.0)
-        corners += [(edge - EDGE / 2, low), (edge + EDGE / 2, high)]
-    corner_times, levels = np.array(corners).T
-    times = np.concatenate([[0.0], edges - EDGE / 2, edges, edges + EDGE / 2, edges + SLOT / 2])
-    times = np.append(np.unique(times[times < end]), end)
-    columns = [times, np.interp(times, corner_times, levels)]
+    for instant, value in zip(opens, values):
+        reset = instant - SLOT
+        corners += [(reset + RESET_START, corners[-1][1]), (reset + RESET_END, 0.0),
+                    (instant, 0.0), (instant + SLOT, value)]
+    reset = opens[-1] + 3 * SLOT
+    corners += [(reset + RESET_START, corners[-1][1]), (reset + RESET_END, 0.0)]
+    return np.array(corners).T
 
-    # each output steps to its sample just after its window opens
-    windows = edges[6:6 + measure.SAMPLES]
-    for channel in range(measure.CHANNELS):
-        held = np.searchsorted(windows[channel::measure.CHANNELS], times)
-        columns.append(np.concatenate([[0.0], samples[channel::measure.CHANNELS]])[held])
+
+def record(samples, end=138e-9, shift=0.0, late=0.0, lag=0.0, order=(1, 2, 3, 4), names=measure.COLUMNS):
+    """An fft.dat as wrdata writes it, with the clock of the bench and each output reset, integrated and held.
+
+    Every clock crossing is moved by shift, and the one at 71 ns by late on top. Each window opens lag after
+    the clkp edge that launches it, and output c integrates the windows of channel order[c - 1].
+    """
+    edges = np.arange(1, 142) * SLOT + shift
+    edges[71 - 1] += late
+
+    # clkp, high from 0 and falling at 1 ns
+    clock = [(0.0, VDD)]
+    for number, edge in enumerate(edges):
+        before, after = (VDD, 0.0) if number % 2 == 0 else (0.0, VDD)
+        clock += [(edge - EDGE / 2, before), (edge + EDGE / 2, after)]
+    waveforms = [np.array(clock).T]
+
+    # window k is launched by the edge at 8 + k ns
+    opens = edges[7:7 + measure.SAMPLES] + lag
+    for channel in order:
+        waveforms.append(output(opens[channel - 1::measure.CHANNELS], samples[channel - 1::measure.CHANNELS]))
+
+    times = np.concatenate([waveform[0] for waveform in waveforms] + [edges + SLOT / 2])
+    times = np.unique(np.round(times, 15))
+    times = np.append(times[times < end], end)
+    columns = [times] + [np.interp(times, *waveform) for waveform in waveforms]
 
     header = "".join(f" {name:<17}" for name in names)
     rows = ["".join(f"{value: .10e} " for value in row) for row in zip(*columns)]
@@ -203,6 +223,23 @@ def test_record_starts_at_8_ns_within_a_picosecond(tmp_path, shift, first_read):
     assert reads[0] == pytest.approx(first_read + shift, abs=1e-15)
 
 
+@pytest.mark.parametrize("lag", [LAG_SHORTEST, LAG_LONGEST])
+def test_outputs_lagging_the_clock_give_the_same_figures(tmp_path, capsys, lag):
+    samples = sine() + half_rate(45.0) + hd(3, 50.0) + COMMON
+    assert run(tmp_path, record(samples)) == 0
+    expected = printed(capsys)
+    assert expected["sfdr_dbc"] == pytest.approx(45.0, abs=1e-3)
+
+    assert run(tmp_path, record(samples, lag=lag)) == 0
+    assert printed(capsys) == pytest.approx(expected, abs=1e-4)
+
+
+# the divider started two slots off, as in review case R1, so every read falls in its output's reset
+@pytest.mark.parametrize("lag", [LAG_SHORTEST, LAG_LONGEST])
+def test_channels_two_slots_off_fail(tmp_path, capsys, lag):
+    refused(tmp_path, capsys, record(sine(), lag=lag, order=(3, 4, 1, 2)), "not the fundamental's bin 63")
+
+
 def test_short_record_fails(tmp_path, capsys):
     refused(tmp_path, capsys, record(sine(), end=120e-9), "short record")
 
@@ -260,12 +297,17 @@ def test_header_without_rows_fails(tmp_path, capsys):
 
 
 def test_missing_column_fails(tmp_path, capsys):
-    names = ("time", "v(clk)", "d1", "d2", "d5", "d4")
+    names = ("time", "v(clkp)", "d1", "d2", "d5", "d4")
     refused(tmp_path, capsys, record(sine(), names=names), "fft.dat has no column d3")
 
 
+def test_record_with_the_clock_column_of_the_old_deck_fails(tmp_path, capsys):
+    names = ("time", "v(clk)", "d1", "d2", "d3", "d4")
+    refused(tmp_path, capsys, record(sine(), names=names), "fft.dat has no column v(clkp)")
+
+
 def test_duplicated_column_fails(tmp_path, capsys):
-    names = ("time", "v(clk)", "d1", "d2", "d3", "d2")
+    names = ("time", "v(clkp)", "d1", "d2", "d3", "d2")
     refused(tmp_path, capsys, record(sine(), names=names), "fft.dat names d2 twice")
 
 

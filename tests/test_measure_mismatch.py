@@ -2,11 +2,14 @@ import numpy as np
 import pytest
 
 from kulmo.measure import mismatch as measure
+from kulmo.measure.record import LAG_LONGEST, LAG_SHORTEST
 from tests.records import printed, refusal, wrdata
 
+VDD = 1.8
 SLOT = 1e-9
 EDGE = 50e-12
-END = 19e-9
+STEP = 12.5e-9
+END = 19.5e-9
 LEVEL = 0.1
 GAIN = 0.82
 
@@ -18,18 +21,22 @@ def held(channel, gains, offsets, opens, steps):
     return gains[channel - 1] * (level + offsets[channel - 1])
 
 
-def record(gains=(GAIN,) * 4, offsets=(0.0,) * 4, steps=(12e-9,), at_step=None, end=END,
-           names=measure.COLUMNS):
+def record(gains=(GAIN,) * 4, offsets=(0.0,) * 4, steps=(STEP,), replaced=None, lag=0.0, order=(1, 2, 3, 4),
+           end=END, names=measure.COLUMNS):
     """A mismatch.dat as wrdata writes it, each channel reset in the slot before its window and held after it.
 
-    offsets are referred to the input, and at_step replaces what channel 1 holds after its window at 12 ns.
+    offsets are referred to the input, and replaced maps the clkp edge that launches a window, in ns, to
+    what is held after that window instead. Every window opens lag after its clkp edge, and channel c
+    integrates the windows of channel order[c - 1].
     """
-    edges = np.arange(2, 22) * SLOT
+    replaced = replaced or {}
+    edges = np.arange(1, 22) * SLOT
 
-    clock = [(0.0, 0.0)]
+    # clkp, high from 0 and falling at 1 ns
+    clock = [(0.0, VDD)]
     for number, edge in enumerate(edges):
-        low, high = (0.0, 1.8) if number % 2 == 0 else (1.8, 0.0)
-        clock += [(edge - EDGE / 2, low), (edge + EDGE / 2, high)]
+        before, after = (VDD, 0.0) if number % 2 == 0 else (0.0, VDD)
+        clock += [(edge - EDGE / 2, before), (edge + EDGE / 2, after)]
 
     stimulus = [(0.0, LEVEL)]
     for number, step in enumerate(steps):
@@ -39,11 +46,11 @@ def record(gains=(GAIN,) * 4, offsets=(0.0,) * 4, steps=(12e-9,), at_step=None, 
     waveforms = [np.array(clock).T, np.array(stimulus).T]
     for channel in range(1, 5):
         corners = [(0.0, 0.0)]
-        for opens in np.arange(channel - 1, 21, 4) * SLOT:
+        for launch in np.arange(order[channel - 1] - 1, 21, 4) * SLOT:
+            opens = launch + lag
             value = held(channel, gains, offsets, opens, steps)
-            if channel == 1 and at_step is not None and abs(opens - 12e-9) < 1e-12:
-                value = at_step
-            if opens > 0:
+            value = replaced.get(round(launch * 1e9), value)
+            if launch > 0:
                 corners += [(opens - 900e-12, corners[-1][1]), (opens - 700e-12, 0.0)]
             corners += [(opens, 0.0), (opens + SLOT, value)]
         waveforms.append(np.array(corners).T)
@@ -70,7 +77,7 @@ def refused(tmp_path, capsys, text, message):
 def test_matched_channels(tmp_path, capsys):
     assert run(tmp_path, record()) == 0
     figures, comments = printed(capsys)
-    assert comments[0] == "* input step at 12.0000 ns"
+    assert comments[0] == "* input step at 12.5000 ns"
     for channel in range(1, 5):
         assert figures[f"ch{channel}_gain"] == pytest.approx(GAIN, abs=1e-6)
         assert figures[f"ch{channel}_offset_mv"] == pytest.approx(0.0, abs=1e-4)
@@ -114,29 +121,56 @@ def test_dead_channel_fails(tmp_path, capsys):
 # windows read
 
 def test_window_at_the_step_is_not_read(tmp_path, capsys):
-    # channel 1's window at 12 ns holds 5 % less than the one at 16 ns, which alone is read
-    assert run(tmp_path, record(at_step=-0.95 * GAIN * LEVEL)) == 0
+    # channel 1's window from 12 ns holds 5 % less than the one from 16 ns, which alone is read
+    assert run(tmp_path, record(replaced={12: -0.95 * GAIN * LEVEL})) == 0
     assert printed(capsys)[0]["ch1_gain"] == pytest.approx(GAIN, abs=1e-6)
 
 
+def test_window_opening_within_a_slot_after_the_step_is_not_read(tmp_path, capsys):
+    # on frontend4 channel 2's window from 13 ns opens 0.72 to 0.81 ns after the step, less than GAP, so
+    # the one from 17 ns is read
+    assert run(tmp_path, record(replaced={13: -0.95 * GAIN * LEVEL})) == 0
+    assert printed(capsys)[0]["ch2_gain"] == pytest.approx(GAIN, abs=1e-6)
+
+
 def test_run_that_ends_before_channel_1_is_read_again_fails(tmp_path, capsys):
-    refused(tmp_path, capsys, record(at_step=-0.95 * GAIN * LEVEL, end=17.5e-9),
-            "channel 1 has no window that opens 0.5 ns or more after the input step at 12.0000 ns "
+    refused(tmp_path, capsys, record(replaced={12: -0.95 * GAIN * LEVEL}, end=17.5e-9),
+            "channel 1 has no window that opens 1 ns or more after the input step at 12.5000 ns "
             "and is read within the run")
 
 
 def test_step_too_early_for_a_sample_before_it_fails(tmp_path, capsys):
-    refused(tmp_path, capsys, record(steps=(10e-9,)),
-            "channel 3 has no window that closes before the input step at 10.0000 ns")
+    refused(tmp_path, capsys, record(steps=(10.5e-9,)),
+            "channel 3 has no window that closes before the input step at 10.5000 ns")
 
 
-@pytest.mark.parametrize("end", [18.1e-9, 18.24e-9])
+@pytest.mark.parametrize("end", [19.1e-9, 19.24e-9])
 def test_s2_last_read_too_close_to_the_end_fails(tmp_path, capsys, end):
-    refused(tmp_path, capsys, record(end=end), "the last read at 18.0000 ns is less than 0.25 ns")
+    refused(tmp_path, capsys, record(end=end), "the last read at 19.0000 ns is less than 0.25 ns")
 
 
 def test_s2_run_ending_just_over_a_quarter_slot_after_the_last_read_passes(tmp_path):
-    assert run(tmp_path, record(end=18.26e-9)) == 0
+    assert run(tmp_path, record(end=19.26e-9)) == 0
+
+
+# lag and channel order
+
+@pytest.mark.parametrize("lag", [LAG_SHORTEST, LAG_LONGEST])
+def test_outputs_lagging_the_clock_give_the_same_figures(tmp_path, capsys, lag):
+    case = {"gains": (GAIN * 1.01, GAIN, GAIN * 0.99, GAIN), "offsets": (2e-3, -1e-3, 0.5e-3, 0.0)}
+    assert run(tmp_path, record(**case)) == 0
+    expected = printed(capsys)[0]
+    assert expected["gain_mismatch_pct"] == pytest.approx(2.0, abs=1e-4)
+    assert expected["offset_mismatch_mv"] == pytest.approx(3.0, abs=1e-4)
+
+    assert run(tmp_path, record(**case, lag=lag)) == 0
+    assert printed(capsys)[0] == pytest.approx(expected, abs=1e-6)
+
+
+# the divider started two slots off, as in review case R1, so every read falls in its output's reset
+@pytest.mark.parametrize("lag", [LAG_SHORTEST, LAG_LONGEST])
+def test_channels_two_slots_off_fail(tmp_path, capsys, lag):
+    refused(tmp_path, capsys, record(lag=lag, order=(3, 4, 1, 2)), "channel 1 has a gain of 0.000000")
 
 
 # input and file
@@ -146,7 +180,8 @@ def test_input_without_a_step_fails(tmp_path, capsys):
 
 
 def test_input_with_two_steps_fails(tmp_path, capsys):
-    refused(tmp_path, capsys, record(steps=(12e-9, 15e-9)), "the input steps 2 times, at 12.0000, 15.0000 ns")
+    refused(tmp_path, capsys, record(steps=(12.5e-9, 15.5e-9)),
+            "the input steps 2 times, at 12.5000, 15.5000 ns")
 
 
 def test_missing_file_fails(tmp_path, capsys):
@@ -155,7 +190,7 @@ def test_missing_file_fails(tmp_path, capsys):
 
 
 def test_missing_column_fails(tmp_path, capsys):
-    refused(tmp_path, capsys, record(names=("time", "v(clk)", "vin", "d1", "d2", "d3", "d4")),
+    refused(tmp_path, capsys, record(names=("time", "v(clkp)", "vin", "d1", "d2", "d3", "d4")),
             "mismatch.dat has no column input")
 
 

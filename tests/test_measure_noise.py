@@ -17,13 +17,14 @@ NFET = "msky130_fd_pr__nfet_01v8"
 PFET = "msky130_fd_pr__pfet_01v8"
 LVT = "msky130_fd_pr__nfet_01v8_lvt"
 DEVICES = {
-    "xcore.xgm.xm1": NFET, "xcore.xgm.xm2": NFET,
-    "xcore.xgm.xt1": NFET, "xcore.xgm.xt2": NFET,
-    "xcore.xgm.xr1": NFET, "xcore.xgm.xr2": NFET,
-    "xcore.xgm.xc1": PFET, "xcore.xgm.xc2": PFET,
-    "xcore.xdemux.xs1": LVT, "xcore.xdemux.xl1": LVT,
-    "xcore.xbias.xn0": NFET,
-    "xcore.xch1.xrn": PFET,
+    "xfe.xcore.xgm.xm1": NFET, "xfe.xcore.xgm.xm2": NFET,
+    "xfe.xcore.xgm.xt1": NFET, "xfe.xcore.xgm.xt2": NFET,
+    "xfe.xcore.xgm.xr1": NFET, "xfe.xcore.xgm.xr2": NFET,
+    "xfe.xcore.xgm.xc1": PFET, "xfe.xcore.xgm.xc2": PFET,
+    "xfe.xcore.xdemux.xs1": LVT, "xfe.xcore.xdemux.xl1": LVT,
+    "xfe.xcore.xbias.xn0": NFET,
+    "xfe.xcore.xch1.xrn": PFET,
+    "xfe.xclock.xk2.xn": NFET,
 }
 QUIET = 1e-13
 
@@ -125,7 +126,7 @@ def test_just_past_1_mv_on_both_sides(tmp_path, capsys, target):
     quiet = QUIET**2 * (len(DEVICES) - 2)
     pair = math.sqrt((density - quiet) / 2)
 
-    assert run(tmp_path, table(levels({"xcore.xgm.xm1": pair, "xcore.xgm.xm2": pair}))) == 0
+    assert run(tmp_path, table(levels({"xfe.xcore.xgm.xm1": pair, "xfe.xcore.xgm.xm2": pair}))) == 0
     figures, _ = printed(capsys)
     assert figures["vin_rms_mv"] == pytest.approx(target, abs=3e-4)
     assert (figures["vin_rms_mv"] > 1.0) == (target > 1.0)
@@ -149,9 +150,10 @@ def test_density_rising_with_frequency_against_the_closed_form():
 # shares
 
 @pytest.mark.parametrize("path, share", [
-    ("xcore.xgm.xm1", "pair"), ("xcore.xgm.xm2", "pair"), ("xcore.xgm.xt2", "tails"),
-    ("xcore.xgm.xr1", "rs"), ("xcore.xgm.xc2", "cm"), ("xcore.xdemux.xl3", "demux"),
-    ("xcore.xbias.xqn", "bias"), ("xcore.xch1.xrn", "other"), ("xcore.xgm.xm3", "other")])
+    ("xfe.xcore.xgm.xm1", "pair"), ("xfe.xcore.xgm.xm2", "pair"), ("xfe.xcore.xgm.xt2", "tails"),
+    ("xfe.xcore.xgm.xr1", "rs"), ("xfe.xcore.xgm.xc2", "cm"), ("xfe.xcore.xdemux.xl3", "demux"),
+    ("xfe.xcore.xbias.xqn", "bias"), ("xfe.xclock.xrst1.xa1n", "clock"), ("xfe.xcore.xch1.xrn", "other"),
+    ("xfe.xcore.xgm.xm3", "other"), ("xcore.xgm.xm1", "other")])
 def test_share_by_instance_path(path, share):
     assert measure.share_of(path) == share
 
@@ -159,14 +161,14 @@ def test_share_by_instance_path(path, share):
 def test_generators_are_left_out():
     names = QUIET_TABLE.splitlines()[0].split()
     groups = measure.contributions(names)
-    assert groups["pair"] == [f"onoise.m.xcore.xgm.xm1.{NFET}", f"onoise.m.xcore.xgm.xm2.{NFET}"]
+    assert groups["pair"] == [f"onoise.m.xfe.xcore.xgm.xm1.{NFET}", f"onoise.m.xfe.xcore.xgm.xm2.{NFET}"]
     assert sum(len(found) for found in groups.values()) == len(DEVICES)
 
 
 def test_shares_of_every_group(tmp_path, capsys):
-    changes = {"xcore.xgm.xm1": 4e-11, "xcore.xgm.xt1": 3e-11, "xcore.xgm.xr2": 2e-11,
-               "xcore.xgm.xc1": 1.5e-11, "xcore.xdemux.xs1": 1e-11, "xcore.xbias.xn0": 0.7e-11,
-               "xcore.xch1.xrn": 0.5e-11}
+    changes = {"xfe.xcore.xgm.xm1": 4e-11, "xfe.xcore.xgm.xt1": 3e-11, "xfe.xcore.xgm.xr2": 2e-11,
+               "xfe.xcore.xgm.xc1": 1.5e-11, "xfe.xcore.xdemux.xs1": 1e-11, "xfe.xcore.xbias.xn0": 0.7e-11,
+               "xfe.xcore.xch1.xrn": 0.5e-11}
     densities = levels(changes)
     assert run(tmp_path, table(densities)) == 0
     figures, _ = printed(capsys)
@@ -183,7 +185,7 @@ def test_shares_of_every_group(tmp_path, capsys):
 
 @pytest.mark.parametrize("pair, tails, largest", [(3e-11, 2e-11, "pair"), (2e-11, 3e-11, "tails")])
 def test_largest_share_in_both_orders(tmp_path, capsys, pair, tails, largest):
-    changes = {"xcore.xgm.xm1": pair, "xcore.xgm.xm2": pair, "xcore.xgm.xt1": tails, "xcore.xgm.xt2": tails}
+    changes = {"xfe.xcore.xgm.xm1": pair, "xfe.xcore.xgm.xm2": pair, "xfe.xcore.xgm.xt1": tails, "xfe.xcore.xgm.xt2": tails}
     assert run(tmp_path, table(levels(changes))) == 0
     figures, comments = printed(capsys)
     smaller = "tails" if largest == "pair" else "pair"
@@ -202,7 +204,7 @@ def test_contributions_just_past_the_balance_fail(tmp_path, capsys, ratio):
 
 
 def test_missing_contribution_fails(tmp_path, capsys):
-    text = table(levels({"xcore.xgm.xt2": 2e-11}), dropped=("xcore.xgm.xt2",))
+    text = table(levels({"xfe.xcore.xgm.xt2": 2e-11}), dropped=("xfe.xcore.xgm.xt2",))
     refused(tmp_path, capsys, "do not add up to onoise_spectrum at 10000 Hz", text)
 
 
@@ -218,7 +220,7 @@ def test_no_noise_fails(tmp_path, capsys):
 
 def test_share_without_a_device_fails(tmp_path, capsys):
     refused(tmp_path, capsys, "no device contribution matches the bias paths",
-            table(levels(dropped=("xcore.xbias.xn0",))))
+            table(levels(dropped=("xfe.xcore.xbias.xn0",))))
 
 
 # noise table
@@ -242,8 +244,8 @@ def test_header_without_a_needed_column_fails(tmp_path, capsys, name):
 
 
 def test_repeated_column_fails(tmp_path, capsys):
-    text = QUIET_TABLE.replace("xcore.xgm.xt2.", "xcore.xgm.xt1.")
-    refused(tmp_path, capsys, f"names onoise.m.xcore.xgm.xt1.{NFET} more than once", text)
+    text = QUIET_TABLE.replace("xfe.xcore.xgm.xt2.", "xfe.xcore.xgm.xt1.")
+    refused(tmp_path, capsys, f"names onoise.m.xfe.xcore.xgm.xt1.{NFET} more than once", text)
 
 
 def test_short_last_row_fails(tmp_path, capsys):
@@ -253,19 +255,19 @@ def test_short_last_row_fails(tmp_path, capsys):
 
 
 def test_garbled_field_fails(tmp_path, capsys):
-    text = replace(QUIET_TABLE, 5, f"onoise.m.xcore.xgm.xm1.{NFET}", "1.0e-1x3")
+    text = replace(QUIET_TABLE, 5, f"onoise.m.xfe.xcore.xgm.xm1.{NFET}", "1.0e-1x3")
     refused(tmp_path, capsys, "noise.dat line 5: 1.0e-1x3 is not a number", text)
 
 
 @pytest.mark.parametrize("field", ["nan", "-inf"])
 def test_nonfinite_density_fails(tmp_path, capsys, field):
-    text = replace(QUIET_TABLE, 7, f"onoise.m.xcore.xgm.xm1.{NFET}", field)
+    text = replace(QUIET_TABLE, 7, f"onoise.m.xfe.xcore.xgm.xm1.{NFET}", field)
     refused(tmp_path, capsys, f"line 7: {field} is NaN or infinite", text)
 
 
 def test_negative_density_fails(tmp_path, capsys):
-    text = replace(QUIET_TABLE, 40, f"onoise.m.xcore.xgm.xt1.{NFET}.id", "-1.0e-14")
-    refused(tmp_path, capsys, "line 40: onoise.m.xcore.xgm.xt1", text)
+    text = replace(QUIET_TABLE, 40, f"onoise.m.xfe.xcore.xgm.xt1.{NFET}.id", "-1.0e-14")
+    refused(tmp_path, capsys, "line 40: onoise.m.xfe.xcore.xgm.xt1", text)
 
 
 def test_frequency_out_of_order_fails(tmp_path, capsys):

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from kulmo.measure import settle as measure
+from kulmo.measure.record import LAG_LONGEST, LAG_SHORTEST, clock_edges
 from tests.records import printed, refusal, wrdata
 
 VDD = 1.8
@@ -13,26 +14,38 @@ END = 44e-9
 COMMON = 1.6
 HELD = 0.16
 
-# the branch node moves the held output before the S4 edge, which droop must not count
+# the branch node moves the held output up to the S4 edge, at most 268.5 ps after the window closes,
+# and droop must not count it
 BRANCH = 3e-3
+S4 = 268.5e-12
+
+# the deck changes the input one lag, the middle of the range, after a clkp rise
+INPUT_LAG = 264e-12
+
+# droop is counted from HOLD_START after the clkp edge that ends a window to the second edge after it
+COUNTED = 2 * SLOT - measure.HOLD_START
 
 
 def frame_sign(instant):
-    return 1.0 if int(np.floor(instant / (4 * SLOT) + 1e-9)) % 2 == 0 else -1.0
+    """Sign of the input in the frame of this instant, positive up to 12 ns and alternating from there."""
+    frame = int(np.floor(instant / (4 * SLOT) + 1e-9))
+    return -1.0 if frame >= 3 and frame % 2 == 1 else 1.0
 
 
-def output(channel, side, residue, pedestal, release, onset, droop, wrong, early):
+def output(channel, side, residue, pedestal, release, onset, droop, wrong, early, lag):
     """Corners of one output: reset to vdd less its residue, release step, window, hold and droop.
 
+    The output integrates the windows of channel, each opening lag after the clkp edge that launches it.
     An output without a pedestal sinks by 1 mV every 100 ps from 700 ps into its reset slot, so the
-    residue read on it tells at which instant it was read.
+    residue read on it tells at which instant it was read. The hold droops at a steady rate from the S4
+    edge, by droop over the span that the post script counts.
     """
     corners = [(0.0, COMMON)]
     sign = 1.0 if side == "p" else -1.0
     branch = BRANCH if side == "p" else 0.0
-    drift = droop if side == "p" else 0.0
+    leak = droop / COUNTED if side == "p" else 0.0
     for window in range(channel - 1, 48, 4):
-        opens = window * SLOT
+        opens = window * SLOT + lag
         reset = opens - SLOT
         held = COMMON + sign * HELD / 2 * frame_sign(opens) * (-1.0 if window in wrong else 1.0)
         settled = VDD - residue
@@ -52,37 +65,39 @@ def output(channel, side, residue, pedestal, release, onset, droop, wrong, early
                             (opens, VDD + pedestal - early)]
             else:
                 corners += [(reset + 700e-12, settled), (opens, settled - 3e-3)]
+        # hold, up to where the next reset starts
+        kicked = opens + SLOT + S4
+        ends = opens + 3 * SLOT + 100e-12
         corners += [(opens + SLOT, held),
-                    (opens + SLOT + 400e-12, held + branch),
-                    (opens + SLOT + 650e-12, held + branch),
-                    (opens + 3 * SLOT, held + branch + drift),
-                    (opens + 3 * SLOT + 100e-12, held + branch + drift)]
+                    (kicked, held + branch),
+                    (ends, held + branch + leak * (ends - kicked))]
     return np.array(sorted(corners)).T
 
 
 def record(residues=None, pedestals=None, releases=None, droops=None, wrong=(), early=15e-3,
-           onset=0.5e9, end=END, names=measure.COLUMNS):
+           onset=0.5e9, lag=0.0, order=(1, 2, 3, 4), end=END, names=measure.COLUMNS):
     """A settle.dat as wrdata writes it, with the clock and input of the bench and each output's resets.
 
     residues, pedestals and releases (into the reset slot) are keyed by output name, droops by channel,
     and wrong lists the windows, counted in ns from 0, whose held sample has the wrong sign. Each step
-    rises at onset (V/s) for its first 4 ps.
+    rises at onset (V/s) for its first 4 ps. Every output, reset slot included, lags the clock by lag, and
+    channel c integrates the windows of channel order[c - 1].
     """
     residues = residues or {}
     pedestals = pedestals or {}
     releases = releases or {}
     droops = droops or {}
-    edges = np.arange(2, 46) * SLOT
+    edges = np.arange(1, 46) * SLOT
 
-    # clock, rising on the even nanoseconds
-    clock = [(0.0, 0.0)]
+    # clkp, high from 0 and falling at 1 ns
+    clock = [(0.0, VDD)]
     for number, edge in enumerate(edges):
-        low, high = (0.0, 1.8) if number % 2 == 0 else (1.8, 0.0)
-        clock += [(edge - EDGE / 2, low), (edge + EDGE / 2, high)]
+        before, after = (VDD, 0.0) if number % 2 == 0 else (0.0, VDD)
+        clock += [(edge - EDGE / 2, before), (edge + EDGE / 2, after)]
 
-    # input, changing sign on every frame edge
+    # input, changing sign every frame from 12 ns
     stimulus = [(0.0, 0.2)]
-    for frame in np.arange(4, 48, 4) * SLOT:
+    for frame in np.arange(12, 48, 4) * SLOT + INPUT_LAG:
         stimulus += [(frame - EDGE / 2, 0.2 * frame_sign(frame - SLOT)),
                      (frame + EDGE / 2, 0.2 * frame_sign(frame))]
 
@@ -90,9 +105,9 @@ def record(residues=None, pedestals=None, releases=None, droops=None, wrong=(), 
     for channel in range(1, 5):
         for side in measure.SIDES:
             name = f"out{channel}{side}"
-            waveforms.append(output(channel, side, residues.get(name, 0.2e-3), pedestals.get(name, 30e-3),
-                                    releases.get(name, 800e-12), onset, droops.get(channel, 0.0), wrong,
-                                    early))
+            waveforms.append(output(order[channel - 1], side, residues.get(name, 0.2e-3),
+                                    pedestals.get(name, 30e-3), releases.get(name, 800e-12), onset,
+                                    droops.get(channel, 0.0), wrong, early, lag))
 
     # corners of different outputs that coincide are merged on a 1 fs grid
     times = np.concatenate([waveform[0] for waveform in waveforms] + [np.arange(0, END, 100e-12)])
@@ -107,6 +122,13 @@ def record(residues=None, pedestals=None, releases=None, droops=None, wrong=(), 
 def run(tmp_path, text):
     (tmp_path / "settle.dat").write_text(text)
     return measure.main(["settle", str(tmp_path)])
+
+
+def counted(tmp_path):
+    """Valid samples, rate and first invalid sample of the settle.dat in tmp_path."""
+    time, clock, stimulus, _, sides = measure.read_settle(tmp_path / "settle.dat")
+    edges = clock_edges(time, clock, measure.WINDOWS + 2, every=True)
+    return measure.rate(time, stimulus, sides, edges)
 
 
 def refused(tmp_path, capsys, text, message):
@@ -200,6 +222,23 @@ def test_small_pedestal_pulled_below_vdd_before_the_window_opens(tmp_path, capsy
     assert printed(capsys)[0]["residue_mv"] == pytest.approx(0.4, abs=0.005)
 
 
+def test_residue_is_read_before_a_step_that_comes_after_the_clkp_edge(tmp_path, capsys):
+    # at the longest lag, the step of channel 3's reset from 9 ns comes 108 ps after the clkp edge at 10 ns
+    assert run(tmp_path, record({"out3p": 1.01e-3}, lag=LAG_LONGEST)) == 0
+    figures, comments = printed(capsys)
+    assert figures["residue_mv"] == pytest.approx(1.01, abs=0.005)
+    assert "* largest residue on channel 3, out3p, at 10.1075 ns" in comments
+
+
+def test_output_without_a_step_is_read_at_a_step_after_the_clkp_edge(tmp_path, capsys):
+    # out2n sinks 1.5 mV from 700 ps into its reset to out2p's step at 9.1575 ns, after the edge at 9 ns
+    releases = {"out2p": 850e-12}
+    assert run(tmp_path, record({"out2n": 0.5e-3}, {"out2n": 0.0}, releases, lag=LAG_LONGEST)) == 0
+    figures, comments = printed(capsys)
+    assert figures["residue_mv"] == pytest.approx(2.0, abs=0.005)
+    assert "* largest residue on channel 2, out2n, at 9.1575 ns, instant taken from out2p" in comments
+
+
 @pytest.mark.xfail(strict=True, reason="listed miss: a step that starts at under a tenth of its steepest "
                    "rise is taken as settled until it speeds up, so a residue below vdd reads too small")
 def test_step_with_a_slow_start(tmp_path, capsys):
@@ -247,9 +286,31 @@ def test_larger_droop_of_two_channels_is_reported(tmp_path, capsys, second, four
     assert f"* largest droop on channel {2 if second > fourth else 4}" in comments[2]
 
 
-def test_branch_node_before_650_ps_is_not_droop(tmp_path, capsys):
-    assert run(tmp_path, record()) == 0
+@pytest.mark.parametrize("lag", [0.0, LAG_LONGEST])
+def test_branch_node_before_650_ps_is_not_droop(tmp_path, capsys, lag):
+    assert run(tmp_path, record(lag=lag)) == 0
     assert printed(capsys)[0]["droop_mv"] == pytest.approx(0.0, abs=1e-4)
+
+
+# lag and channel order
+
+@pytest.mark.parametrize("lag", [LAG_SHORTEST, LAG_LONGEST])
+def test_outputs_lagging_the_clock_give_the_same_figures(tmp_path, capsys, lag):
+    case = {"residues": {"out3p": 0.8e-3, "out2n": -0.4e-3}, "droops": {4: 1.3e-3}, "wrong": [21]}
+    assert run(tmp_path, record(**case)) == 0
+    expected = printed(capsys)[0]
+    assert expected == pytest.approx({"rate_gsps": 31 / 32, "residue_mv": 0.8, "droop_mv": 1.3}, abs=1e-4)
+
+    assert run(tmp_path, record(**case, lag=lag)) == 0
+    assert printed(capsys)[0] == pytest.approx(expected, abs=1e-4)
+
+
+# the divider started two slots off, as in review case R1, so every read falls in its output's reset
+# and no reset is where it is sought
+@pytest.mark.parametrize("lag", [LAG_SHORTEST, LAG_LONGEST])
+def test_channels_two_slots_off_fail(tmp_path, capsys, lag):
+    refused(tmp_path, capsys, record(lag=lag, order=(3, 4, 1, 2)), "no reset release step in any output")
+    assert counted(tmp_path)[:2] == (0, 0.0)
 
 
 # record

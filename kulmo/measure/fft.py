@@ -11,7 +11,7 @@ import numpy as np
 from kulmo.measure import MeasureError, post_file
 from kulmo.measure.record import CHANNELS, check_end, clock_edges, read_record
 
-COLUMNS = ("time", "v(clk)", "d1", "d2", "d3", "d4")
+COLUMNS = ("time", "v(clkp)", "d1", "d2", "d3", "d4")
 
 # coherent input of the deck, 63 cycles in 128 samples
 SAMPLES = 128

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from kulmo.measure import MeasureError
 from kulmo.measure.record import figure, log
-from kulmo.measure.simulate import core4_decks, simulate
+from kulmo.measure.simulate import frontend_decks, simulate
 from kulmo.sky130.models import ModelError, device
 from kulmo.spice import SpiceError, cards, number
 
@@ -149,8 +149,8 @@ print power_mw
 
 def decks():
     """Text of the frontend4 and core4 decks, by bench name."""
-    core4 = core4_decks()
-    core = CORE_DECK.format(timing=core4.TIMING, phases=core4.PHASES, core=core4.CORE)
+    core4 = frontend_decks()
+    core = CORE_DECK.format(timing=core4.IDEAL_TIMING, phases=core4.PHASES, core=core4.CORE)
     return {"clock_frontend": FRONTEND_DECK + CONTROL, "clock_core": core + CONTROL}
 
 

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from kulmo.measure import MeasureError
-from kulmo.measure import fft
+from kulmo.measure import fft, hand_clock
 from kulmo.measure.record import INTEGRATION_TIME, figure, integration_capacitance, log, read_record
 
 # the fft bench: 400 mVpp differential
@@ -13,6 +13,11 @@ SUPPLY = 1.8
 
 RATIO_LOW = 0.9
 RATIO_HIGH = 1.1
+
+# the power's hand figure leaves out short-circuit current and wiring, so it has the wider window
+# of review case T5
+POWER_LOW = 0.7
+POWER_HIGH = 1.3
 
 
 def stage_transconductance(gm, gmb, rs):
@@ -31,6 +36,22 @@ def within(ratio):
     return RATIO_LOW <= ratio <= RATIO_HIGH
 
 
+def power_within(ratio):
+    return POWER_LOW <= ratio <= POWER_HIGH
+
+
+def clock_power(fft_folder):
+    """C vdd^2 f summed over the clock generation's nets in the run's own netlist, in W."""
+    cells = Path(fft_folder) / "cells.spice"
+    if not cells.is_file():
+        raise MeasureError(f"{cells} is missing")
+    rows = hand_clock.hand_power(hand_clock.subcircuits(cells.read_text(errors="replace")))
+    total = sum(row[2] for row in rows)
+    if not total > 0:
+        raise MeasureError(f"the clock generation's hand figure {total:g} W is not a positive power")
+    return total
+
+
 def compare(sizing_folder, fft_folder):
     """Lines of the two comparisons and whether both ratios lie in the window."""
     text, where = log(sizing_folder)
@@ -46,7 +67,8 @@ def compare(sizing_folder, fft_folder):
 
     transconductance = stage_transconductance(gm, gmb, rs)
     hand = amplitude_hand(transconductance)
-    power_hand = branches * SUPPLY
+    clock = clock_power(fft_folder)
+    power_hand = branches * SUPPLY + clock
     ratios = (amplitude / hand, power / power_hand)
     lines = [
         f"gm {gm * 1e3:.4f} mS, gmb {gmb * 1e3:.4f} mS, R_S {rs / 1e3:.4f} kOhm, "
@@ -55,7 +77,9 @@ def compare(sizing_folder, fft_folder):
         f"amplitude hand Gm T_I sinc(pi f T_I) v_id / C_I: {hand * 1e3:.3f} mV",
         f"amplitude measured: {amplitude * 1e3:.3f} mV",
         f"ratio measured/hand = {ratios[0]:.4f}",
-        f"power hand, bias branches {branches * 1e6:.2f} uA times {SUPPLY} V: {power_hand * 1e3:.4f} mW",
+        f"power hand, bias branches {branches * 1e6:.2f} uA times {SUPPLY} V: {branches * SUPPLY * 1e3:.4f} mW",
+        f"power hand, clock generation C vdd^2 f: {clock * 1e3:.4f} mW",
+        f"power hand, sum: {power_hand * 1e3:.4f} mW",
         f"power measured: {power * 1e3:.4f} mW",
         f"ratio measured/hand = {ratios[1]:.4f}",
     ]
@@ -73,9 +97,14 @@ def main(argv):
         return 1
 
     print("\n".join(lines))
-    outside = [f"{ratio:.4f}" for ratio in ratios if not within(ratio)]
-    if outside:
-        print(f"hand_fft: ratio {', '.join(outside)} outside [{RATIO_LOW}, {RATIO_HIGH}]", file=sys.stderr)
+    failed = 0
+    if not within(ratios[0]):
+        print(f"hand_fft: amplitude ratio {ratios[0]:.4f} outside [{RATIO_LOW}, {RATIO_HIGH}]", file=sys.stderr)
+        failed = 1
+    if not power_within(ratios[1]):
+        print(f"hand_fft: power ratio {ratios[1]:.4f} outside [{POWER_LOW}, {POWER_HIGH}]", file=sys.stderr)
+        failed = 1
+    if failed:
         return 1
     return 0
 

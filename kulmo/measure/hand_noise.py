@@ -8,7 +8,7 @@ import numpy as np
 from kulmo.measure import MeasureError
 from kulmo.measure import noise
 from kulmo.measure.record import clock_edges, read_record
-from kulmo.measure.simulate import core4_decks, simulate
+from kulmo.measure.simulate import frontend_decks, simulate
 
 # the white floor lies above the flicker corner, about 30 MHz at tt 27 C
 FLOOR = (100e6, 1e9)
@@ -23,7 +23,7 @@ SLOT = 1e-9
 # softer than the integral's rectangle; 25 % still catches a density off by a factor of 2 (41 % in rms)
 AGREEMENT = 0.25
 
-COLUMNS = ("time", "v(clk)") + tuple(f"{copy}{channel}" for copy in "ab" for channel in range(1, 5))
+COLUMNS = ("time", "v(clkp)") + tuple(f"{copy}{channel}" for copy in "ab" for channel in range(1, 5))
 
 
 def floor(frequency, density):
@@ -59,7 +59,7 @@ def deck_text(amplitude, phases):
               f"tran 5p {end * 1e9:g}n 0 10p"]
     lines += [f"let {copy}{channel} = v({copy}{channel}p) - v({copy}{channel}n)" for copy in "ab"
               for channel in range(1, 5)]
-    lines += ["set wr_singlescale", "set wr_vecnames", "wrdata noise_check.dat v(clk) " + " ".join(COLUMNS[2:]),
+    lines += ["set wr_singlescale", "set wr_vecnames", "wrdata noise_check.dat v(clkp) " + " ".join(COLUMNS[2:]),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -76,7 +76,7 @@ def run_check(noise_folder, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "noise_check.sp"
-    deck.write_text(deck_text(amplitude, core4_decks().PHASES))
+    deck.write_text(deck_text(amplitude, frontend_decks().PHASES))
     record = simulate("noise_check", "noise_check", deck.resolve(), ["tt_27"]) / "tt_27" / "noise_check.dat"
     if not record.is_file():
         raise MeasureError(f"the cross-check run left no {record}")

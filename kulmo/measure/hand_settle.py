@@ -7,7 +7,7 @@ from kulmo.measure import MeasureError
 from kulmo.measure import mismatch, settle
 from kulmo.measure.hand_fft import stage_transconductance
 from kulmo.measure.record import INTEGRATION_TIME, figure, integration_capacitance, log
-from kulmo.measure.simulate import core4_decks, simulate
+from kulmo.measure.simulate import frontend_decks, simulate
 
 # the short-reset settle run: each reset from 100 ps to 350 ps into its slot, so that it ends
 # before the S4 edge at 400 ps and leaves several mV
@@ -25,7 +25,7 @@ def run_short_reset(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "settle.sp"
-    deck.write_text(core4_decks().deck("settle", f"{RESET_END * 1e12:g}p"))
+    deck.write_text(frontend_decks().deck("settle", core4=True, rstend=f"{RESET_END * 1e12:g}p"))
     runs = simulate("short_reset", "settle", deck.resolve(), ["tt_27"], post="python3 -m kulmo.measure.settle")
     record = runs / "tt_27" / "settle.dat"
     if not record.is_file():

@@ -8,13 +8,15 @@ import sys
 import numpy as np
 
 from kulmo.measure import MeasureError, post_file
-from kulmo.measure.record import CHANNELS, ROUNDING, check_end, clock_edges, crossings, read_record
+from kulmo.measure.record import (CHANNELS, LAG_LONGEST, LAG_SHORTEST, ROUNDING, check_end, clock_edges, crossings,
+                                  read_record)
 
-COLUMNS = ("time", "v(clk)", "input") + tuple(f"d{channel}" for channel in range(1, CHANNELS + 1))
+COLUMNS = ("time", "v(clkp)", "input") + tuple(f"d{channel}" for channel in range(1, CHANNELS + 1))
 
-# the stack lags the input by up to 33 ps, so the window that opens at the step loses charge and
-# the second sample of each channel comes from a window that opens at least half a slot later
-GAP = 0.5
+# each window opens and closes one clock lag, LAG_SHORTEST to LAG_LONGEST, after the clkp edges that
+# launch it; the stack lags the input by up to 33 ps more, so the window that holds the step loses
+# charge, and no sample is taken from it or from a window that opens within GAP slots after the step
+GAP = 1.0
 
 
 def step_instant(time, stimulus):
@@ -29,14 +31,15 @@ def step_instant(time, stimulus):
 
 
 def windows(edges, step):
-    """Last window of each channel that closes by the step, and its first read window from GAP slots after."""
+    """Last window of each channel that closes by the step at the longest lag, and its first read window that
+    opens GAP slots or more after the step at the shortest lag."""
     slot = np.median(np.diff(edges))
     read = range(len(edges) - 2)
     chosen = {}
     for channel in range(1, CHANNELS + 1):
         own = [window for window in read if window % CHANNELS + 1 == channel]
-        before = [window for window in own if edges[window + 1] <= step + ROUNDING]
-        after = [window for window in own if edges[window] >= step + GAP * slot - ROUNDING]
+        before = [window for window in own if edges[window + 1] + LAG_LONGEST <= step + ROUNDING]
+        after = [window for window in own if edges[window] + LAG_SHORTEST >= step + GAP * slot - ROUNDING]
         if not before:
             raise MeasureError(f"channel {channel} has no window that closes before the input step at "
                                f"{step * 1e9:.4f} ns")

@@ -37,12 +37,13 @@ BALANCE = 0.01
 
 # shares by instance path, the one place to change when an extracted netlist renames the devices
 GROUPS = {
-    "pair": ("xcore.xgm.xm1", "xcore.xgm.xm2"),
-    "tails": ("xcore.xgm.xt*",),
-    "rs": ("xcore.xgm.xr*",),
-    "cm": ("xcore.xgm.xc*",),
-    "demux": ("xcore.xdemux.*",),
-    "bias": ("xcore.xbias.*",),
+    "pair": ("xfe.xcore.xgm.xm1", "xfe.xcore.xgm.xm2"),
+    "tails": ("xfe.xcore.xgm.xt*",),
+    "rs": ("xfe.xcore.xgm.xr*",),
+    "cm": ("xfe.xcore.xgm.xc*",),
+    "demux": ("xfe.xcore.xdemux.*",),
+    "bias": ("xfe.xcore.xbias.*",),
+    "clock": ("xfe.xclock.*",),
 }
 OTHER = "other"
 RESET = "reset"

@@ -11,7 +11,7 @@ from kulmo.measure import MeasureError, post_file
 from kulmo.measure.record import CHANNELS, check_end, clock_edges, read_record
 
 SIDES = ("p", "n")
-COLUMNS = ("time", "v(clk)", "input", "v(vdd)") + tuple(
+COLUMNS = ("time", "v(clkp)", "input", "v(vdd)") + tuple(
     f"v(out{channel}{side})" for channel in range(1, CHANNELS + 1) for side in SIDES)
 
 # windows counted for the rate, 8 ns to 40 ns
@@ -30,8 +30,15 @@ NOISE = 1e-3
 # integration before the slot ends
 PEDESTAL = 50e-12
 
-# droop is counted once the level-2 switch is off at every corner
+# droop is counted once the level-2 switch is off at every corner: the S4 edge comes at most
+# 268.5 ps after the window closes (make timing at commit d7129ae), which is itself at most
+# LAG_LONGEST after the clkp edge
 HOLD_START = 650e-12
+
+# a reset ends before its channel's window opens, one lag after the clkp edge that ends the reset
+# slot, so its release step is sought from the slot's first clkp edge to RESET_AFTER past its last;
+# the window then integrates the output down, so no later rise comes before RESET_AFTER
+RESET_AFTER = 500e-12
 
 
 def channel(window):
@@ -99,9 +106,10 @@ def release(time, excess, start, end):
 
 
 def reset_slots(time, edges):
-    """Start, end and channel of every reset slot from the first edge that ends within the run."""
-    return [(edges[window - 1], edges[window], channel(window))
-            for window in range(1, len(edges)) if edges[window] < time[-1]]
+    """Start, end and channel of every reset slot from the first edge whose release search ends within the
+    run; the slot runs from one clkp edge to RESET_AFTER past the next, the channel's window edge."""
+    return [(edges[window - 1], edges[window] + RESET_AFTER, channel(window))
+            for window in range(1, len(edges)) if edges[window] + RESET_AFTER < time[-1]]
 
 
 def borrowed(slots, steps, place):

@@ -9,9 +9,9 @@ ROOT = Path(__file__).resolve().parents[2]
 CORE = "blocks/frontend4/core4.spice"
 
 
-def core4_decks():
-    """The benches' deck writer, benches/core4_deck.py, which lives outside the package."""
-    spec = importlib.util.spec_from_file_location("core4_deck", ROOT / "benches" / "core4_deck.py")
+def frontend_decks():
+    """The benches' deck writer, benches/frontend_deck.py, which lives outside the package."""
+    spec = importlib.util.spec_from_file_location("frontend_deck", ROOT / "benches" / "frontend_deck.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
