@@ -49,8 +49,9 @@ let cm_ua = @m.xop.xgm.xc1.msky130_fd_pr__pfet_01v8[id] * 1e6
 let replica_ua = @m.xop.xbias.xrr.msky130_fd_pr__nfet_01v8[id] * 1e6
 let reference_ua = @m.xop.xbias.xn0.msky130_fd_pr__nfet_01v8[id] * 1e6
 let mirror_ua = @m.xop.xbias.xn1.msky130_fd_pr__nfet_01v8[id] * 1e6
-let branches_ua = tail_ua + @m.xop.xgm.xt2.msky130_fd_pr__nfet_01v8[id] * 1e6 + reference_ua + mirror_ua
-print pair_ua tail_ua cm_ua replica_ua reference_ua mirror_ua branches_ua
+let tail_reference_ua = (@m.xop.xbias.xnp.msky130_fd_pr__nfet_01v8[id] + @m.xop.xbias.xnn.msky130_fd_pr__nfet_01v8[id]) * 1e6
+let branches_ua = tail_ua + @m.xop.xgm.xt2.msky130_fd_pr__nfet_01v8[id] * 1e6 + reference_ua + mirror_ua + tail_reference_ua
+print pair_ua tail_ua cm_ua replica_ua reference_ua mirror_ua tail_reference_ua branches_ua
 
 * standing current of each integrating branch against the peak signal current at 400 mVpp
 let alpha = cm_ua / pair_ua

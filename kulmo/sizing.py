@@ -215,9 +215,11 @@ def hand(core, process, temperature, vdd=1.8, pdk_root=None):
         size = unit(name)
         return size["w"] * size["m"]
 
-    # currents from the mirror ratios
-    tail = REFERENCE * strength("gm4.xt1") / strength("bias4.xn0")
+    # currents from the mirror ratios; each tail copies one half of the tail reference, which vbp
+    # feeds from the common-mode leg
     leg = REFERENCE * strength("bias4.xn1") / strength("bias4.xn0")
+    tail_reference = leg * strength("bias4.xpt") / strength("bias4.xp0")
+    tail = tail_reference / 2 * strength("gm4.xt1") / strength("bias4.xnp")
     replica = leg * strength("bias4.xpr") / strength("bias4.xp0")
     common = leg * strength("gm4.xc1") / strength("bias4.xp0")
     pair_current = tail - replica / 2

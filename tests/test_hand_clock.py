@@ -44,17 +44,17 @@ def test_width_on_a_bin_limit():
 
 
 def test_reset_line_by_hand():
-    # two 46 um reset pfets (58.58 fF of oxide and 4.83 fF of overlap each) and the drains of the
-    # 8 um nfet and 24 um pfet that drive the line
+    # two 60 um reset pfets (76.41 fF of oxide and 6.30 fF of overlap each) and the drains of the
+    # 8 um nfet and 32 um pfet that drive the line
     capacitance = hand_clock.net_capacitance(hand_clock.subcircuits(netlist()))
-    assert capacitance["rst1b"] == pytest.approx(130.0e-15, rel=2e-3)
+    assert capacitance["rst1b"] == pytest.approx(169.06e-15, rel=2e-3)
 
 
 def test_every_net_has_an_activity():
     rows = hand_clock.hand_power(hand_clock.subcircuits(netlist()))
     assert {row[0] for row in rows} <= set(hand_clock.ACTIVITY)
     assert [row[2] for row in rows] == sorted((row[2] for row in rows), reverse=True)
-    assert rows[0][0] in ("s2", "s2b")
+    assert rows[0][0] in ("s2", "s2b", "rst1b", "rst2b", "rst3b", "rst4b")
 
 
 def test_unknown_net_is_refused():
@@ -100,9 +100,9 @@ def test_ratio_inside_and_outside(tmp_path, capsys, ratio, status):
 def test_largest_ten_on_comment_lines(tmp_path, capsys):
     assert hand_clock.main(["hand_clock"] + folders(tmp_path)) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[0].startswith("# largest 10 of 85 nets")
+    assert lines[0].startswith("# largest 10 of 89 nets")
     assert all(line.startswith("# ") for line in lines[1:11]) and not lines[11].startswith("#")
-    assert lines[1].split()[1] in ("s2", "s2b")
+    assert lines[1].split()[1] in ("s2", "s2b", "rst1b", "rst2b", "rst3b", "rst4b")
 
 
 def test_folders_in_the_wrong_order_fail(tmp_path, capsys):

@@ -210,9 +210,10 @@ def test_variant_without_xc2():
 # hand figures on the kit
 
 def test_hand_currents_from_mirror_ratios(typical):
-    # 16 x 20 uA tails less half the 40 uA replica, and 15/16 of 40 uA in each common-mode source
-    assert typical["pair_ua"] == pytest.approx(300.0, rel=1e-12)
-    assert typical["alpha"] == pytest.approx(0.125, rel=1e-12)
+    # the 40 uA leg copied 30/16 into the tail reference, each half of it 8 times into a tail, less
+    # half the 40 uA replica, and 15/16 of 40 uA in each common-mode source
+    assert typical["pair_ua"] == pytest.approx(280.0, rel=1e-12)
+    assert typical["alpha"] == pytest.approx(37.5 / 280.0, rel=1e-12)
 
 
 def test_hand_stage_transconductance(typical):
@@ -227,7 +228,7 @@ def test_compare_joins_every_corner(tmp_path):
         write_log(tmp_path, corner, run_log())
     rows = sizing.compare(tmp_path, CORE_TEXT, TWO_CORNERS)
     assert list(rows) == ["tt_27", "ss_27"]
-    assert rows["tt_27"][0]["alpha"] == pytest.approx(0.125)
+    assert rows["tt_27"][0]["alpha"] == pytest.approx(37.5 / 280.0)
     assert rows["ss_27"][1]["gm_ms"] == 1.0
 
 

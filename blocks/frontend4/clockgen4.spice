@@ -107,12 +107,17 @@ XZN4 z3 clock vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 m=1
 XZP1 z phase vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=1
 XZP2 z select vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=1
 XZP3 z run vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=1
-XZP4 z clock vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 m=1
+XZP4 z clock vdd vdd sky130_fd_pr__pfet_01v8 W=9 L=0.15 m=1
 
+* the final nfet has its own pre-driver with a weak pull-down, so it lets go of the gate line only
+* after the pull-up has turned on; with one pre-driver the line undershot vss by 30 to 38 mV at
+* the release and put 0.6 to 1.1 mV on the outputs just before their release step
 XEN e z vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 m=1
-XEP e z vdd vdd sky130_fd_pr__pfet_01v8 W=14 L=0.15 m=1
-XRN gate e vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 m=1
-XRP gate e vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15 m=1
+XEP e z vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=0.15 m=1
+XFN f z vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=1
+XFP f z vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 m=1
+XRN gate f vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 m=1
+XRP gate e vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=0.15 m=1
 .ends rstdec
 
 .subckt clockgen4 clkp clkn rstb s2 s2b s4i s4ib s4q s4qb rst1b rst2b rst3b rst4b vdd vss

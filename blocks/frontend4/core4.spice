@@ -1,9 +1,10 @@
 * frontend4 analog core: transconductor, bias, demultiplexer and four channels
 
-* the tail reference's drain is held at the tail drain voltage by a scaled copy of the input
-* pair, so the tails copy iref at their own vds; the replica's current returns through the
+* each reference drain is held at the tail drain voltage by a scaled copy of the input pair, so
+* the tails copy their reference at their own vds; the replica's current returns through the
 * tails, which therefore sink I0 plus half of it
-.subckt bias4 vinp vinn iref vbp vrs mid vdd vss
+.subckt bias4 vinp vinn iref vbn vbp vrs mid vdd vss
+* input reference
 XQP iref vinp tref vss sky130_fd_pr__nfet_01v8 W=0.53 L=0.25 m=1
 XQN iref vinn tref vss sky130_fd_pr__nfet_01v8 W=0.53 L=0.25 m=1
 XN0 tref iref vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=1
@@ -12,6 +13,16 @@ XN0 tref iref vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=1
 XN1 vbp iref vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=2
 XP0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 m=16
 XPR vrs vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 m=16
+
+* tail reference at four times iref
+* the tail gates load vbn with about 0.5 pF, and from iref's 20 uA they took 2.5 ns to recover
+* from the kick that the first windows after rstb give them, so the tails copy this 80 uA branch;
+* its replica is split like the tails, to keep the input's second harmonic off vbn
+XPT vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 m=30
+XTP vbn vinp tailp vss sky130_fd_pr__nfet_01v8 W=2.12 L=0.25 m=1
+XTN vbn vinn tailn vss sky130_fd_pr__nfet_01v8 W=2.12 L=0.25 m=1
+XNP tailp vbn vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=2
+XNN tailn vbn vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=2
 
 * R_S gate replica, the length of R_S, source on the R_S midpoint
 XRR vrs vrs mid vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=1
@@ -57,14 +68,14 @@ XS8 o4n s4qb ben vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 m=1
 .subckt channel4 outp outn rstb vdd vss
 XCP outp vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9 m=6
 XCN outn vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9 m=6
-XRP outp rstb vdd vdd sky130_fd_pr__pfet_01v8 W=46 L=0.15 m=1
-XRN outn rstb vdd vdd sky130_fd_pr__pfet_01v8 W=46 L=0.15 m=1
+XRP outp rstb vdd vdd sky130_fd_pr__pfet_01v8 W=60 L=0.15 m=1
+XRN outn rstb vdd vdd sky130_fd_pr__pfet_01v8 W=60 L=0.15 m=1
 .ends channel4
 
 .subckt core4 vinp vinn iref out1p out1n out2p out2n out3p out3n out4p out4n s2 s2b s4i s4ib
 + s4q s4qb rst1b rst2b rst3b rst4b vdd vss
-Xbias vinp vinn iref vbp vrs mid vdd vss bias4
-Xgm vinp vinn dp dn iref vbp vrs mid vdd vss gm4
+Xbias vinp vinn iref vbn vbp vrs mid vdd vss bias4
+Xgm vinp vinn dp dn vbn vbp vrs mid vdd vss gm4
 Xdemux dp dn s2 s2b s4i s4ib s4q s4qb out1p out1n out2p out2n out3p out3n out4p out4n vss
 + demux4
 Xch1 out1p out1n rst1b vdd vss channel4

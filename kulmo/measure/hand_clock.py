@@ -63,7 +63,7 @@ ACTIVITY = {
     "xlatchq.ym": 0.0,
 
     # reset decode
-    **{f"{decode}.{net}": DIVIDED for decode in ("xrst1", "xrst2", "xrst3", "xrst4") for net in ("z", "e")},
+    **{f"{decode}.{net}": DIVIDED for decode in ("xrst1", "xrst2", "xrst3", "xrst4") for net in ("z", "e", "f")},
     "rst1b": DIVIDED,
     "rst2b": DIVIDED,
     "rst3b": DIVIDED,

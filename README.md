@@ -105,18 +105,18 @@ The caparray bench drives one group's top plate of each array with 1 V of AC at 
 
 ## Front end
 
-The analog core of the front end, `core4` in `blocks/frontend4/core4.spice`, is a hand-written hierarchical schematic of the source-degenerated transconductor with its bias from iref, the two-level demultiplexer and the four channels with their MIM capacitors and reset switches. Its clock generation, `clockgen4` in `blocks/frontend4/clockgen4.spice`, makes the level-1, level-2 and reset phases from clkp, clkn and rstb with nfet_01v8 and pfet_01v8 logic, and `frontend4` in `blocks/frontend4/frontend4.spice` is clockgen4 driving core4, with the block's ports. All three hold only kit devices. The benches of the specification still drive core4's phases from ideal pulse sources, so `signoff/frontend.toml` lists core4 with `layout = ""`, signoff judges each bench row on the schematic as the item ROW/schematic, and every figure of the specification is a fact about the analog core alone with ideal phases until frontend4 takes the benches over and the layout exists. doc/frontend.rst gives the core's design, its sizes and the figures at nine corners, and doc/timing.rst the clock generation and its timing at eleven corners.
+The analog core of the front end, `core4` in `blocks/frontend4/core4.spice`, is a hand-written hierarchical schematic of the source-degenerated transconductor with its bias from iref, the two-level demultiplexer and the four channels with their MIM capacitors and reset switches. Its clock generation, `clockgen4` in `blocks/frontend4/clockgen4.spice`, makes the level-1, level-2 and reset phases from clkp, clkn and rstb with nfet_01v8 and pfet_01v8 logic, and `frontend4` in `blocks/frontend4/frontend4.spice` is clockgen4 driving core4, with the block's ports. All three hold only kit devices. Every bench of the specification drives frontend4 at its ports alone, with ideal complementary clkp and clkn pulses of 50 ps edges, rstb released once, the input and iref. `signoff/frontend.toml` lists frontend4 with `layout = ""`, so signoff judges each bench row on the schematic of the whole front end, clock generation included, as the item ROW/schematic until the layout exists. doc/frontend.rst gives the core's design, its sizes and the figures at nine corners, and doc/timing.rst the clock generation and its timing at eleven corners.
 
 | Bench | Deck | Figure |
 |---|---|---|
-| fft | `benches/fft.sp`, written by `benches/core4_deck.py` | `power_mw` from the deck, and `sfdr_dbc`, `sndr_db`, `amplitude_mv` and each channel's amplitude and SFDR printed by `kulmo/measure/fft.py` from the held outputs |
-| settle | `benches/settle.sp`, written by `benches/core4_deck.py` | `rate_gsps`, `residue_mv` and `droop_mv`, printed by `kulmo/measure/settle.py` from a DC input of full scale that changes sign from frame to frame |
-| mismatch | `benches/mismatch.sp`, written by `benches/core4_deck.py` | each channel's gain and input-referred offset, `gain_mismatch_pct` and `offset_mismatch_mv`, printed by `kulmo/measure/mismatch.py` from a +100 mV to −100 mV step, at nine corners and 40 Monte Carlo samples |
-| noise | `benches/noise.sp` | `vin_rms_mv` and the shares of the tails, pair, R_S, common-mode sources, demultiplexer, bias and reset, printed by `kulmo/measure/noise.py` from `.noise` with channel 1's outputs held at 1.65 V |
+| fft | `benches/fft.sp`, written by `benches/frontend_deck.py` | `power_mw` from the deck, and `sfdr_dbc`, `sndr_db`, `amplitude_mv` and each channel's amplitude and SFDR printed by `kulmo/measure/fft.py` from the held outputs |
+| settle | `benches/settle.sp`, written by `benches/frontend_deck.py` | `rate_gsps`, `residue_mv` and `droop_mv`, printed by `kulmo/measure/settle.py` from a DC input of full scale that changes sign from frame to frame |
+| mismatch | `benches/mismatch.sp`, written by `benches/frontend_deck.py` | each channel's gain and input-referred offset, `gain_mismatch_pct` and `offset_mismatch_mv`, printed by `kulmo/measure/mismatch.py` from a +100 mV to −100 mV step, at nine corners and 40 Monte Carlo samples |
+| noise | `benches/noise.sp` | `vin_rms_mv` and the shares of the tails, pair, R_S, common-mode sources, demultiplexer, bias and reset, printed by `kulmo/measure/noise.py` from `.noise` with rstb low and clkp high, which leaves channel 1's path on and every reset off, and channel 1's outputs held at 1.65 V; the clock generation's devices form a share of their own |
 | timing | `benches/timing.sp` | every margin of the clock generation (window-edge error, overlap, make-before-break, S4 delay, reset start, end, width and edge), the pair-drain dip, the clock-to-window lag, the output valid interval, the static state for the noise bench and the first channel after eight releases of rstb over one clkp period, printed and judged by `kulmo/measure/timing.py` from frontend4's gate lines, judged by no row of the specification and run by `make timing` |
-| sizing | `benches/sizing.sp` | the pair's gm and gmb, R_S, gm·R_S, Gm, the bias branch currents, α and the standing-current ratio at the operating point, and the gain, common-mode drop and reset time constant of one held sample, judged by no row and run with `signoff sim signoff/frontend.toml sizing` |
+| sizing | `benches/sizing.sp` | the pair's gm and gmb, R_S, gm·R_S, Gm, the bias branch currents, α and the standing-current ratio at the operating point, and the gain, common-mode drop and reset time constant of one held sample, on core4 with static ideal phases, judged by no row and run with `signoff sim signoff/sizing.toml sizing` |
 
-`python3 -m kulmo.measure.hand_fft SIZING_FOLDER FFT_FOLDER` compares the fft run's fundamental amplitude with Gm T_I sinc(π f T_I) v_id / C_I and its power with the bias branch currents of the sizing run times 1.8 V, each within 10 %. `python3 -m kulmo.measure.hand_settle SIZING_FOLDER MISMATCH_FOLDER SETTLE_FOLDER` compares each channel's gain with Gm T_I / C_I within 10 %, and the residue of a settle run with its resets shortened to end 350 ps into their slots (written and run by `--short-reset FOLDER`) with the excursion times exp(−t / (R_on C_I)) within a factor of 1.5. `python3 -m kulmo.measure.hand_noise NOISE_FOLDER CHECK_FOLDER` compares the noise integral for the white floor of a noise run with a transient that injects that floor as random currents (trrandom) at the pair drains of one copy of core4 beside a noiseless copy (written and run by `--write FOLDER`), within 25 %. `python3 -m kulmo.measure.hand_clock FRONTEND_FOLDER CORE_FOLDER` compares the clock generation's power, the supply power of frontend4 with its input at the common mode less that of core4 on ideal phases (both written and run at tt 27 °C by `--write FOLDER` and averaged from 24 ns to 40 ns), with C vdd² f summed over every switched net of clockgen4 and the ten phase lines into core4, from the gate and overlap capacitance of the kit's models, within 30 %. `make hand` runs all four. The planted fault c_i_halved (`tests/faults/c_i_halved.patch`) gives channel 3 three MIM units an output and must fail gain_mismatch_corners on the schematic.
+`python3 -m kulmo.measure.hand_fft SIZING_FOLDER FFT_FOLDER` compares the fft run's fundamental amplitude with Gm T_I sinc(π f T_I) v_id / C_I within 10 %, and its power with the bias branch currents of the sizing run times 1.8 V plus C vdd² f summed over the clock generation's nets of the run's own netlist, within 30 %. `python3 -m kulmo.measure.hand_settle SIZING_FOLDER MISMATCH_FOLDER SETTLE_FOLDER` compares each channel's gain with Gm T_I / C_I within 10 %, and the residue of a settle run with its resets shortened to end 350 ps into their slots (written and run by `--short-reset FOLDER`) with the excursion times exp(−t / (R_on C_I)) within a factor of 1.5. `python3 -m kulmo.measure.hand_noise NOISE_FOLDER CHECK_FOLDER` compares the noise integral for the white floor of a noise run with a transient that injects that floor as random currents (trrandom) at the pair drains of one copy of core4 beside a noiseless copy (written and run by `--write FOLDER`), within 25 %. `python3 -m kulmo.measure.hand_clock FRONTEND_FOLDER CORE_FOLDER` compares the clock generation's power, the supply power of frontend4 with its input at the common mode less that of core4 on ideal phases (both written and run at tt 27 °C by `--write FOLDER` and averaged from 24 ns to 40 ns), with C vdd² f summed over every switched net of clockgen4 and the ten phase lines into core4, from the gate and overlap capacitance of the kit's models, within 30 %. `make hand` runs all four. The short-reset settle run, the noise transient and the core4 run of hand_clock drive core4 from ideal phases (`benches/frontend_deck.py --core4`), because they need a phase that the clock generation does not offer or leave out. The planted fault c_i_halved (`tests/faults/c_i_halved.patch`) gives channel 3 three MIM units an output and must fail gain_mismatch_corners on the schematic.
 
 ## Repository
 
@@ -124,7 +124,7 @@ The analog core of the front end, `core4` in `blocks/frontend4/core4.spice`, is 
 |---|---|
 | kulmo/ | the library: sky130/ (layers, rules and the kit's model parameters), primitives/, route/ (the channel router and its benchmark), check/ (the centroid and symmetry check and the guard-ring rule), measure/ (bench post scripts and the hand calculations), templates/ (netlist templates), spice.py (SPICE numbers and expressions), sizing.py and timing_study.py (the studies of `make sizing` and `make timing`), catalogue.py, build.py |
 | blocks/frontend4/ | the front end's schematic: core4.spice, clockgen4.spice and frontend4.spice |
-| benches/ | ngspice decks and the scripts that write the pair and caparray decks |
+| benches/ | ngspice decks and the scripts that write the pair, caparray and front-end decks |
 | signoff/ | configurations, copies of the locked limits, pending |
 | doc/ | design review, the front end, its sizing, its clock generation and timing, the common-centroid pair and mirror, the MIM array, the channel router, the centroid and symmetry check, the guard-ring rule |
 | tests/ | pytest, the planted faults (faults/) and the synthetic layouts they draw (drawn.py) |
