@@ -430,6 +430,111 @@ holding with a small margin, was made a rule.
        an ``s4_after_break_ps`` of 139.0 ps or more (ff −40 °C) at eleven
        corners.
 
+Findings of step 7, part 2
+--------------------------
+
+Once the benches of the specification drove frontend4 at its ports, two
+figures moved far from those of core4 with ideal phases. Both were traced with
+probe runs of the settle and fft decks (``signoff sim`` on copies of the
+schematic under build/, not committed) and fixed in the design before the
+sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 30 28
+
+   * - #
+     - Case
+     - Fix in the design
+     - Test
+   * - U1
+     - The reset residue rose from 0.10 to 0.38 mV with ideal phases to 0.52
+       to 1.90 mV, over the 1 mV limit at five corners. As the last inverter
+       of ``rstdec`` switched, its input's fall coupled through the driver's
+       gate-drain capacitance and pulled the reset gate 30 to 38 mV below
+       vss just before it rose, and the reset pfets carried 0.6 to 1.1 mV of
+       that onto the outputs, where the residue is read. At ss the 46 µm
+       pfets (about 95 to 100 ps with C_I) also left 1.2 to 1.6 mV in resets
+       of 636 to 675 ps.
+     - The final nfet of each reset driver has its own pre-driver with a
+       1 µm pull-down, so it lets go of the gate line 20 to 30 ps after the
+       pull-up has turned on. The reset pfets are 60 µm, the pull-up 32 µm
+       with an 18 µm pre-driver pfet, and the NAND's clock pfet 9 µm, so the
+       release edge stays under 80 ps and the reset still ends 100 ps before
+       its window at ff −40 °C.
+     - The settle bench on frontend4 at nine corners, and ``make timing``
+       for the reset margins. The variants tried are listed below.
+   * - U2
+     - While rstb is low, channel 1's path is on with its reset off, so its
+       outputs, the pair drains and the pair sources fall to near 0 V and
+       the tails enter triode. At the first windows after release every
+       bias node is kicked, and the tail gate, which carries about 0.5 pF
+       and was fed from iref's 20 µA alone, recovered with a time constant
+       of about 2.5 ns. At tt 27 °C a held output was 3.3 % high at 8 ns,
+       0.6 % at 12 ns and 0.1 % at 16 ns, which cost the fft bench 6 to
+       7 dB of SFDR (48.4 dBc at tt −40 °C) and gave 1.2 to 2.4 % of gain
+       mismatch without device mismatch.
+     - The tails copy a tail reference of four times iref (75 µA at
+       tt 27 °C), fed by a pfet from vbp into a split replica of the input
+       pair and two tail-sized diodes, and the 20 µA branch keeps only the
+       common-mode leg. The start-up error at tt 27 °C became 0.08 % at 8 ns.
+     - The fft and mismatch benches on frontend4 at nine corners. A run of
+       the fft deck with channel 1's outputs forced to 1.65 V at t = 0 gave
+       58.37 dBc at tt 27 °C against 51.96 dBc from the true static state,
+       and the same deck with 80 µA into iref 57.78 dBc, which located the
+       slow node.
+
+The variants of ``rstdec`` and the reset pfets below were run with the settle
+deck at the corners named and, where given, the timing bench. Residues are the
+largest over the corners run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 28 38
+
+   * - Variant
+     - Residue
+     - Timing
+   * - as built in issue 29
+     - 1.90 mV (ss −40 °C), nine corners
+     - every margin met
+   * - pre-driver nfet 4 µm
+     - 1.59 mV (ss 125 °C), two corners
+     - not run
+   * - final nfet 16 µm, or with the pull-up at 32 µm
+     - 1.70 and 1.79 mV (ss 125 °C), two corners
+     - not run
+   * - final pull-up 12 µm
+     - undershoot 32 mV at tt 27 °C, no gain
+     - not run
+   * - reset pfets 60 µm, driver as built
+     - 1.29 mV (ss −40 °C), five corners
+     - not run
+   * - own pre-driver for the final nfet (1 or 2 µm pull-down), clock pfet
+       12 µm, 46 µm pfets
+     - 1.92 to 2.22 mV (ss 125 °C), five corners
+     - not run
+   * - the same with 60 µm pfets
+     - 0.83 mV (ss 125 °C), six corners
+     - not run
+   * - the same with the clock pfet at 6 µm
+     - 0.59 mV, nine corners
+     - reset ends 90 ps before its window at ff −40 °C, release edge 84 ps
+       at ss 125 °C
+   * - pull-up 32 µm, pre-driver pfet 18 µm, clock pfet 12 µm
+     - 1.01 mV (ss 125 °C), four corners
+     - every margin met at ff −40 °C and ss 125 °C
+   * - the same with the clock pfet at 9 µm (built)
+     - 0.80 mV (ss −40 °C), nine corners
+     - every margin met at ff −40 °C and ss 125 °C
+   * - the built one with a 14 µm pfet in the nfet's pre-driver
+     - 0.74 mV (ss 125 °C), four corners
+     - every margin met at ff −40 °C and ss 125 °C, the reset ending 108 ps
+       before its window at ff −40 °C against 115 ps for the built one
+   * - the built one with a 12 µm final nfet and a 10 µm pre-driver pfet
+     - 0.70 mV (ss 125 °C), four corners
+     - release edge 81 ps at ss 125 °C
+
 Findings 1, 4, 8, 9 and 10 and case R2 have runs on the schematic of the
 analog core with ideal phases, as given in their rows, and S1 to S5 have their
 tests or runs. Findings 5, 6 and 7, cases R1 and R3 and T1, T2, T3 and T6 have
