@@ -8,22 +8,21 @@ and --rstend moves the end of every ideal reset there.
 
 import argparse
 
-# clkp rises on the even nanoseconds and is high at t = 0, so the run starts in the static state of the
-# noise bench (rstb low, clkp high); the retiming flip-flops take a release anywhere from 125 ps to
-# 1125 ps after a clkp rise on the same s2 fall (make timing at commit d7129ae, eleven corners), and
-# channel 1's first window then follows the clkp rise two periods later, here at 4 ns, so that the
-# windows read from 8 ns follow a whole frame; the fft and mismatch decks release rstb 250 ps after the
-# clkp rise at 0 ns, while clkp is high, and the settle deck 1125 ps after it, while clkp is low, so
-# that CI covers two release instants at every corner (review case R1)
+# rstb release after the clkp rise at 0 ns
+# clkp is high at t = 0, so each run starts in the noise bench's static state. The retiming
+# flip-flops take any release from 125 ps to 1125 ps after a clkp rise on the same s2 fall (make
+# timing, eleven corners), and channel 1's first window then follows the clkp rise two periods
+# later, at 4 ns. The settle deck releases while clkp is low and the others while it is high, so
+# CI covers two release instants at every corner (review case R1).
 RELEASE = {"fft": "250p", "settle": "1125p", "mismatch": "250p"}
 
-# every window edge lags the clkp or clkn edge that launches it; clock_lag_ps of make timing at
-# commit d7129ae (doc/timing_tables.rst), shortest and longest over the runs of one corner:
+# window lag behind the clkp or clkn edge that launches it, clock_lag_ps of make timing at commit
+# d7129ae (doc/timing_tables.rst), shortest and longest at each corner in ps
 #   tt_27 268.2 to 268.4   tt_m40 260.0 to 260.1   tt_125 276.9 to 277.1
 #   ss_27 303.1 to 303.3   ss_m40 300.6 to 300.8   ss_125 307.2 to 307.5
 #   ff_27 230.4 to 230.6   ff_m40 219.8 to 219.9   ff_125 259.4 to 259.6
 #   sf_27 276.6 to 276.7   fs_27 262.7 to 262.9
-# so the lag lies in 219.8 to 307.5 ps, and lag is the middle of that range
+# lag below is the middle of 219.8 to 307.5 ps
 TIMING = ".param slot=1n edge=50p lag=264p release={release}"
 
 CLOCK = """vdd vdd 0 {vdd}

@@ -105,8 +105,10 @@ Findings on the plan
        frontend4 in ``make timing`` at commit d7129ae (doc/timing.rst) gave an
        S4 delay of 268.5 ps at most (ss 125 °C) and every reset ending 588 ps
        or more after its S4 edge, at eleven corners and over 40 samples. The
-       settle bench on frontend4 is issue 30. Open under
-       ``block:frontend4_schematic``.
+       settle bench on frontend4 (``signoff run signoff/frontend.toml`` at
+       commit e56736d) gave residues of 0.32 to 0.76 mV at nine corners once
+       U1 below was fixed. Open under ``frontend:spec:reset_settling`` until
+       the layout.
    * - 6
      - Make-before-break by crossing level cannot hold the pair drains. The
        switch sources sit at 0.98 to 1.16 V, so a switch conducts only with
@@ -123,8 +125,11 @@ Findings on the plan
        make-before-break margin of 34.6 ps or more and an overlap of 64 to 97
        ps at eleven corners. The pair drains fall 87 to 102 mV below their
        level in the window for about 30 ps after each outgoing line falls. Its
-       effect on the held samples is left to the fft and mismatch benches on
-       frontend4 (issue 30). Open under ``block:frontend4_schematic``.
+       effect on the held samples is measured by the fft and mismatch benches
+       on frontend4 (``signoff run signoff/frontend.toml`` at commit
+       e56736d): SFDR 54.02 to 66.16 dBc, and without device mismatch a gain
+       mismatch of 0.089 % and an offset mismatch of 0.082 mV at most, over
+       nine corners. Open under ``frontend:spec:sfdr`` until the layout.
    * - 7
      - A 0.5 % duty error of the 2 ns S2 period is 10 ps, not 5 ps. It gives
        a 2 % odd/even gain error and leaves no margin to the specification's
@@ -216,9 +221,11 @@ schematic of frontend4.
      - built on the schematic of frontend4 (issue 29): rstb clears two
        flip-flops clocked by the fall of s2, and ``make timing`` at commit
        d7129ae (doc/timing.rst) released rstb at eight instants over one clkp
-       period at eleven corners, each followed by channel 1 first. The settle
-       and fft benches on frontend4 release it at two instants from issue 30.
-     - ``block:frontend4_schematic`` (clock generation, step 7)
+       period at eleven corners, each followed by channel 1 first. The fft and
+       mismatch benches on frontend4 release it 250 ps after a clkp rise and
+       the settle bench 1125 ps after it, while clkp is low, at every corner
+       in CI.
+     - ``frontend:spec:rate`` (settle bench on the layout, step 8)
    * - R2
      - The fixed residue instant falls before the level-2 kick at slow
        corners. At ff −40 °C the delay from clkp to S2 is about 100 ps, the
@@ -236,8 +243,9 @@ schematic of frontend4.
        output without a step, the instant is taken from its other side or
        from another channel.
      - built on the schematic with ideal phases (``kulmo/measure/settle.py``,
-       run of commit 33d0ffb); the on-chip clock's later release at ss is
-       not simulated yet
+       run of commit 33d0ffb), and on frontend4 with the on-chip clock's
+       release (``signoff run signoff/frontend.toml`` at commit e56736d,
+       0.32 to 0.76 mV)
      - ``frontend:spec:reset_settling`` (settle bench, step 6)
    * - R3
      - The port table promises outputs valid in both hold slots, but for
@@ -258,8 +266,7 @@ schematic of frontend4.
        mid-hold value from 1306.9 ps (ss 125 °C) to 3348.5 ps (ff −40 °C) after the
        rising clock edge that launches its window. The port table and the
        datasheet are not written yet.
-     - ``block:frontend4_schematic`` (timing bench, step 7) and
-       ``views:datasheet`` (step 10)
+     - ``views:datasheet`` (step 10)
 
 Review of step 6
 ----------------
@@ -375,8 +382,11 @@ holding with a small margin, was made a rule.
        of its range.
      - Issue 29, built: the timing bench prints the lag, 219.8 ps (ff −40 °C)
        to 307.5 ps (ss 125 °C) at the 1.4 V threshold in ``make timing`` at
-       commit d7129ae (doc/timing.rst). The decks on frontend4 and a
-       post-script test with a lagged record are issue 30.
+       commit d7129ae (doc/timing.rst). Issue 30, built: the decks on
+       frontend4 state that range, the mismatch step lies at 12.5 ns and the
+       settle steps 264 ps after their clkp rise, and the post scripts of
+       fft, settle and mismatch give the same figures for records lagging
+       by 219.8 ps and by 307.5 ps (``tests/test_measure_*.py``).
    * - T2
      - A reset ended a fixed delay after its S4 edge lasts only 260 to
        340 ps where the S4 path is fast (5.8 mV of residue at ff −40 °C) and
@@ -399,7 +409,9 @@ holding with a small margin, was made a rule.
        ``static_state_errors`` for rstb low and clkp high.
      - Issue 29, built: ``static_state_errors`` was 0 at eleven corners and
        over 40 samples in ``make timing`` at commit d7129ae (doc/timing.rst).
-       The noise bench on frontend4 is issue 30.
+       Issue 30, built: the noise bench holds rstb low and clkp high on
+       frontend4, and its saturation checks pass at nine corners
+       (``signoff run signoff/frontend.toml`` at commit e56736d).
    * - T4
      - An ngspice run that loads the kit took 34 s before it solved a single
        resistor, so the frontend runs of CI would take it to about 77

@@ -6,12 +6,12 @@ source-degenerated nfet_01v8 pair and steers that current, one 1 ns slot in
 every 4 ns, into one of four channels through a two-level demultiplexer of
 nfet_01v8_lvt switches. Each channel integrates its current on a pair of MIM
 capacitors, holds the result for two slots and is reset to vdd in the slot
-before its next window. The analog core, ``core4`` in
-``blocks/frontend4/core4.spice``, holds the transconductor, its bias, the
-demultiplexer and the four channels. Its clock generation, ``clockgen4``, is
-described in doc/timing.rst, but the benches of the specification still drive
-core4's phases from ideal pulse sources, so every figure below was simulated
-that way, on the schematic.
+before its next window. ``frontend4`` in ``blocks/frontend4/frontend4.spice``
+is the clock generation ``clockgen4`` (doc/timing.rst) driving the analog core
+``core4`` (``blocks/frontend4/core4.spice``), which holds the transconductor,
+its bias, the demultiplexer and the four channels. Every bench of the
+specification drives frontend4 at its ports alone, so every figure below is a
+fact about the whole front end on its schematic, clock generation included.
 
 Analog core
 -----------
@@ -25,24 +25,34 @@ body is on vss while its sources carry the signal.
 The gate of R_S is driven from a replica, a diode-connected nfet_01v8 of
 1 µm / 0.5 µm (the length of R_S) fed with 40 µA and with its source on the
 midpoint of R_S. R_S then works with the overdrive of the saturated replica,
-so 1/R_S scales with sqrt(µCox) as gm does and gm·R_S holds between 3.35 and
-4.06 over the nine corners, while Gm itself moves from 0.72 to 1.05 mS. The
-replica's current returns through the tails, so the tails sink 317 µA and
-each side of the pair carries 297 µA (review case S5).
+so 1/R_S scales with sqrt(µCox) as gm does and gm·R_S holds over the corners
+(doc/sizing.rst), while Gm itself moves by about ±20 %. The replica's current
+returns through the tails, so each side of the pair carries 20 µA less than
+its tail (review case S5).
 
-The tails copy iref at their own drain voltage. The reference device's drain
-is held by a scaled copy of the input pair (two 0.53 µm / 0.25 µm devices with
-their gates on vinp and vinn and their sources joined), which runs at the
-pair's current density, so the reference sits at the pair's source voltage
-over corners and input common mode. A plain diode reference would sit about
-0.5 V above the tail drains, and the tails would run below their ratio by
-their channel-length modulation.
+iref (20 µA) feeds the reference XN0, whose drain is held by a scaled copy of
+the input pair (two 0.53 µm / 0.25 µm devices with their gates on vinp and
+vinn and their sources joined). It runs at the pair's current density, so the
+reference sits at the pair's source voltage over corners and input common
+mode. A plain diode reference would sit about 0.5 V above the tail drains,
+and the tails would run below their ratio by their channel-length modulation.
+XN0 sets the 42 µA leg of XN1 into the pfet reference XP0, which biases the
+common-mode sources and the replica feed.
+
+The tails copy a tail reference of their own, XPT from vbp into a split copy
+of the input pair (XTP, XTN at four times the width of XQP) and two diodes of
+the tails' finger (XNP, XNN), which carries 79 µA at tt 27 °C. Their gate node
+(vbn) carries about 0.5 pF of tail gate. Fed from iref's 20 µA alone it
+recovered from the kick of the first windows after rstb with a time constant
+of about 2.5 ns, and the held outputs were still 3.3 % high 8 ns after the
+start (review case U2). From the 80 µA branch the error at 8 ns is 0.08 %.
+The copy is split like the tails, so each half follows one input linearly and
+no second harmonic of the input reaches vbn.
 
 The common-mode sources are pfet_01v8 mirrors that return 39 µA to each pair
-drain, α = 0.13 of the pair current. In the sizing runs below the integrating
-branch keeps a standing current of 257 µA per side at ff −40 °C, against a
-peak signal current of 105 µA at that corner's Gm, the largest, a ratio of
-2.4.
+drain, α = 0.13 of the pair current, and the standing current of the
+integrating branch stays at least twice the peak signal current at every
+corner (doc/sizing.rst).
 
 .. list-table:: Device sizes (width / length, times the multiplier)
    :header-rows: 1
@@ -55,11 +65,11 @@ peak signal current of 105 µA at that corner's Gm, the largest, a ratio of
    * - input pair XM1, XM2
      - nfet_01v8
      - 2 µm / 0.25 µm × 8 a side
-     - 297 µA, gm 2.80 mS, gmb 0.54 mS
+     - 295 µA, gm 2.79 mS, gmb 0.53 mS
    * - tails XT1, XT2
      - nfet_01v8
      - 5 µm / 0.5 µm × 16 a side
-     - 317 µA
+     - 315 µA
    * - R_S halves XR1, XR2
      - nfet_01v8, triode
      - 4 µm / 0.25 µm each
@@ -68,7 +78,7 @@ peak signal current of 105 µA at that corner's Gm, the largest, a ratio of
      - pfet_01v8
      - 1 µm / 1 µm × 15 a side
      - 39 µA
-   * - tail reference XN0
+   * - reference XN0
      - nfet_01v8
      - 5 µm / 0.5 µm
      - 20 µA (iref)
@@ -88,6 +98,18 @@ peak signal current of 105 µA at that corner's Gm, the largest, a ratio of
      - nfet_01v8
      - 1 µm / 0.5 µm
      - 41 µA
+   * - tail reference feed XPT
+     - pfet_01v8
+     - 1 µm / 1 µm × 30
+     - 79 µA
+   * - tail reference drain copy XTP, XTN
+     - nfet_01v8
+     - 2.12 µm / 0.25 µm each
+     - 39 µA each
+   * - tail reference XNP, XNN
+     - nfet_01v8
+     - 5 µm / 0.5 µm × 2 each
+     - 39 µA each
    * - demultiplexer, both levels
      - nfet_01v8_lvt
      - 10 µm / 0.15 µm, 12 devices
@@ -98,11 +120,13 @@ peak signal current of 105 µA at that corner's Gm, the largest, a ratio of
      - 1004.7 fF with the kit's model
    * - reset switches
      - pfet_01v8
-     - 46 µm / 0.15 µm, one on each output
-     -
+     - 60 µm / 0.15 µm, one on each output
+     - 54 Ω with 10 mV across it
 
-The supply current is 697 µA at tt 27 °C, the sum of the two tails and the
-two nfet legs of the bias, which is 1.25 mW from 1.8 V.
+The bias branches draw 771 µA at tt 27 °C (the two tails and the nfet legs of
+XN0, XN1 and the tail reference), which is 1.39 mW from 1.8 V. The operating
+points are from the sizing bench (``signoff sim signoff/sizing.toml sizing``
+at commit de818d0), which runs core4 alone on static ideal phases.
 
 Ports
 -----
@@ -117,169 +141,187 @@ Ports
    * - vinp, vinn
      - input
      - differential input, 400 mVpp full scale at a common mode of 1.2 V
+   * - clkp, clkn
+     - input
+     - 500 MHz differential clock, 0 V to vdd; s2 is high while clkp is high
+   * - rstb
+     - input
+     - active low, holds the divider and turns every reset off; channel 1
+       integrates first after its release (doc/timing.rst)
    * - iref
      - input
      - 20 µA reference current sourced into the pin
    * - out1p, out1n … out4p, out4n
      - output
      - held differential output of each channel, outkp rising with vinp
-   * - s2, s2b
-     - input
-     - level-1 gates, odd branch (channels 1 and 3) and even branch (2 and 4)
-   * - s4i, s4ib
-     - input
-     - level-2 gates of the odd branch, channel 1 and channel 3
-   * - s4q, s4qb
-     - input
-     - level-2 gates of the even branch, channel 2 and channel 4
-   * - rst1b … rst4b
-     - input
-     - reset gate of each channel, active low
    * - vdd, vss
      - supply
      - 1.8 V and ground
 
-Testbench phases
-----------------
+Inside frontend4, clockgen4 drives core4's level-1 gates (s2, s2b), level-2
+gates (s4i, s4ib, s4q, s4qb) and reset gates (rst1b to rst4b).
 
-The fft bench (``benches/fft.sp``) times its phases from a 500 MHz clock
-``clk`` whose rising edges fall on the even slot boundaries. Every edge is
-50 ps long, and the slot that starts at 8 ns is channel 1's window.
+Testbench stimulus
+------------------
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 70
+The fft, settle and mismatch decks are written by ``benches/frontend_deck.py``
+and drive frontend4 only at its ports. clkp and clkn are ideal complementary
+pulses of 50 ps edges, clkp high from 0 to 1 ns and rising on the even
+nanoseconds. rstb is low at t = 0, so each run starts from the noise bench's
+static state, and rises once, 250 ps after the clkp rise at 0 ns in the fft
+and mismatch decks and 1125 ps after it, while clkp is low, in the settle
+deck. Both releases are taken by the retiming flip-flops on the same s2 fall,
+and channel 1's first window follows the clkp rise at 4 ns, so the windows
+read from 8 ns follow a whole frame. CI thereby covers two release instants
+at every corner (review case R1). The input and the 20 µA iref source are as
+before, with 50 fF on each output.
 
-   * - Phase
-     - Timing
-   * - s2, s2b
-     - level 1 make-before-break in time, each gate fully high 100 ps before
-       the other starts to fall, so every window opens and closes on a
-       falling edge
-   * - s4i, s4ib, s4q, s4qb
-     - edges 400 ps into the slot, s4i and s4ib while s2 is low, s4q and
-       s4qb while s2 is high
-   * - rst1b … rst4b
-     - low from 100 ps to 850 ps into the channel's reset slot, so each
-       reset ends 425 ps after its S4 edge and 150 ps before its window
+Every window edge lags the clkp or clkn edge that launches it, by 219.8 ps
+(ff −40 °C) to 307.5 ps (ss 125 °C) in ``make timing`` (doc/timing.rst). The
+decks state that range and ``kulmo/measure/record.py`` holds its two ends, and
+every instant that a post script derives from clkp holds over the whole range:
 
-``tests/test_fft_timing.py`` evaluates the deck's pulse sources over one frame
-and checks these margins against the front end's timing limits: an S4 edge
-at most 500 ps into its slot, and a reset that starts at least 100 ps after
-the hold and ends at least 250 ps after the S4 edge and 100 ps before the
-window.
+- fft reads window k at the clkp crossing two slots after it opens, inside
+  the output's valid interval at every corner.
+- settle reads the held outputs in the same way, counts the droop from 650 ps
+  after a window's closing clkp edge to the next edge, and seeks each release
+  step from the start of its reset slot to 500 ps past the clkp edge that ends
+  it, since the reset ends one lag after that edge less its margin.
+- settle's frame steps are centred 264 ps after their clkp rise, the middle of
+  the range, so each window spends at least 90 % of its span at one level.
+- mismatch's step is centred at 12.5 ns, half a slot after a clkp rise. The
+  post script reads the last window of each channel that closes by the step
+  at the longest lag and the first that opens a whole slot or more after it
+  at the shortest, so it skips the window that holds the step (channel 1's
+  from 12 ns) and the one that opens within a slot after it (channel 2's from
+  13 ns).
 
-The input is a sine of 63 cycles in 128 samples (492.1875 MHz), 400 mVpp
-differential at 1.2 V common mode, with 50 fF on each output and iref from a
-20 µA source on vdd. The run starts with channel 1's outputs at 1.65 V (an
-``.ic``), because channel 1's path is on at t = 0 with its reset off. From
-outputs at 0 V the first operating point has the pair in triode. In a
-scratch run of this deck without the ``.ic`` at tt 125 °C the bias then took
-about 16 ns to settle, and its drift raised the bins next to the fundamental
-to −60 dBc.
+``tests/test_measure_fft.py``, ``test_measure_settle.py`` and
+``test_measure_mismatch.py`` run each post script on records lagging by the
+shortest and the longest lag, which give the same figures as an unlagged one,
+and on records whose channels integrate two slots off the expected order,
+which all three refuse (settle finds no release step, and its rate would be
+0 GS/s).
+
+The deck writer also writes each bench on core4 with ideal phases
+(``--core4``), the windows then opening on the clkp edges themselves. make hand
+uses it for runs that need a phase the clock generation does not offer, and
+the core4 columns below come from it.
 
 Figures
 -------
 
-``kulmo/measure/fft.py`` reads each channel's held differential output 1 ns
-after its window closes, in the middle of its hold slots, at instants taken
-from the crossings of ``clk``. It builds the interleaved record of 128 samples
-and prints SFDR (the fundamental over the largest other bin, DC excluded, the
+``kulmo/measure/fft.py`` builds the interleaved record of 128 samples and
+prints SFDR (the fundamental over the largest other bin, DC excluded, the
 offset tones at fs/4 and fs/2 included, no window), SNDR, the fundamental's
 amplitude and each channel's amplitude and SFDR. A record that is short, ends
 less than 0.25 ns after its last read (review case S2), is not coherent,
 holds a NaN or has a missing or garbled column is refused, and the run then
 fails.
 
-The table is from ``signoff run signoff/frontend.toml`` within
-``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 095ac26. The
-operating-point columns are from the sizing bench on the same schematic
-(``signoff sim signoff/frontend.toml sizing`` within ``make sizing`` at commit
-e8a8038), and doc/sizing.rst sets them beside the hand figures.
+The frontend4 columns are from ``signoff run signoff/frontend.toml`` at
+commit e56736d. The core4 columns are from ``signoff sim`` on the decks of
+``python3 benches/frontend_deck.py NAME --core4`` with core4 of the same
+commit, run from a configuration under build/ that is not committed.
 
-.. list-table:: Schematic of core4 with ideal phases
+.. list-table:: fft bench, frontend4 beside core4 on ideal phases
    :header-rows: 1
-   :widths: 12 12 12 16 12 12 12
+   :widths: 12 12 12 12 12 12 14 14
 
    * - Corner
-     - SFDR (dBc)
-     - SNDR (dB)
-     - Amplitude (mV)
-     - Power (mW)
-     - gm·R_S
-     - Gm (mS)
+     - SFDR frontend4 (dBc)
+     - SFDR core4 (dBc)
+     - SNDR frontend4 (dB)
+     - SNDR core4 (dB)
+     - Amplitude frontend4 (mV)
+     - Power frontend4 (mW)
+     - Power core4 (mW)
    * - tt 27 °C
      - 59.35
-     - 59.34
-     - 103.4
-     - 1.252
-     - 3.68
-     - 0.877
+     - 60.12
+     - 59.03
+     - 60.10
+     - 104.4
+     - 3.415
+     - 1.389
    * - tt −40 °C
-     - 55.22
-     - 55.22
-     - 121.3
-     - 1.251
-     - 3.50
-     - 1.047
+     - 54.96
+     - 55.75
+     - 54.87
+     - 55.75
+     - 122.3
+     - 3.325
+     - 1.378
    * - tt 125 °C
-     - 63.86
-     - 63.82
-     - 87.7
-     - 1.253
-     - 3.90
-     - 0.732
+     - 64.61
+     - 65.12
+     - 62.40
+     - 65.06
+     - 88.9
+     - 3.589
+     - 1.407
    * - ss 27 °C
-     - 60.04
-     - 60.02
-     - 102.8
-     - 1.257
-     - 3.51
-     - 0.870
+     - 59.99
+     - 60.93
+     - 59.36
+     - 60.91
+     - 91.9
+     - 3.379
+     - 1.396
    * - ss −40 °C
-     - 55.91
-     - 55.91
-     - 120.7
-     - 1.256
-     - 3.35
-     - 1.040
+     - 55.64
+     - 56.53
+     - 55.56
+     - 56.52
+     - 107.6
+     - 3.293
+     - 1.385
    * - ss 125 °C
-     - 64.92
-     - 64.86
-     - 86.8
-     - 1.257
-     - 3.75
-     - 0.720
+     - 66.16
+     - 66.38
+     - 63.18
+     - 66.30
+     - 77.8
+     - 3.532
+     - 1.413
    * - ff 27 °C
-     - 58.66
-     - 58.65
-     - 104.0
-     - 1.248
-     - 3.86
-     - 0.882
+     - 58.61
+     - 59.39
+     - 58.35
+     - 59.38
+     - 119.6
+     - 3.473
+     - 1.387
    * - ff −40 °C
-     - 54.47
-     - 54.47
-     - 121.9
-     - 1.247
-     - 3.66
-     - 1.054
+     - 54.02
+     - 54.98
+     - 53.98
+     - 54.98
+     - 140.0
+     - 3.373
+     - 1.375
    * - ff 125 °C
-     - 63.10
-     - 63.06
-     - 88.8
-     - 1.250
-     - 4.06
-     - 0.743
+     - 63.75
+     - 64.24
+     - 62.26
+     - 64.19
+     - 102.4
+     - 3.692
+     - 1.406
 
 The largest spur is the third harmonic (bin 61, 476.6 MHz) at every corner,
 and the worst corner is ff −40 °C, where Gm and the signal current are
-largest. HD5 (bin 59) follows at −84 to −86 dBc. The bins of the
-interleaving spurs (1, 31, 32, 33 and 64) lie at −118 dBc or lower in the
-same runs, read from their ``fft.dat`` with ``kulmo.measure.fft.power``,
-because the four channels of the schematic are identical and the phases are
-ideal, so SNDR equals SFDR within 0.06 dB. The margin over the specification's 40 dBc is
-kept for the clock generation, the layout and the interleaving spurs.
+largest. frontend4 lies 0.22 to 0.96 dB below core4 on ideal phases. Its
+interleaving spurs (bins 1, 31, 32, 33 and 64) reach −69 dBc at worst
+(ss 125 °C), against −116.7 dBc or lower for core4 with ideal phases, and HD5
+(bin 59) stays at −84 to −90 dBc. Against the figures of core4 in the run of
+commit 095ac26, before the tail reference of review case U2, SFDR moved by
+−0.51 to +1.27 dB. The largest change, +1.27 dB at ss 125 °C, is the core's
+own (core4 with ideal phases gives 66.38 dBc there), not the clock
+generation's.
+
+The power is 3.29 to 3.69 mW, of which the clock generation takes about
+2.0 mW (see Hand comparisons), against the specification's 10 mW.
 
 Settling, droop and rate
 ------------------------
@@ -293,136 +335,161 @@ The step is found on the output itself, at the knee where the settling reset
 hands over to the charge that the reset pfet injects as it opens, because no
 instant taken from the clock serves every corner (review case R2). Droop is
 the largest change of a held output from 650 ps after its window closes to
-the start of its reset.
+the start of its reset. The mismatch columns are from the mismatch bench
+without device mismatch, described below. The run is the one of the fft table.
 
-The figures below are from ``signoff run signoff/frontend.toml`` within
-``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 33d0ffb.
-
-.. list-table:: Settling on the schematic of core4 with ideal phases
+.. list-table:: settle and mismatch benches without device mismatch, frontend4 beside core4 on ideal phases
    :header-rows: 1
-   :widths: 16 16 18 18 16 16
+   :widths: 10 8 11 11 11 12 12 13 12
 
    * - Corner
      - Rate (GS/s)
-     - Residue (mV)
-     - Droop (mV)
-     - Gain mismatch (%)
-     - Offset mismatch (mV)
+     - Residue frontend4 (mV)
+     - Residue core4 (mV)
+     - Droop frontend4 (mV)
+     - Gain mismatch frontend4 (%)
+     - Gain mismatch core4 (%)
+     - Offset mismatch frontend4 (mV)
+     - Offset mismatch core4 (mV)
    * - tt 27 °C
      - 1.0
-     - 0.120
-     - 0.0001
-     - 0.069
-     - 0.069
+     - 0.492
+     - 0.053
+     - 0.0003
+     - 0.024
+     - 0.015
+     - 0.044
+     - 0.015
    * - tt −40 °C
      - 1.0
-     - 0.100
-     - 0.0001
-     - 0.066
-     - 0.066
+     - 0.673
+     - 0.043
+     - 0.0003
+     - 0.040
+     - 0.014
+     - 0.061
+     - 0.014
    * - tt 125 °C
      - 1.0
-     - 0.142
-     - 0.0147
-     - 0.071
-     - 0.070
+     - 0.527
+     - 0.067
+     - 0.0189
+     - 0.038
+     - 0.017
+     - 0.052
+     - 0.017
    * - ss 27 °C
      - 1.0
-     - 0.195
-     - 0.0001
-     - 0.084
-     - 0.084
+     - 0.699
+     - 0.082
+     - 0.0002
+     - 0.081
+     - 0.025
+     - 0.061
+     - 0.025
    * - ss −40 °C
      - 1.0
-     - 0.166
-     - 0.0001
-     - 0.079
-     - 0.079
+     - 0.759
+     - 0.066
+     - 0.0002
+     - 0.041
+     - 0.022
+     - 0.052
+     - 0.022
    * - ss 125 °C
      - 1.0
-     - 0.222
-     - 0.0021
-     - 0.087
-     - 0.087
+     - 0.721
+     - 0.101
+     - 0.0022
+     - 0.089
+     - 0.027
+     - 0.082
+     - 0.027
    * - ff 27 °C
      - 1.0
-     - 0.083
-     - 0.0004
-     - 0.071
-     - 0.071
+     - 0.711
+     - 0.050
+     - 0.0007
+     - 0.027
+     - 0.019
+     - 0.050
+     - 0.019
    * - ff −40 °C
      - 1.0
-     - 0.068
-     - 0.0001
-     - 0.069
-     - 0.069
+     - 0.323
+     - 0.041
+     - 0.0004
+     - 0.039
+     - 0.018
+     - 0.054
+     - 0.018
    * - ff 125 °C
      - 1.0
-     - 0.104
-     - 0.0783
-     - 0.074
-     - 0.074
+     - 0.567
+     - 0.064
+     - 0.1365
+     - 0.045
+     - 0.022
+     - 0.053
+     - 0.022
 
-The residue is read 800 ps into each reset slot, where the pfet's gate starts
-to rise, and the largest is on out2n at every corner. The droop reaches
-0.078 mV at ff 125 °C and stays under 0.001 mV at 27 °C and −40 °C.
+The residue is 0.32 to 0.76 mV against the specification's 1 mV, worst at
+ss −40 °C. Each reset of frontend4 lasts 621 ps or more and ends a clock path
+after the clkp edge (doc/timing.rst), where core4's ideal resets last 700 ps
+with 50 ps edges, so the residue is 7 to 16 times core4's. Before the fixes
+of review case U1 it was 0.52 to 1.90 mV. The droop reaches 0.14 mV at
+ff 125 °C and stays under 0.001 mV at 27 °C and −40 °C.
 
 Channel mismatch
 ----------------
 
 The mismatch bench (``benches/mismatch.sp``) holds +100 mV differential until
-a step centred on 12 ns, the opening of channel 1's window, and −100 mV after
-it. ``kulmo/measure/mismatch.py`` reads each channel's last window that closes
-before the step and its first window that opens half a slot or more after it,
-so channel 1's second sample comes from its window at 16 ns (review finding
-S1). In the tt 27 °C run of the table above, channel 1's window at the step
-held −68.9 mV against −82.3 mV one frame later. It loses 16 %, more than the
-2 to 7 % of the review's estimate, mainly because the make-before-break
-overlap starts that window 100 ps before the step, while the input is still
-positive.
-
-Without device mismatch the channels differ by 0.066 to 0.087 % in gain and
-0.066 to 0.087 mV in offset (table above). The two figures agree within 0.002
-at every corner, and the channel that sets both is channel 2 in the tt 27 °C
-record. Their common cause has not been traced.
+a step centred on 12.5 ns and −100 mV after it. Each channel's gain is the
+difference of its two held samples over 200 mV, and its offset their mean
+referred to the input. Without device mismatch the channels of frontend4
+differ by 0.024 to 0.089 % in gain and 0.044 to 0.082 mV in offset (table
+above), against 0.014 to 0.027 for core4 with ideal phases.
 
 The 40 Monte Carlo samples at tt 27 °C of the same run gave a gain mismatch of
-0.30 % (median) and 0.670 % at worst (sample 39), and an offset mismatch of
-2.61 mV (median) and 5.87 mV at worst (sample 1), against the specification's
-3 % and 10 mV. The offsets of sample 1 alternate between the odd channels
-(+2.4 and +3.0 mV) and the even ones (−2.6 and −2.9 mV), so they come from the
-two branches of the demultiplexer. While both level-1 gates are high, the
-current of each side splits between the branches in a ratio that the
-thresholds of their switches set, and that charge goes into the next window.
-A probe run of the mismatch deck with the overlap at 50 ps in place of 100 ps
-(``signoff sim`` on an uncommitted copy of the deck, samples 1 to 5 at
-tt 27 °C) lowered each sample's offset mismatch to 0.59 to 0.64 of its value,
-5.87 to 3.44 mV for sample 1. The clock generation must therefore keep the
-level-1 overlap short, and the plan's estimate of under 1 mV for the
-differential offset does not hold at 100 ps.
+0.26 % (median) and 0.600 % at worst (sample 18), and an offset mismatch of
+1.22 mV (median) and 3.04 mV at worst (sample 24), against the
+specification's 3 % and 10 mV. core4 with ideal phases, in the run of the
+core4 columns, gave 0.32 % and 0.81 % (sample 11) in gain and 2.06 mV and
+5.56 mV (sample 27) in offset. The samples of the two runs are not the same
+draws, because frontend4's netlist also holds the clock generation's
+devices.
+
+The offset mismatch comes mostly from the two branches of the demultiplexer.
+While both level-1 gates are high, the current of each side splits between
+the branches in a ratio that the thresholds of their switches set, and that
+charge goes into the next window. A probe run with the ideal overlap at 50 ps
+instead of 100 ps lowered each sample's offset mismatch to 0.59 to 0.64 of
+its value (``signoff sim`` on an uncommitted copy of the deck, commit
+33d0ffb). The clock generation holds both lines fully high for less time than
+the ideal phases do: its make-before-break margin, from the incoming line at
+90 % to the outgoing one leaving 90 %, is 48 ps at tt 27 °C in ``make timing``,
+against about 100 ps for the ideal phases. That is why frontend4's offset
+mismatch is about half of core4's, 1.22 against 2.06 mV in the median.
 
 Noise
 -----
 
-The noise bench (``benches/noise.sp``) holds core4 in channel 1's
-integration state with static phases, channel 1's outputs held at 1.65 V
-through 0 V sources, and turns the differential holding current into a voltage
-with h elements, because ngspice's ``.noise`` takes only a voltage as its
-output. ``kulmo/measure/noise.py`` weights the output current density by
-\|T_I sinc(π f T_I)\|² / C², integrates it from 10 kHz to 20 GHz, adds 2kT/C for
-the two outputs' resets and divides by the DC gain Gm T_I / C, with C the six
-MIM units and the 50 fF load. It refuses a run in which the pair or a tail
-is out of saturation, judged from node voltages against the minimum
-drain-source voltages stated in the deck (review case S4).
+The noise bench (``benches/noise.sp``) holds rstb low and clkp high, which
+leaves s2 high, s4i on channel 1 and every reset off (doc/timing.rst). Channel
+1's outputs are held at 1.65 V through 0 V sources, and h elements turn the
+differential holding current into a voltage, because ngspice's ``.noise``
+takes only a voltage as its output. ``kulmo/measure/noise.py`` weights the
+output current density by \|T_I sinc(π f T_I)\|² / C², integrates it from
+10 kHz to 20 GHz, adds 2kT/C for the two outputs' resets and divides by the
+DC gain Gm T_I / C, with C the six MIM units and the 50 fF load. It refuses a
+run in which the pair or a tail is out of saturation, judged from node
+voltages against the minimum drain-source voltages stated in the deck (review
+case S4). The run is the one of the fft table. Each share is the part of the
+held variance from that group of devices, with the reset as the 2kT/C term.
 
-The figures below are from ``signoff run signoff/frontend.toml`` within
-``taskset -c 0,1 bash .ci/run`` on a clean clone of commit c97e32c. Each share
-is the part of the held variance from that group of devices, with the reset
-as the 2kT/C term.
-
-.. list-table:: Input-referred noise on the schematic of core4
+.. list-table:: Input-referred noise on the schematic of frontend4
    :header-rows: 1
-   :widths: 16 14 12 12 12 14 10 10
+   :widths: 14 12 10 10 10 12 10 10 12
 
    * - Corner
      - Noise (mVrms)
@@ -432,46 +499,52 @@ as the 2kT/C term.
      - Common-mode sources (%)
      - Reset (%)
      - Demux (%)
+     - Clock generation (%)
    * - tt 27 °C
-     - 0.377
-     - 62.3
-     - 16.0
-     - 8.8
+     - 0.376
+     - 62.1
+     - 16.1
+     - 8.9
      - 4.5
      - 7.9
      - 0.5
+     - 0.0
    * - tt −40 °C
-     - 0.304
-     - 61.1
-     - 18.7
-     - 8.8
-     - 4.3
-     - 6.7
+     - 0.303
+     - 60.7
+     - 18.9
+     - 8.9
+     - 4.4
+     - 6.8
      - 0.4
+     - 0.0
    * - tt 125 °C
      - 0.478
-     - 63.2
-     - 13.7
+     - 63.3
+     - 13.6
      - 8.7
      - 4.6
      - 9.1
      - 0.7
+     - 0.0
    * - ss 27 °C
      - 0.373
-     - 61.1
-     - 16.7
+     - 61.0
+     - 16.8
      - 8.9
      - 4.6
-     - 8.1
-     - 0.5
+     - 8.2
+     - 0.6
+     - 0.0
    * - ss −40 °C
      - 0.301
-     - 60.0
-     - 19.4
-     - 8.8
+     - 59.7
+     - 19.5
+     - 8.9
      - 4.5
-     - 6.9
+     - 7.0
      - 0.4
+     - 0.0
    * - ss 125 °C
      - 0.476
      - 62.2
@@ -480,41 +553,48 @@ as the 2kT/C term.
      - 4.8
      - 9.4
      - 0.8
+     - 0.0
    * - ff 27 °C
      - 0.379
-     - 63.3
+     - 63.2
      - 15.5
      - 8.8
      - 4.4
      - 7.6
      - 0.5
+     - 0.0
    * - ff −40 °C
-     - 0.306
-     - 62.0
-     - 18.2
-     - 8.7
-     - 4.2
-     - 6.5
+     - 0.305
+     - 61.7
+     - 18.3
+     - 8.8
+     - 4.3
+     - 6.6
      - 0.3
+     - 0.0
    * - ff 125 °C
      - 0.478
-     - 64.0
+     - 64.2
      - 13.2
      - 8.7
      - 4.5
      - 8.8
      - 0.7
+     - 0.0
+
 
 The noise is 0.30 to 0.48 mVrms against the specification's 1 mVrms, worst
-at 125 °C. The split tails carry about 62 % of it at every corner. Each tail
-is 16 units of 5 µm / 0.5 µm, whose 2 I_D / V_dsat is about 5 mS at tt 27 °C,
-and its noise current
-enters its own side of the pair, so it reaches the output nearly whole. A
-longer tail at the same current would lower that share at the cost of the
-headroom the tails keep at ss −40 °C.
+at 125 °C, within 0.001 mVrms of core4's with static phases in the run of
+commit fe33589, before the clock generation drove the bench. The split tails
+carry about 62 % of it at every corner. Each tail is 16 units of
+5 µm / 0.5 µm, whose 2 I_D / V_dsat is about 5 mS at tt 27 °C, and its noise
+current enters its own side of the pair, so it reaches the output nearly
+whole. A longer tail at the same current would lower that share at the cost of
+the headroom the tails keep at ss −40 °C. The clock generation is static in
+this state and adds nothing, and the bias noise is common to both sides.
 
 The cross-check in ``make hand`` (``kulmo/measure/hand_noise.py``) runs a
-transient of two copies of core4 on the fft bench's phases with a DC input.
+transient of two copies of core4 on ideal phases with a DC input.
 One copy is taken apart into its subcircuits so that random current sources
 can be placed at its two pair drains, where the demultiplexer steers them into
 the integrating channel alone (review case S3). Each source carries half of
@@ -528,24 +608,29 @@ the post script's integral for that white density, and must agree within
 25 %. The rms of 256 samples is known to about 4.4 % (one standard
 deviation), and the held samples see a window whose edges are softer than the
 integral's rectangle, so the two are expected to differ by several percent.
-25 % still catches a density off by a factor of 2. The CI run of commit
-a08d402 injected 8.89e-23 A²/Hz a side (half of 1.78e-22 A²/Hz) and held
-0.2535 mVrms against an integral of 0.2820 mVrms, a ratio of 0.899.
+25 % still catches a density off by a factor of 2. A run of
+``make hand`` at commit de818d0 on the noise run of commit e56736d injected
+8.85e-23 A²/Hz a side (half of 1.77e-22 A²/Hz) and held 0.2561 mVrms against
+an integral of 0.2814 mVrms, a ratio of 0.910.
 
 Hand comparisons
 ----------------
 
-``make hand`` runs the sizing bench (``benches/sizing.sp``, whose operating
-point has channel 1's path on and its outputs held at 1.65 V) at tt 27 °C with
-``signoff sim`` and compares figures of the tt 27 °C runs with hand figures.
-The amplitude, the power and each channel's DC gain must lie within 10 %. The
-residue is compared on a settle run of its own, whose resets end 350 ps into
-their slots, before the S4 edge, and must lie within a factor of 1.5. Its hand
+``make hand`` runs the sizing bench at tt 27 °C with ``signoff sim`` and
+compares figures of the tt 27 °C runs with hand figures. The amplitude and
+each channel's DC gain must lie within 10 %, and the power within 30 %,
+because its hand figure leaves out short-circuit current and wiring (review
+case T5). The power's hand figure is the bias branch currents times vdd plus
+C vdd² f summed over every switched net of clockgen4 and the ten phase lines
+into core4, from the gate and overlap capacitance of the kit's models, in the
+run's own netlist (``kulmo/measure/hand_clock.py``). The residue is compared
+on a settle run of core4 with ideal phases whose resets end 350 ps into their
+slots, before the S4 edge, and must lie within a factor of 1.5. Its hand
 figure is the excursion of a full-scale output, (standing current +
 Gm × 100 mV) T_I / C_I, times exp(−t / (R_on C_I)), with t = 200 ps while the
 reset gate is at 0 V and R_on measured with 10 mV across the reset switch at
-the operating point. The CI run of commit 33d0ffb gave the figures below, and
-the amplitude and power are unchanged from the run of commit 095ac26.
+the operating point. The figures below are from ``make hand`` at commit
+de818d0 on the fft and mismatch runs of commit e56736d.
 
 .. list-table::
    :header-rows: 1
@@ -557,23 +642,40 @@ the amplitude and power are unchanged from the run of commit 095ac26.
      - Ratio
    * - fundamental amplitude, Gm T_I sinc(π f T_I) v_id / C_I with Gm from
        the operating point and C_I = 1054.7 fF with the load
-     - 107.48 mV
-     - 103.39 mV
-     - 0.962
-   * - power, the bias branch currents at the operating point times 1.8 V
-     - 1.2541 mW
-     - 1.2519 mW
-     - 0.998
+     - 107.35 mV
+     - 104.42 mV
+     - 0.973
+   * - power, the bias branch currents times 1.8 V (1.3879 mW) plus the
+       clock generation's C vdd² f (2.0087 mW)
+     - 3.3967 mW
+     - 3.4151 mW
+     - 1.005
    * - channel gain at DC, Gm T_I / C_I, channels 1 to 4
-     - 0.8312
-     - 0.8229 to 0.8235
-     - 0.990 to 0.991
-   * - residue of the shortened reset, 327.5 mV × exp(−200 ps / (70.91 Ω ×
+     - 0.8302
+     - 0.8183 to 0.8185
+     - 0.986
+   * - residue of the shortened reset, 325.3 mV × exp(−200 ps / (54.37 Ω ×
        1054.7 fF))
-     - 22.58 mV
-     - 26.99 mV
-     - 1.195
+     - 9.94 mV
+     - 11.69 mV
+     - 1.176
 
-The sizing bench reads device operating points by name, which only the
-schematic keeps, and no row of the specification uses it, so ``signoff run``
-does not run it.
+``kulmo/measure/hand_clock.py`` also compares the clock generation's own
+power, frontend4 less core4 on ideal phases with the input at its common mode
+(2.0213 mW), with the same sum (2.0087 mW), a ratio of 1.006. The sizing bench
+reads device operating points by name, which only the schematic keeps, and no
+row of the specification uses it, so it has a configuration of its own
+(``signoff/sizing.toml``) that ``signoff run`` leaves out.
+
+Post scripts
+------------
+
+The post scripts of fft, settle, mismatch, noise and timing share one module,
+``kulmo/measure/record.py``, with the wrdata reader, the clock edges, the
+end-of-run check, the log parser and the benches' constants. No post script
+imports another or a hand comparison, and the hand comparisons import the
+post scripts that they read. The move was checked by running
+``signoff run signoff/frontend.toml`` at commit fe33589, before it, and at
+commit 0e60d9f, after it, on core4 with ideal phases. The 76 post logs of the
+two runs (9 fft, 9 settle, 49 mismatch and 9 noise) are identical byte for
+byte, and so are their tables of figures (``values.csv``).

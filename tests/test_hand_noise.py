@@ -74,3 +74,16 @@ def test_missing_inputs_fail(tmp_path, capsys):
     assert "is missing" in capsys.readouterr().err
     assert hand_noise.main(["hand_noise", str(tmp_path)]) == 1
     assert "cross-check's run folder" in capsys.readouterr().err
+
+
+def test_deck_instances_match_the_ports_of_core4():
+    from kulmo.measure.simulate import ROOT, frontend_decks
+    from tests.test_core4 import cards, subcircuits
+
+    ports = {name: len(body["ports"]) for name, body in
+             subcircuits((ROOT / "blocks" / "frontend4" / "core4.spice").read_text()).items()}
+    text = hand_noise.deck_text(1e-9, frontend_decks().PHASES)
+    instances = [fields for fields in cards(text) if fields[0].lower().startswith("x")]
+    assert {fields[-1] for fields in instances} == {"bias4", "gm4", "demux4", "channel4", "core4"}
+    for fields in instances:
+        assert len(fields) - 2 == ports[fields[-1]], " ".join(fields)

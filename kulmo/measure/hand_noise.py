@@ -45,8 +45,8 @@ def deck_text(amplitude, phases):
              phases, "",
              "vinp vinp 0 {vcm}", "vinn vinn 0 {vcm}", "irefb vdd irefb 20u", "",
              "* the noisy copy, taken apart so that its pair drains are reachable",
-             "xbiasa vinp vinn iref vbpa vrsa mida vdd 0 bias4",
-             "xgma vinp vinn dpa dna iref vbpa vrsa mida vdd 0 gm4",
+             "xbiasa vinp vinn iref vbna vbpa vrsa mida vdd 0 bias4",
+             "xgma vinp vinn dpa dna vbna vbpa vrsa mida vdd 0 gm4",
              f"xdemuxa dpa dna s2 s2b s4i s4ib s4q s4qb {outputs} 0 demux4"]
     lines += [f"xch{channel}a a{channel}p a{channel}n rst{channel}b vdd 0 channel4" for channel in range(1, 5)]
     lines += ["inoisep dpa 0 dc 0 trrandom(2 {step} 0 {amplitude} 0)",
