@@ -145,17 +145,17 @@ def test_wrong_arguments_fail(capsys, arguments):
 
 def test_decks():
     decks = hand_clock.decks()
-    timing = (ROOT / "benches" / "timing.sp").read_text().splitlines()
     core4 = frontend_decks()
     for text in decks.values():
         assert text.splitlines()[1] == "* written by kulmo/measure/hand_clock.py"
         assert "meas tran supply_a avg i(vdd) from=24n to=40n" in text
         assert "vinp vinp 0 {vcm}" in text and "vinn vinn 0 {vcm}" in text
         assert all(f"c{channel}{side} out{channel}{side} 0 50f" in text for channel in range(1, 5) for side in "pn")
+    fft = (ROOT / "benches" / "fft.sp").read_text().splitlines()
     frontend = decks["clock_frontend"].splitlines()
-    for source in ("vclkp", "vclkn", "iref"):
+    for source in ("vclkp", "vclkn", "vrstb", "iref", ".param slot"):
         assert [line for line in frontend if line.startswith(source + " ")] == \
-            [line for line in timing if line.startswith(source + " ")]
+            [line for line in fft if line.startswith(source + " ")]
     assert core4.IDEAL_TIMING in decks["clock_core"] and core4.PHASES in decks["clock_core"]
 
 

@@ -94,29 +94,16 @@ FRONTEND_DECK = """\
 clock power: frontend4 on ideal clkp and clkn, its input at the common mode
 * written by kulmo/measure/hand_clock.py
 
-.param vcm=1.2 edge=50p period=2n
-.csparam supply={vdd}
+{timing}
+.param vcm=1.2
+.csparam supply={{vdd}}
 
-vdd vdd 0 {vdd}
-iref vdd iref 20u
+{clock}
 
-vclkp clkp 0 pulse({vdd} 0 {period/2-edge/2} {edge} {edge} {period/2-edge} {period})
-vclkn clkn 0 pulse(0 {vdd} {period/2-edge/2} {edge} {edge} {period/2-edge} {period})
-vrstb rstb 0 pwl(0 0 {1.5n-edge/2} 0 {1.5n+edge/2} {vdd})
+vinp vinp 0 {{vcm}}
+vinn vinn 0 {{vcm}}
 
-vinp vinp 0 {vcm}
-vinn vinn 0 {vcm}
-
-xfe vinp vinn clkp clkn rstb iref out1p out1n out2p out2n out3p out3n out4p out4n vdd 0 frontend4
-
-c1p out1p 0 50f
-c1n out1n 0 50f
-c2p out2p 0 50f
-c2n out2n 0 50f
-c3p out3p 0 50f
-c3n out3n 0 50f
-c4p out4p 0 50f
-c4n out4n 0 50f
+{frontend}
 """
 
 CORE_DECK = """\
@@ -149,9 +136,11 @@ print power_mw
 
 def decks():
     """Text of the frontend4 and core4 decks, by bench name."""
-    core4 = frontend_decks()
-    core = CORE_DECK.format(timing=core4.IDEAL_TIMING, phases=core4.PHASES, core=core4.CORE)
-    return {"clock_frontend": FRONTEND_DECK + CONTROL, "clock_core": core + CONTROL}
+    parts = frontend_decks()
+    frontend = FRONTEND_DECK.format(timing=parts.TIMING.format(release="250p"), clock=parts.CLOCK,
+                                    frontend=parts.FRONTEND)
+    core = CORE_DECK.format(timing=parts.IDEAL_TIMING, phases=parts.PHASES, core=parts.CORE)
+    return {"clock_frontend": frontend + CONTROL, "clock_core": core + CONTROL}
 
 
 def run(folder):
