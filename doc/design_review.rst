@@ -399,8 +399,10 @@ holding with a small margin, was made a rule.
      - Issue 29, built: each reset ends through its NAND's clock pfet and two
        inverters, and ``make timing`` at commit d7129ae (doc/timing.rst) gave
        resets of 636 ps or more (ss 125 °C) ending 49.8 ps or more before the
-       make edge (ff −40 °C) at eleven corners. The settle bench on frontend4
-       at nine corners is issue 30.
+       make edge (ff −40 °C) at eleven corners. Issue 30: with the reset
+       driver of U1, ``make timing`` at commit de818d0 gave 621 ps or more and
+       51.2 ps or more, and the settle bench on frontend4 gave residues of
+       0.32 to 0.76 mV at nine corners (``signoff run`` at commit e56736d).
    * - T3
      - The spike's level-1 drive had S2 low while clkp is high, so at the
        noise bench's static point channel 1's path is off, the pair drains
@@ -431,7 +433,10 @@ holding with a small margin, was made a rule.
      - Issue 29, built: ``kulmo/measure/hand_clock.py`` in ``make hand`` sums
        85 nets of clockgen4 and the ten phase lines from the kit's models. In
        the CI run of commit ba3238a, at tt 27 °C, the clock generation drew
-       1.750 mW against a hand figure of 1.785 mW, a ratio of 0.981.
+       1.750 mW against a hand figure of 1.785 mW, a ratio of 0.981. Issue 30:
+       the fft bench's power_mw on frontend4, 3.415 mW at tt 27 °C in the run
+       of commit e56736d, against the bias branches times vdd plus that sum,
+       3.397 mW, a ratio of 1.005 (``make hand`` at commit de818d0).
    * - T6
      - A latch opened on the rise of the other level-1 line changes its
        level-2 phase while its own branch still conducts. In the reader's runs
@@ -551,7 +556,9 @@ Findings 1, 4, 8, 9 and 10 and case R2 have runs on the schematic of the
 analog core with ideal phases, as given in their rows, and S1 to S5 have their
 tests or runs. Findings 5, 6 and 7, cases R1 and R3 and T1, T2, T3 and T6 have
 runs of the timing bench on the schematic of frontend4, and T5 the power
-comparison of ``make hand``. Findings 1 to 10
+comparison of ``make hand``. U1 and U2 have the benches of the specification
+on the schematic of frontend4 and the probe runs named in their rows.
+Findings 1 to 10
 were checked in the earlier review with single-device and two-switch ngspice
 runs and a numpy model, as recorded in "Design review of the architecture",
 and R1 to R3 were found by reading the plan and the specification. No other

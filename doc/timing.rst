@@ -104,7 +104,7 @@ Reset decode
 
 Each reset gate (``rstdec``) is a four-input NAND of the complement of its
 slot's level-1 line, the clock input that is high in that slot, the selecting
-level-2 line and ``run``, followed by two inverters into the two 46 µm
+level-2 line and ``run``, followed by two inverters into the two 60 µm
 reset pfets. Channel 1 is reset in the slot with s2 low and s4q low, channel
 3 with s2 low and s4q high, channel 2 with s2b low and s4i high, and channel 4
 with s2b low and s4i low.
@@ -123,9 +123,19 @@ arrives last.
 The sum of the reset width and its margin to the make edge is fixed by the
 slot less the overlap and the start delay, so the drive sizes trade the
 reset width at ss 125 °C against the margins to the window and to the hold at
-ff −40 °C. The clock pfet of the NAND (6 µm) and the first inverter's nfet
-(8 µm) set the end, and the first inverter's pfet (14 µm) the start. The last
-inverter (8 / 24 µm) gives a release edge of about 60 ps into the reset gate.
+ff −40 °C. The clock pfet of the NAND (9 µm) and the first inverter's nfet
+(8 µm) set the end, and the first inverter's pfet (18 µm) the start. The last
+inverter's pfet (32 µm) gives a release edge of 65 ps or less into the reset
+gate.
+
+The last inverter's nfet (8 µm) has a pre-driver of its own, a second
+inverter on the NAND's output with a 1 µm nfet and an 8 µm pfet. At the
+release its gate falls 20 to 30 ps after the pfet's, so the nfet still holds
+the reset gate while the pull-up turns on. With one pre-driver for both, the
+fall of their gates coupled through the drivers' gate-drain capacitance and
+pulled the reset gate 30 to 38 mV below vss just before it rose, and the reset
+pfets carried 0.6 to 1.1 mV of that onto the outputs just before the release
+step, where the settle bench reads the residue (review case U1).
 
 rstb retiming
 -------------
@@ -248,36 +258,39 @@ off.
 Results
 -------
 
-The tables at the end are from ``make timing`` at commit d7129ae, the timing
+The tables at the end are from ``make timing`` at commit de818d0, the timing
 bench at the eleven corners and over 40 mismatch samples at tt 27 °C. Every
 margin holds at every corner and in every sample.
 
 The tightest margins lie at the two ends of the process. At ss 125 °C the
-shortest reset lasts 636 ps against 600 ps. At ff −40 °C the reset ends
-114 ps before its window opens and starts 118 ps after the hold ends, each
-against 100 ps, and 49.8 ps before its channel's incoming line rises. The
-make-before-break margin is 34.6 ps or more and the overlap 64 to 97 ps, so
-the aims of 20 ps and 150 ps are met. The S4 delay is 268.5 ps at most, and
-every reset ends 588 ps or more after its S4 edge. The reset gates rise in
-58 ps or less.
+shortest reset lasts 621 ps against 600 ps. At ff −40 °C the reset ends
+115 ps before its window opens and starts 125 ps after the hold ends, each
+against 100 ps, and 51.2 ps before its channel's incoming line rises. The
+make-before-break margin is 34.7 ps or more and the overlap 64 to 97 ps, so
+the aims of 20 ps and 150 ps are met. The S4 delay is 268.4 ps at most, and
+every reset ends 586 ps or more after its S4 edge. The reset gates rise in
+64.4 ps or less. Against the run of commit d7129ae, before the reset driver
+of review case U1, each reset starts 6 to 14 ps later and ends 1 to 4 ps
+earlier, so the shortest reset lost 15 ps.
 
 The window edges lag the clock edge that launches them by 219.8 ps
 (ff −40 °C) to 307.5 ps (ss 125 °C), taken where the falling line passes
 1.4 V. The decks of the specification derive their instants from this range.
 
-Without device mismatch the window-edge error is 0.21 ps or less. Over the 40
+Without device mismatch the window-edge error is 0.22 ps or less. Over the 40
 samples the odd window has a standard deviation of 0.96 ps, against the
-1.5 ps that the window-edge budget allows, and the largest error is 2.48 ps
+1.5 ps that the window-edge budget allows, and the largest error is 2.44 ps
 (sample 27).
 
 Through each overlap both level-1 gates are high, and the pair drains ride up
 on their coupling. When the outgoing switch opens, its channel charge pulls
-the pair drains 87 to 102 mV below their level in the window for about 30 ps
-(``pair_drain_dip_mv``). What that moves into the held samples is measured by
-the fft and mismatch benches once they drive frontend4.
+the pair drains 87 to 101 mV below their level in the window for about 30 ps
+(``pair_drain_dip_mv``). What that moves into the held samples is in the
+figures of the fft and mismatch benches on frontend4 (doc/frontend.rst), whose
+SFDR lies within 1 dB of core4's on ideal phases at every corner.
 
-Each output stays within 0.5 mV of its mid-hold value from 1306.9 ps
-(ss 125 °C) to 3348.5 ps (ff −40 °C) after the rising clock edge that launches
+Each output stays within 0.5 mV of its mid-hold value from 1306.2 ps
+(ss 125 °C) to 3354.6 ps (ff −40 °C) after the rising clock edge that launches
 its window (clkp's for channels 1 and 3, clkn's for 2 and 4). A sub-ADC
 strobed in that interval sees a settled output at every corner (review case
 R3).
@@ -295,14 +308,16 @@ Power
 -----
 
 At tt 27 °C, with the input at its common mode and averaged from 24 ns to 40
-ns, frontend4 draws 3.005 mW from vdd and core4 on ideal phases 1.255 mW, so
-the clock generation takes 1.750 mW. The hand sum of C vdd² f over the 85
-switched nets of clockgen4 and the ten phase lines into core4 gives 1.785 mW,
-a ratio of 0.981 (``kulmo/measure/hand_clock.py`` in ``make hand`` within the
-CI run of commit ba3238a). s2 and s2b take 119 µW each and the four reset
-gates 105 µW each. The first resets after a release recharge the outputs that
-were drained while rstb was low, which adds about 0.45 mW to an average from 8
-ns, so the average starts at 24 ns.
+ns, frontend4 draws 3.411 mW from vdd and core4 on ideal phases 1.389 mW, so
+the clock generation takes 2.021 mW. The hand sum of C vdd² f over the 89
+switched nets of clockgen4 and the ten phase lines into core4 gives 2.009 mW,
+a ratio of 1.006 (``kulmo/measure/hand_clock.py`` in ``make hand`` at commit
+f5e42d5). The four reset gates take 137 µW each with the 60 µm reset pfets,
+and s2 and s2b 119 µW each. The first resets after a release recharge the
+outputs that were drained while rstb was low, which adds to an average from
+8 ns, so the average starts at 24 ns. The fft bench's power_mw, averaged from
+8 ns, is compared with the same sum plus the bias branches in ``make hand``
+(doc/frontend.rst).
 
 Tables
 ------
