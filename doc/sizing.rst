@@ -77,7 +77,8 @@ gives gm, gmb and the currents by device name, R_S as the two halves'
 8 ns to s2 falling at 9 ns, and gives the gain from the output read at 10 ns,
 the common-mode drop from 8 ns to 10 ns, and the reset time constant from the
 output's last tenfold approach to vdd (20 mV to 2 mV). ``signoff sim`` runs
-it at the nine corners, and no row of the specification uses it.
+it at the nine corners from ``signoff/sizing.toml``, and no row of the
+specification uses it.
 
 Results
 -------
@@ -109,7 +110,8 @@ spur in every run.
 
 Each variant is a copy of core4.spice with the two sizes changed, written into
 ``build/sizing/`` with a configuration of its own, and run with ``signoff sim``
-on the unchanged fft deck. α and R_S are sizes of the schematic, not
+on the fft deck of core4 with ideal phases (``benches/frontend_deck.py fft
+--core4``), so that the sweep sees the core alone. α and R_S are sizes of the schematic, not
 parameters of the deck, and ``signoff sim --at`` cannot set a parameter that
 the deck defines itself, because signoff writes the ``--at`` value ahead of
 the deck's own ``.param`` line and ngspice keeps the last definition.

@@ -17,7 +17,7 @@ from kulmo.measure import MeasureError
 from kulmo.measure import fft
 from kulmo.measure.hand import VACUUM_PERMITTIVITY
 from kulmo.measure.record import figure, read_record
-from kulmo.measure.simulate import simulate
+from kulmo.measure.simulate import frontend_decks, simulate
 from kulmo.sky130.models import ModelError, device, mim_capacitance
 from kulmo.spice import SpiceError, cards, number
 
@@ -361,12 +361,14 @@ def variant_name(alpha_units, rs_width):
 
 
 def run_variant(alpha_units, rs_width):
+    """The fft bench on core4 with ideal phases, so that the sweep sees the core alone."""
     name = variant_name(alpha_units, rs_width)
     schematic = SWEEP / name / "core4.spice"
     schematic.parent.mkdir(parents=True, exist_ok=True)
     schematic.write_text(variant(CORE.read_text(), alpha_units, rs_width))
-    return simulate(f"sizing/{name}", "fft", "benches/fft.sp", SWEEP_CORNERS, schematic,
-                    "python3 -m kulmo.measure.fft")
+    deck = SWEEP / name / "fft.sp"
+    deck.write_text(frontend_decks().deck("fft", core4=True))
+    return simulate(f"sizing/{name}", "fft", deck, SWEEP_CORNERS, schematic, "python3 -m kulmo.measure.fft")
 
 
 def linearity(folder):
