@@ -25,8 +25,9 @@ body is on vss while its sources carry the signal.
 The gate of R_S is driven from a replica, a diode-connected nfet_01v8 of
 1 µm / 0.5 µm (the length of R_S) fed with 40 µA and with its source on the
 midpoint of R_S. R_S then works with the overdrive of the saturated replica,
-so 1/R_S scales with sqrt(µCox) as gm does and gm·R_S holds over the corners
-(doc/sizing.rst), while Gm itself moves by about ±20 %. The replica's current
+so 1/R_S scales with sqrt(µCox) as gm does and gm·R_S holds between 3.32 and
+4.08 over the nine corners, while Gm itself moves from 0.72 to 1.05 mS
+(``make sizing`` at commit 93c729c, doc/sizing.rst). The replica's current
 returns through the tails, so each side of the pair carries 20 µA less than
 its tail (review case S5).
 
@@ -52,7 +53,7 @@ no second harmonic of the input reaches vbn.
 The common-mode sources are pfet_01v8 mirrors that return 39 µA to each pair
 drain, α = 0.13 of the pair current, and the standing current of the
 integrating branch stays at least twice the peak signal current at every
-corner (doc/sizing.rst).
+corner, 2.40 times at ff −40 °C (doc/sizing.rst).
 
 .. list-table:: Device sizes (width / length, times the multiplier)
    :header-rows: 1

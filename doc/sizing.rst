@@ -51,9 +51,10 @@ voltage is 1 / (µ C_ox (W/L) V_ov) in series with its access resistance
 (rdswmin + rdsw / (1 + prwg V_ov)) / W^wr and its diffusions rsh (nrd + nrs).
 
 The core's currents follow from iref = 20 µA and the mirror ratios of the
-schematic. The tails sink 16 × 20 µA, the replica takes 40 µA, half of which
-returns through each tail, so I0 = 300 µA a side, and the common-mode sources
-return 15/16 × 40 µA, so α = 0.125. The pair's source voltage V_S solves
+schematic. The 40 µA leg feeds the tail reference 30/16 × 40 µA = 75 µA, and
+each tail copies 8 times its half of it, 300 µA. The replica takes 40 µA, half
+of which returns through each tail, so I0 = 280 µA a side, and the common-mode
+sources return 15/16 × 40 µA, so α = 0.134. The pair's source voltage V_S solves
 V_S = 1.2 V − V_T(V_S) − V_ov(I0). The replica and R_S both have their sources
 at V_S, and R_S is twice the triode resistance of one half at the overdrive
 V_T,replica + V_ov,replica − V_T,half.
@@ -83,17 +84,20 @@ specification uses it.
 Results
 -------
 
-Every ratio of simulated over hand lies between 0.90 and 1.25 at every corner
+Every ratio of simulated over hand lies between 0.81 and 1.30 at every corner
 in the run below, so no row is marked outside 0.5 to 2. The simulated R_S is
-11 to 14 % over the hand figure at every corner, and the simulated gm·R_S 12 to
-25 % over it. The simulated common-mode drop is 8 to 9 % under the hand
-figure, in part because some of the window's charge flows in the 100 ps of
-level-1 overlap before the opening edge at 8 ns, where the bench starts its
-count. The simulated reset time constant is 10 % over the hand figure, which
-leaves out the reset pfet's drain junction and the branch node that hangs on
-the output through the level-2 switch in this bench.
+11 to 14 % over the hand figure at every corner, and the simulated gm·R_S 15 to
+29 % over it. The hand figures take C_I and the reset pfet at tt, while the
+ss corners run the kit's high capacitor model (C_I about 11 % larger) and the
+ff corners its low one. The simulated gain and common-mode drop therefore lie
+6 to 14 % under the hand figures at ss and 3 to 13 % over them at ff, and
+within 9 % at tt. The simulated reset time constant is 11 % over the hand
+figure at tt, 25 % over at ss and 2 % under at ff. Besides the capacitor
+corner, the hand figure leaves out the reset pfet's drain junction and the
+branch node that hangs on the output through the level-2 switch in this
+bench.
 
-The standing current stays at least 2.44 times the peak signal current
+The standing current stays at least 2.40 times the peak signal current
 (ff −40 °C, simulated), against the rule of 2 of design review finding 1.
 The bias current that returns through the tails is already out of the
 standing current, as review case S5 asks, because the tails sink I0 plus half
@@ -104,7 +108,7 @@ Linearity sweep
 
 The sweep resizes core4 and runs the fft bench at tt 27 °C, tt −40 °C and
 ff −40 °C. α is set by the number of 1 µm / 1 µm units of each common-mode
-source (8, 15, 30 and 60 units for α = 0.067, 0.125, 0.25 and 0.5) and R_S by
+source (8, 15, 30 and 60 units for α = 0.071, 0.134, 0.268 and 0.536) and R_S by
 the width of its halves (3, 4 and 5 µm). The third harmonic is the largest
 spur in every run.
 
@@ -116,17 +120,22 @@ parameters of the deck, and ``signoff sim --at`` cannot set a parameter that
 the deck defines itself, because signoff writes the ``--at`` value ahead of
 the deck's own ``.param`` line and ngspice keeps the last definition.
 
-At ff −40 °C, the worst corner, α = 0.067, 0.125 and 0.25 give 54.6, 54.5
-and 53.4 dBc, and α = 0.5 gives 43.4 dBc with the standing current only 1.32
-times the peak signal current. This is the failure of finding 1, where
-α = 0.5 left the low side's switches starved at the sine peak. α = 0.125 is
-kept. A lower α gains 0.1 dB while the larger standing current lowers the
-outputs and the headroom of the level-2 switches, and α = 0.25 costs 1.1 dB
-and leaves the standing-current ratio at 1.98 by hand.
+At ff −40 °C, the worst corner, α = 0.071, 0.134 and 0.268 give 55.1, 55.0
+and 53.7 dBc, and α = 0.536 gives 43.3 dBc with the standing current only
+1.15 times the peak signal current by hand. This is the failure of finding 1,
+where α = 0.5 left the low side's switches starved at the sine peak. α = 0.134
+is kept. A lower α gains 0.1 dB while the larger standing current lowers the
+outputs and the headroom of the level-2 switches, and α = 0.268 costs 1.3 dB
+and leaves the standing-current ratio at 1.82 by hand.
 
-Halves of 3, 4 and 5 µm give 54.9, 54.5 and 53.8 dBc at ff −40 °C. The 4 µm
-halves are kept. The 5 µm halves leave the standing-current ratio at 2.01 by
-hand, on the rule, and the 3 µm halves gain 0.4 dB for a lower Gm, which
+Halves of 3, 4 and 5 µm give 55.4, 55.0 and 54.2 dBc at ff −40 °C. The 4 µm
+halves are kept. The 5 µm halves leave the standing-current ratio at 1.88 by
+hand, under the rule, and the 3 µm halves gain 0.4 dB for a lower Gm, which
 lowers the signal against the noise of the pair, tails and reset.
+
+The hand α and standing current take the tails from the tail reference of
+review case U2 at its mirror ratios, 300 µA a tail against 315 µA simulated,
+so the hand standing-current ratios lie about 10 % under the simulated ones.
+The tables are from ``make sizing`` at commit 93c729c.
 
 .. include:: sizing_tables.rst
