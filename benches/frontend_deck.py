@@ -17,12 +17,12 @@ import argparse
 RELEASE = {"fft": "250p", "settle": "1125p", "mismatch": "250p"}
 
 # window lag behind the clkp or clkn edge that launches it, clock_lag_ps of make timing at commit
-# d7129ae (doc/timing_tables.rst), shortest and longest at each corner in ps
-#   tt_27 268.2 to 268.4   tt_m40 260.0 to 260.1   tt_125 276.9 to 277.1
-#   ss_27 303.1 to 303.3   ss_m40 300.6 to 300.8   ss_125 307.2 to 307.5
-#   ff_27 230.4 to 230.6   ff_m40 219.8 to 219.9   ff_125 259.4 to 259.6
-#   sf_27 276.6 to 276.7   fs_27 262.7 to 262.9
-# lag below is the middle of 219.8 to 307.5 ps
+# de818d0 (doc/timing_tables.rst), shortest and longest at each corner in ps
+#   tt_27 268.19 to 268.35   tt_m40 259.94 to 260.10   tt_125 276.88 to 277.08
+#   ss_27 303.12 to 303.30   ss_m40 300.58 to 300.78   ss_125 307.23 to 307.45
+#   ff_27 230.41 to 230.56   ff_m40 219.75 to 219.87   ff_125 259.39 to 259.56
+#   sf_27 276.53 to 276.70   fs_27 262.71 to 262.87
+# lag below is the middle of 219.75 to 307.45 ps, which kulmo/measure/record.py rounds outwards
 TIMING = ".param slot=1n edge=50p lag=264p release={release}"
 
 CLOCK = """vdd vdd 0 {vdd}

@@ -386,7 +386,7 @@ holding with a small margin, was made a rule.
        frontend4 state that range, the mismatch step lies at 12.5 ns and the
        settle steps 264 ps after their clkp rise, and the post scripts of
        fft, settle and mismatch give the same figures for records lagging
-       by 219.8 ps and by 307.5 ps (``tests/test_measure_*.py``).
+       by 219.7 ps and by 307.5 ps (``tests/test_measure_*.py``).
    * - T2
      - A reset ended a fixed delay after its S4 edge lasts only 260 to
        340 ps where the S4 path is fast (5.8 mV of residue at ff −40 °C) and

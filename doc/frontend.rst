@@ -179,7 +179,8 @@ before, with 50 fF on each output.
 
 Every window edge lags the clkp or clkn edge that launches it, by 219.8 ps
 (ff −40 °C) to 307.5 ps (ss 125 °C) in ``make timing`` (doc/timing.rst). The
-decks state that range and ``kulmo/measure/record.py`` holds its two ends, and
+decks state that range, ``kulmo/measure/record.py`` holds it rounded outwards
+to 219.7 and 307.5 ps, and
 every instant that a post script derives from clkp holds over the whole range:
 
 - fft reads window k at the clkp crossing two slots after it opens, inside

@@ -23,10 +23,10 @@ ROUNDING = 1e-12
 SPACING = 0.01
 MARGIN = 0.25e-9
 
-# every window edge lags the clkp or clkn edge that launches it, by clock_lag_ps of make timing at
-# commit d7129ae over eleven corners (doc/timing_tables.rst); each instant that a post script derives
-# from the clock holds for any lag in this range
-LAG_SHORTEST = 219.8e-12
+# window lag behind the clkp or clkn edge that launches it, clock_lag_ps of make timing over eleven
+# corners (219.75 to 307.45 ps at commit de818d0, doc/timing_tables.rst); every instant that a post
+# script derives from the clock holds for any lag in this range
+LAG_SHORTEST = 219.7e-12
 LAG_LONGEST = 307.5e-12
 
 # the benches: 1 ns windows, 50 fF on each output

@@ -30,9 +30,9 @@ NOISE = 1e-3
 # integration before the slot ends
 PEDESTAL = 50e-12
 
-# droop is counted once the level-2 switch is off at every corner: the S4 edge comes at most
-# 268.5 ps after the window closes (make timing at commit d7129ae), which is itself at most
-# LAG_LONGEST after the clkp edge
+# droop is counted once the level-2 switch is off at every corner, since the S4 edge comes at most
+# 268.4 ps after the window closes (make timing at commit de818d0), itself at most LAG_LONGEST after
+# the clkp edge
 HOLD_START = 650e-12
 
 # a reset ends before its channel's window opens, one lag after the clkp edge that ends the reset
