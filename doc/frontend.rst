@@ -174,21 +174,24 @@ and mismatch decks and 1125 ps after it, while clkp is low, in the settle
 deck. Both releases are taken by the retiming flip-flops on the same s2 fall,
 and channel 1's first window follows the clkp rise at 4 ns, so the windows
 read from 8 ns follow a whole frame. CI thereby covers two release instants
-at every corner (review case R1). The input and the 20 µA iref source are as
-before, with 50 fF on each output.
+at every corner (review case R1). The input comes from ideal sources at a
+common mode of 1.2 V, iref from a 20 µA source on vdd, and each output carries
+50 fF.
 
 Every window edge lags the clkp or clkn edge that launches it, by 219.8 ps
 (ff −40 °C) to 307.5 ps (ss 125 °C) in ``make timing`` (doc/timing.rst). The
 decks state that range, ``kulmo/measure/record.py`` holds it rounded outwards
-to 219.7 and 307.5 ps, and
-every instant that a post script derives from clkp holds over the whole range:
+to 219.7 and 307.5 ps, and every instant that a post script derives from clkp
+holds over the whole range:
 
-- fft reads window k at the clkp crossing two slots after it opens, inside
-  the output's valid interval at every corner.
+- fft reads each window 2 ns after the clkp or clkn edge that launches it,
+  inside the output's valid interval (1306 to 3355 ps after that edge) at
+  every corner.
 - settle reads the held outputs in the same way, counts the droop from 650 ps
-  after a window's closing clkp edge to the next edge, and seeks each release
-  step from the start of its reset slot to 500 ps past the clkp edge that ends
-  it, since the reset ends one lag after that edge less its margin.
+  after a window's closing clock edge to the edge two slots later, and seeks
+  each release step from the start of its reset slot to 500 ps past the clock
+  edge that ends it, because the reset ends up to one lag after that edge,
+  less its margin of 100 ps to the window.
 - settle's frame steps are centred 264 ps after their clkp rise, the middle of
   the range, so each window spends at least 90 % of its span at one level.
 - mismatch's step is centred at 12.5 ns, half a slot after a clkp rise. The
