@@ -206,7 +206,10 @@ holds over the whole range:
 shortest and the longest lag, which give the same figures as an unlagged one,
 and on records whose channels integrate two slots off the expected order,
 which all three refuse (settle finds no release step, and its rate would be
-0 GS/s).
+0 GS/s). One slot off, the reads of fft and mismatch land in a neighbouring
+window's hold and give the right figures under other channel numbers, while
+settle either finds no release step or counts 25 valid samples of 32, a rate
+of 0.78 GS/s.
 
 The deck writer also writes each bench on core4 with ideal phases
 (``--core4``), the windows then opening on the clkp edges themselves. make hand

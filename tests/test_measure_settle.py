@@ -313,6 +313,21 @@ def test_channels_two_slots_off_fail(tmp_path, capsys, lag):
     assert counted(tmp_path)[:2] == (0, 0.0)
 
 
+@pytest.mark.parametrize("lag", [LAG_SHORTEST, LAG_LONGEST])
+def test_channels_one_slot_late_fail_the_rate(tmp_path, capsys, lag):
+    # one slot off, the fft and mismatch reads land in a neighbouring window's hold and their figures
+    # stay right, so the order is caught here, by samples of the wrong sign
+    assert run(tmp_path, record(lag=lag, order=(4, 1, 2, 3))) == 0
+    figures, comments = printed(capsys)
+    assert figures["rate_gsps"] == pytest.approx(25 / 32, abs=1e-4)
+    assert "the first that does not is channel 1's from 12.0000 ns" in comments[0]
+
+
+@pytest.mark.parametrize("lag", [LAG_SHORTEST, LAG_LONGEST])
+def test_channels_one_slot_early_fail(tmp_path, capsys, lag):
+    refused(tmp_path, capsys, record(lag=lag, order=(2, 3, 4, 1)), "no reset release step in any output")
+
+
 # record
 
 @pytest.mark.parametrize("end", [41.1e-9, 41.24e-9])
