@@ -4,8 +4,9 @@ fft: interleaved output of frontend4 for a coherent sine, 63 cycles in 128 sampl
 * driven only at the ports of frontend4; channel 1's window follows every fourth clkp
 * edge from 4 ns, one lag after it
 .param slot=1n edge=50p lag=264p release=250p
-.param fin={63/128/slot} vid=0.4 vcm=1.2
+.param cycles=63 samples=128 fin={cycles/samples/slot} vid=0.4 vcm=1.2
 .csparam supply={vdd}
+.csparam input_vpp={vid} input_cycles={cycles} record_samples={samples} input_mhz={fin*1e-6}
 
 vdd vdd 0 {vdd}
 iref vdd iref 20u
@@ -31,6 +32,7 @@ c4p out4p 0 50f
 c4n out4n 0 50f
 
 .control
+print input_vpp input_cycles record_samples input_mhz
 tran 5p 138n 0 10p
 meas tran supply_a avg i(vdd) from=8n to=136n
 let power_mw = -supply_a * supply * 1e3

@@ -91,9 +91,12 @@ set wr_vecnames"""
 DECKS = {
     "fft": {
         "title": "fft: interleaved output of {cell} for a coherent sine, 63 cycles in 128 samples",
-        "parameters": ".param fin={63/128/slot} vid=0.4 vcm=1.2\n.csparam supply={vdd}",
+        "parameters": """.param cycles=63 samples=128 fin={cycles/samples/slot} vid=0.4 vcm=1.2
+.csparam supply={vdd}
+.csparam input_vpp={vid} input_cycles={cycles} record_samples={samples} input_mhz={fin*1e-6}""",
         "input": "vinp vinp 0 sin({vcm} {vid/4} {fin})\nvinn vinn 0 sin({vcm} {-vid/4} {fin})",
-        "control": """tran 5p 138n 0 10p
+        "control": """print input_vpp input_cycles record_samples input_mhz
+tran 5p 138n 0 10p
 meas tran supply_a avg i(vdd) from=8n to=136n
 let power_mw = -supply_a * supply * 1e3
 print power_mw
@@ -102,12 +105,13 @@ wrdata fft.dat v(clkp) d1 d2 d3 d4""",
     },
     "settle": {
         "title": "settle: {cell} sampling full scale of alternate sign from frame to frame",
-        "parameters": ".param vid=0.4 vcm=1.2",
+        "parameters": ".param vid=0.4 vcm=1.2\n.csparam full_scale_mv={vid/2*1000}",
         "input": """* +200 mV differential in the frames from 8 ns, 16 ns, ... and -200 mV in those between, each
 * change centred one lag after the clkp rise that launches the frame's first window
 vinp vinp 0 pulse({vcm+vid/4} {vcm-vid/4} {12*slot+lag-edge/2} {edge} {edge} {4*slot-edge} {8*slot})
 vinn vinn 0 pulse({vcm-vid/4} {vcm+vid/4} {12*slot+lag-edge/2} {edge} {edge} {4*slot-edge} {8*slot})""",
-        "control": """tran 5p 44n 0 5p
+        "control": """print full_scale_mv
+tran 5p 44n 0 5p
 let input = v(vinp) - v(vinn)
 set wr_singlescale
 set wr_vecnames
@@ -115,12 +119,13 @@ wrdata settle.dat v(clkp) input v(vdd) v(out1p) v(out1n) v(out2p) v(out2n) v(out
     },
     "mismatch": {
         "title": "mismatch: gain and offset of each channel of {cell} from a DC input of +100 mV, then -100 mV",
-        "parameters": ".param vid=0.1 vcm=1.2",
+        "parameters": ".param high=0.1 low=-0.1 vcm=1.2\n.csparam step_high_mv={high*1000} step_low_mv={low*1000}",
         "input": """* the step is centred half a slot after the clkp rise at 12 ns, inside channel 1's window from
 * that edge, which is not read, nor is channel 2's window that opens within a slot after the step
-vinp vinp 0 pwl(0 {vcm+vid/2} {12.5*slot-edge/2} {vcm+vid/2} {12.5*slot+edge/2} {vcm-vid/2})
-vinn vinn 0 pwl(0 {vcm-vid/2} {12.5*slot-edge/2} {vcm-vid/2} {12.5*slot+edge/2} {vcm+vid/2})""",
-        "control": """tran 5p 19.5n 0 5p
+vinp vinp 0 pwl(0 {vcm+high/2} {12.5*slot-edge/2} {vcm+high/2} {12.5*slot+edge/2} {vcm+low/2})
+vinn vinn 0 pwl(0 {vcm-high/2} {12.5*slot-edge/2} {vcm-high/2} {12.5*slot+edge/2} {vcm-low/2})""",
+        "control": """print step_high_mv step_low_mv
+tran 5p 19.5n 0 5p
 let input = v(vinp) - v(vinn)
 """ + DIFFERENTIAL + """
 wrdata mismatch.dat v(clkp) input d1 d2 d3 d4""",

@@ -5,6 +5,7 @@ settle: frontend4 sampling full scale of alternate sign from frame to frame
 * edge from 4 ns, one lag after it
 .param slot=1n edge=50p lag=264p release=1125p
 .param vid=0.4 vcm=1.2
+.csparam full_scale_mv={vid/2*1000}
 
 vdd vdd 0 {vdd}
 iref vdd iref 20u
@@ -32,6 +33,7 @@ c4p out4p 0 50f
 c4n out4n 0 50f
 
 .control
+print full_scale_mv
 tran 5p 44n 0 5p
 let input = v(vinp) - v(vinn)
 set wr_singlescale

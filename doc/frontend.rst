@@ -675,6 +675,70 @@ reads device operating points by name, which only the schematic keeps, and no
 row of the specification uses it, so it has a configuration of its own
 (``signoff/sizing.toml``) that ``signoff run`` leaves out.
 
+Stimulus checks
+---------------
+
+Each deck prints the stimulus that it applies, set by ``.csparam`` from the
+same parameters that drive its input sources, and its post script refuses a
+run whose stimulus is not the bench's. A printed figure must equal its
+definition within a relative 1e-6, which the six or seven digits that ngspice
+prints leave exact for these round values. The settle and mismatch records
+also hold the input, and that column must agree with the printed figures
+within 1 % in the middle of every window that the post script uses, so a
+record is refused even when its run.log is right. A missing run.log and a
+missing, repeated or garbled figure are refused as well.
+
+.. list-table:: What each post script refuses
+   :header-rows: 1
+   :widths: 12 28 60
+
+   * - Bench
+     - Printed figures
+     - Refused when
+   * - fft
+     - input_vpp, record_samples, input_cycles, input_mhz
+     - input_vpp is not 0.4 V, record_samples is not 128, input_cycles is
+       not a whole number prime to 128 or is not 63, input_mhz is not below
+       fs/2 of the record's own clock, or the record's slot times 128 times
+       input_mhz differs from 63 by more than 1e-3 cycles
+   * - settle
+     - full_scale_mv
+     - full_scale_mv is not 200 mV, or the input column in any of the 32
+       counted windows differs from +200 or −200 mV by more than 1 % or does
+       not change sign from one frame of four windows to the next
+   * - mismatch
+     - step_high_mv, step_low_mv
+     - step_high_mv is not +100 mV, step_low_mv is not −100 mV, or the input
+       column in a window that is read differs from the printed level by
+       more than 1 %
+   * - noise
+     - ac_drive_v, gm_stage_ms, gm_dc_ms
+     - ac_drive_v is not 1 V, gm_stage_ms differs from gm_dc_ms by more than
+       10 % of gm_dc_ms, onoise_spectrum is zero or negative at any point of
+       the sweep, or two neighbouring points lie further apart than 50 points
+       a decade allow (with 0.1 % of margin)
+
+The mismatch gains are referred to the input column, so a column at half
+scale would halve the offset mismatch if it were used. The noise deck
+measures the stage's transconductance twice. gm_stage_ms is the AC
+differential output current per volt of ac_drive_v, and gm_dc_ms is the
+change of the DC output current from −10 mV to +10 mV differential about the
+common mode, divided by 20 mV, from two operating points that follow the
+noise run. At tt 27 °C they are 0.88429 and 0.88426 mS on the schematic. An
+AC drive that the two sources apply but ac_drive_v does not state therefore
+shows as a ratio far from 1, while a drive changed through its parameter is
+refused by ac_drive_v itself. A NaN in the noise table is refused by the
+reader.
+
+``tests/cases/stimulus`` holds the stimulus faults that were once passed: the
+fft tone at a tenth of full scale and at 1.49 GHz, the noise drive doubled
+through its parameter and in its two sources, every noise density zero above
+100 MHz, the mismatch input column at half scale and the settle input column
+at a tenth of full scale. ``tests/test_stimulus_cases.py`` plants each in a
+deck or a synthetic record, derives the figures of a planted deck from its
+``.param`` and ``.csparam`` lines, and requires the post script to refuse
+the run.
+
 Post scripts
 ------------
 

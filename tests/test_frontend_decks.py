@@ -7,6 +7,7 @@ import pytest
 from kulmo.measure.record import LAG_LONGEST, LAG_SHORTEST
 from kulmo.spice import cards, evaluate, parameters
 from tests.phases import GATES, violations
+from tests.records import deck_figures
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 NAMES = ["fft", "settle", "mismatch"]
@@ -83,3 +84,69 @@ def test_settle_frames_keep_ninety_percent_of_every_window_at_one_level():
     for lag in (LAG_SHORTEST, LAG_LONGEST):
         inside = abs(names["lag"] - lag) + names["edge"] / 2
         assert inside <= 0.1 * names["slot"]
+
+
+def source(text, name, shape):
+    """Values of the shape(...) of one independent source, evaluated over the deck's parameters."""
+    names = parameters(text, {"vdd": 1.8})
+    line = next(line for line in cards(text)[1:] if line.split()[0].lower() == name)
+    inside = re.search(rf"{shape}\s*\((.*)\)", line, re.IGNORECASE).group(1)
+    return [evaluate(field, names) for field in re.findall(r"\{[^}]*\}|\S+", inside)]
+
+
+def printed(name):
+    return deck_figures((BENCHES / f"{name}.sp").read_text())
+
+
+def test_fft_prints_the_tone_that_its_sources_apply():
+    text = (BENCHES / "fft.sp").read_text()
+    (_, positive, frequency), (_, negative, other) = source(text, "vinp", "sin"), source(text, "vinn", "sin")
+    figures = printed("fft")
+    assert 2 * (positive - negative) == pytest.approx(figures["input_vpp"], rel=1e-12)
+    assert frequency == other == pytest.approx(figures["input_mhz"] * 1e6, rel=1e-12)
+    slot = parameters(text, {"vdd": 1.8})["slot"]
+    assert figures["input_cycles"] / figures["record_samples"] / slot == pytest.approx(frequency, rel=1e-12)
+
+
+def test_settle_prints_the_full_scale_that_its_sources_apply():
+    text = (BENCHES / "settle.sp").read_text()
+    positive, negative = source(text, "vinp", "pulse"), source(text, "vinn", "pulse")
+    full_scale = printed("settle")["full_scale_mv"] * 1e-3
+    assert positive[0] - negative[0] == pytest.approx(full_scale, rel=1e-12)
+    assert positive[1] - negative[1] == pytest.approx(-full_scale, rel=1e-12)
+
+
+def test_mismatch_prints_the_steps_that_its_sources_apply():
+    text = (BENCHES / "mismatch.sp").read_text()
+    positive, negative = source(text, "vinp", "pwl"), source(text, "vinn", "pwl")
+    figures = printed("mismatch")
+    for index in (1, 3):
+        assert positive[index] - negative[index] == pytest.approx(figures["step_high_mv"] * 1e-3, rel=1e-12)
+    assert positive[5] - negative[5] == pytest.approx(figures["step_low_mv"] * 1e-3, rel=1e-12)
+
+
+def test_noise_prints_the_drive_and_common_mode_that_its_sources_apply():
+    text = (BENCHES / "noise.sp").read_text()
+    names = parameters(text, {"vdd": 1.8})
+    figures = printed("noise")
+    drive = {}
+    for line in cards(text):
+        fields = line.split()
+        if fields[0].lower() in ("vinp", "vinn"):
+            assert evaluate(fields[fields.index("dc") + 1], names) == figures["common_mode_v"]
+            drive[fields[0].lower()] = evaluate(fields[fields.index("ac") + 1], names)
+    assert drive["vinp"] - drive["vinn"] == pytest.approx(figures["ac_drive_v"], rel=1e-12)
+    assert figures["dc_step_v"] == pytest.approx(0.01, rel=1e-12)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_ideal_phase_decks_print_the_same_stimulus(name):
+    assert deck_figures(generator().deck(name, core4=True)) == printed(name)
+
+
+@pytest.mark.parametrize("name", NAMES + ["noise"])
+def test_every_stimulus_figure_is_printed(name):
+    text = (BENCHES / f"{name}.sp").read_text()
+    control = text[text.index(".control"):]
+    listed = {word for line in control.splitlines() if line.startswith("print ") for word in line.split()[1:]}
+    assert set(printed(name)) - {"supply", "common_mode_v", "dc_step_v"} <= listed

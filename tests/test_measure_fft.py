@@ -6,6 +6,7 @@ import pytest
 
 from kulmo.measure import fft as measure
 from kulmo.measure.record import LAG_LONGEST, LAG_SHORTEST, read_record
+from tests.records import figures_log
 
 AMPLITUDE = 0.1
 VDD = 1.8
@@ -23,6 +24,9 @@ COMMON = 0.02
 # per-channel bins of HD3 and HD5 of 63 cycles in 32 samples
 CHANNEL_HD3 = 3
 CHANNEL_HD5 = 5
+
+# the deck's stimulus figures
+STIMULUS = {"input_vpp": 0.4, "input_cycles": 63, "record_samples": 128, "input_mhz": 492.1875}
 
 
 def sine(cycles=measure.CYCLES, amplitude=AMPLITUDE, phase=0.3):
@@ -109,8 +113,14 @@ def field(text, number, index, replacement):
     return edit(text, number, change)
 
 
-def run(tmp_path, text):
+def run_log(changes=None):
+    return figures_log({**STIMULUS, **(changes or {})})
+
+
+def run(tmp_path, text, log=None):
     (tmp_path / "fft.dat").write_text(text)
+    if log is not False:
+        (tmp_path / "run.log").write_text(log or run_log())
     return measure.main(["fft", str(tmp_path)])
 
 
@@ -119,8 +129,8 @@ def printed(capsys):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", out, re.M)}
 
 
-def refused(tmp_path, capsys, text, message):
-    assert run(tmp_path, text) == 1
+def refused(tmp_path, capsys, text, message, log=None):
+    assert run(tmp_path, text, log) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert captured.err.startswith("fft: ") and message in captured.err
@@ -212,7 +222,7 @@ def test_record_on_the_bench_clock_reads_one_slot_after_each_window(tmp_path, ca
     read, reads = measure.sample(*read_record(tmp_path / "fft.dat", measure.COLUMNS))
     assert reads == pytest.approx(np.arange(10, 138) * 1e-9, abs=1e-15)
     assert read == pytest.approx(samples, abs=1e-12)
-    assert measure.main(["fft", str(tmp_path)]) == 0
+    assert run(tmp_path, record(samples)) == 0
     assert len(printed(capsys)) == 12
 
 
@@ -280,6 +290,82 @@ def test_tone_in_bin_62_just_inside_the_leak_limit_passes(tmp_path, capsys):
     assert printed(capsys)["spur_bin"] == 62
 
 
+# stimulus figures
+
+PEAK_TO_PEAK = "the fft bench's tone is 0.4 V peak to peak differential"
+
+
+@pytest.mark.parametrize("share", [-0.5e-6, 0.5e-6])
+def test_peak_to_peak_just_inside_the_printed_tolerance_passes(tmp_path, share):
+    assert run(tmp_path, record(sine()), run_log({"input_vpp": 0.4 * (1 + share)})) == 0
+
+
+@pytest.mark.parametrize("share", [-2e-6, 2e-6])
+def test_peak_to_peak_just_past_the_printed_tolerance_fails(tmp_path, capsys, share):
+    refused(tmp_path, capsys, record(sine()), f"input_vpp = {0.4 * (1 + share):.7g} V, {PEAK_TO_PEAK}",
+            run_log({"input_vpp": 0.4 * (1 + share)}))
+
+
+def test_tenth_of_full_scale_fails(tmp_path, capsys):
+    refused(tmp_path, capsys, record(sine()), f"input_vpp = 0.04 V, {PEAK_TO_PEAK}", run_log({"input_vpp": 0.04}))
+
+
+@pytest.mark.parametrize("samples", [127, 129])
+def test_record_of_another_length_fails(tmp_path, capsys, samples):
+    refused(tmp_path, capsys, record(sine()),
+            f"record_samples = {samples}, the fft bench's record holds 128 samples",
+            run_log({"record_samples": samples}))
+
+
+@pytest.mark.parametrize("cycles", [62, 64, 62.5])
+def test_cycles_not_prime_to_the_record_fail(tmp_path, capsys, cycles):
+    refused(tmp_path, capsys, record(sine()), f"input_cycles = {cycles:g} is not a whole number prime to the 128",
+            run_log({"input_cycles": cycles, "input_mhz": cycles / 128 * 1e3}))
+
+
+@pytest.mark.parametrize("cycles", [61, 65])
+def test_coherent_tone_of_other_cycles_fails(tmp_path, capsys, cycles):
+    refused(tmp_path, capsys, record(sine()),
+            f"input_cycles = {cycles}, the fft bench's tone has 63 cycles in the record",
+            run_log({"input_cycles": cycles, "input_mhz": cycles / 128 * 1e3}))
+
+
+@pytest.mark.parametrize("megahertz", [500.0, 1490.0])
+def test_tone_at_or_above_half_the_rate_fails(tmp_path, capsys, megahertz):
+    refused(tmp_path, capsys, record(sine()),
+            f"input_mhz = {megahertz:g} MHz, the fft bench's tone lies below fs/2, 500 MHz for the record's clock",
+            run_log({"input_mhz": megahertz}))
+
+
+@pytest.mark.parametrize("cycles", [63 - 0.9e-3, 63 + 0.9e-3])
+def test_frequency_just_inside_coherence_passes(tmp_path, cycles):
+    assert run(tmp_path, record(sine()), run_log({"input_mhz": cycles / 128 * 1e3})) == 0
+
+
+@pytest.mark.parametrize("cycles", [63 - 1.1e-3, 63 + 1.1e-3])
+def test_frequency_just_past_coherence_fails(tmp_path, capsys, cycles):
+    refused(tmp_path, capsys, record(sine()), f"gives {cycles:.5f} cycles in 128 slots of 1000.000 ps",
+            run_log({"input_mhz": cycles / 128 * 1e3}))
+
+
+@pytest.mark.parametrize("name", list(STIMULUS))
+def test_missing_stimulus_figure_fails(tmp_path, capsys, name):
+    refused(tmp_path, capsys, record(sine()), f"prints no {name}", run_log({name: None}))
+
+
+@pytest.mark.parametrize("value", ["0.4x", "nan", "1e999"])
+def test_garbled_stimulus_figure_fails(tmp_path, capsys, value):
+    refused(tmp_path, capsys, record(sine()), "input_vpp", run_log({"input_vpp": value}))
+
+
+def test_repeated_stimulus_figure_fails(tmp_path, capsys):
+    refused(tmp_path, capsys, record(sine()), "prints input_cycles 2 times", run_log() + "input_cycles = 63\n")
+
+
+def test_missing_run_log_fails(tmp_path, capsys):
+    refused(tmp_path, capsys, record(sine()), "run.log is missing", False)
+
+
 # file
 
 def test_missing_file_fails(tmp_path, capsys):
@@ -337,6 +423,7 @@ def test_time_not_increasing_fails(tmp_path, capsys):
 
 def test_folder_from_signoff(tmp_path, monkeypatch):
     (tmp_path / "fft.dat").write_text(record(sine()))
+    (tmp_path / "run.log").write_text(run_log())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["fft"]) == 0
 

@@ -3,7 +3,7 @@ import pytest
 
 from kulmo.measure import mismatch as measure
 from kulmo.measure.record import LAG_LONGEST, LAG_SHORTEST
-from tests.records import printed, refusal, wrdata
+from tests.records import changed, figures_log, printed, refusal, scaled, wrdata
 
 VDD = 1.8
 SLOT = 1e-9
@@ -12,6 +12,8 @@ STEP = 12.5e-9
 END = 19.5e-9
 LEVEL = 0.1
 GAIN = 0.82
+
+STEPS = {"step_high_mv": 100.0, "step_low_mv": -100.0}
 
 
 def held(channel, gains, offsets, opens, steps):
@@ -63,13 +65,19 @@ def record(gains=(GAIN,) * 4, offsets=(0.0,) * 4, steps=(STEP,), replaced=None, 
     return wrdata(names, columns)
 
 
-def run(tmp_path, text):
+def run_log(changes=None):
+    return figures_log({**STEPS, **(changes or {})})
+
+
+def run(tmp_path, text, log=None):
     (tmp_path / "mismatch.dat").write_text(text)
+    if log is not False:
+        (tmp_path / "run.log").write_text(log or run_log())
     return measure.main(["mismatch", str(tmp_path)])
 
 
-def refused(tmp_path, capsys, text, message):
-    refusal(capsys, run(tmp_path, text), "mismatch", message)
+def refused(tmp_path, capsys, text, message, log=None):
+    refusal(capsys, run(tmp_path, text, log), "mismatch", message)
 
 
 # gain and offset
@@ -171,6 +179,71 @@ def test_outputs_lagging_the_clock_give_the_same_figures(tmp_path, capsys, lag):
 @pytest.mark.parametrize("lag", [LAG_SHORTEST, LAG_LONGEST])
 def test_channels_two_slots_off_fail(tmp_path, capsys, lag):
     refused(tmp_path, capsys, record(lag=lag, order=(3, 4, 1, 2)), "channel 1 has a gain of 0.000000")
+
+
+# stimulus
+
+DEFINITION = "the mismatch bench's input steps from +100 mV to -100 mV differential"
+
+
+@pytest.mark.parametrize("name", list(STEPS))
+@pytest.mark.parametrize("share", [-0.5e-6, 0.5e-6])
+def test_step_levels_just_inside_the_printed_tolerance_pass(tmp_path, name, share):
+    assert run(tmp_path, record(), run_log({name: STEPS[name] * (1 + share)})) == 0
+
+
+@pytest.mark.parametrize("name", list(STEPS))
+@pytest.mark.parametrize("share", [-2e-6, 2e-6])
+def test_step_levels_just_past_the_printed_tolerance_fail(tmp_path, capsys, name, share):
+    value = STEPS[name] * (1 + share)
+    refused(tmp_path, capsys, record(), f"{name} = {value:.7g} mV, {DEFINITION}", run_log({name: value}))
+
+
+def test_steps_in_the_other_order_fail(tmp_path, capsys):
+    refused(tmp_path, capsys, record(), f"step_high_mv = -100 mV, {DEFINITION}",
+            run_log({"step_high_mv": -100.0, "step_low_mv": 100.0}))
+
+
+def before_step(factor):
+    return lambda time, value: value * factor if time < STEP else value
+
+
+def after_step(factor):
+    return lambda time, value: value * factor if time > STEP else value
+
+
+@pytest.mark.parametrize("side", [before_step, after_step])
+@pytest.mark.parametrize("factor", [0.991, 1.009])
+def test_input_column_just_inside_1_pct_of_a_printed_level_passes(tmp_path, side, factor):
+    assert run(tmp_path, changed(record(), "input", side(factor))) == 0
+
+
+@pytest.mark.parametrize("side, name, level, opened", [(before_step, "step_high_mv", 100, "8.0000"),
+                                                       (after_step, "step_low_mv", -100, "16.0000")])
+@pytest.mark.parametrize("factor", [0.989, 1.011])
+def test_input_column_just_past_1_pct_of_a_printed_level_fails(tmp_path, capsys, side, name, level, opened, factor):
+    refused(tmp_path, capsys, changed(record(), "input", side(factor)),
+            f"the input column is {level * factor:.4f} mV in channel 1's window from {opened} ns, where {name} "
+            f"is {level} mV, within 1 %")
+
+
+def test_input_column_at_half_scale_is_refused_not_used(tmp_path, capsys):
+    refused(tmp_path, capsys, scaled(record(), "input", 0.5), "the input column is 50.0000 mV")
+
+
+def test_channel_gain_is_referred_to_the_input_column(tmp_path, capsys):
+    # 0.9 % above the printed levels passes and lowers every gain by as much
+    assert run(tmp_path, scaled(record(), "input", 1.009)) == 0
+    assert printed(capsys)[0]["ch3_gain"] == pytest.approx(GAIN / 1.009, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", list(STEPS))
+def test_missing_step_level_fails(tmp_path, capsys, name):
+    refused(tmp_path, capsys, record(), f"prints no {name}", run_log({name: None}))
+
+
+def test_missing_run_log_fails(tmp_path, capsys):
+    refused(tmp_path, capsys, record(), "run.log is missing", False)
 
 
 # input and file

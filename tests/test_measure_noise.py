@@ -32,7 +32,7 @@ QUIET = 1e-13
 GENERATORS = (("1overf", 0.6), ("id", 0.8))
 
 OPERATING_POINT = {"pair_vds_v": 0.62, "pair_vds_min_v": 0.21, "tail_vds_v": 0.275, "tail_vds_min_v": 0.15,
-                   "temperature_c": 27.0, "gm_stage_ms": 0.9}
+                   "temperature_c": 27.0, "gm_stage_ms": 0.9, "gm_dc_ms": 0.9, "ac_drive_v": 1.0}
 GAIN = OPERATING_POINT["gm_stage_ms"] * 1e-3 * INTEGRATION_TIME / CAPACITANCE
 RESET = 2 * 1.380649e-23 * (27.0 + 273.15) / CAPACITANCE
 
@@ -302,7 +302,7 @@ def test_missing_run_log_fails(tmp_path, capsys):
     refused(tmp_path, capsys, "run.log is missing", QUIET_TABLE, False)
 
 
-@pytest.mark.parametrize("name", measure.OPERATING_POINT)
+@pytest.mark.parametrize("name", [*measure.OPERATING_POINT, "ac_drive_v"])
 def test_missing_figure_fails(tmp_path, capsys, name):
     refused(tmp_path, capsys, f"prints no {name}", QUIET_TABLE, run_log({name: None}))
 
@@ -320,6 +320,82 @@ def test_garbled_figure_fails(tmp_path, capsys, field):
 def test_zero_transconductance_fails(tmp_path, capsys):
     refused(tmp_path, capsys, "is not a positive transconductance", QUIET_TABLE,
             run_log({"gm_stage_ms": 0.0}))
+
+
+# stimulus
+
+DRIVE = "the noise bench's AC drive is 1 V differential, ac 0.5 and ac -0.5"
+
+
+@pytest.mark.parametrize("share", [-0.5e-6, 0.5e-6])
+def test_drive_just_inside_the_printed_tolerance_passes(tmp_path, share):
+    assert run(tmp_path, QUIET_TABLE, run_log({"ac_drive_v": 1 + share})) == 0
+
+
+@pytest.mark.parametrize("share", [-2e-6, 2e-6])
+def test_drive_just_past_the_printed_tolerance_fails(tmp_path, capsys, share):
+    refused(tmp_path, capsys, f"ac_drive_v = {1 + share:.7g} V, {DRIVE}", QUIET_TABLE,
+            run_log({"ac_drive_v": 1 + share}))
+
+
+def test_drive_doubled_fails(tmp_path, capsys):
+    refused(tmp_path, capsys, f"ac_drive_v = 2 V, {DRIVE}", QUIET_TABLE, run_log({"ac_drive_v": 2.0}))
+
+
+@pytest.mark.parametrize("ratio", [0.901, 1.099])
+def test_ac_transconductance_just_inside_10_pct_of_dc_passes(tmp_path, ratio):
+    # the gain follows the AC figure, so the DC one moves instead
+    assert run(tmp_path, QUIET_TABLE, run_log({"gm_dc_ms": 0.9 / ratio})) == 0
+
+
+@pytest.mark.parametrize("stage, dc", [(0.9 * 1.101, 0.9), (0.9 * 0.899, 0.9), (0.9, 0.9 / 1.101),
+                                       (0.9, 0.9 / 0.899)])
+def test_ac_transconductance_just_past_10_pct_of_dc_fails(tmp_path, capsys, stage, dc):
+    refused(tmp_path, capsys, f"gm_stage_ms = {stage:.6g} mS differs from gm_dc_ms = {dc:.6g} mS by more than 10 %",
+            QUIET_TABLE, run_log({"gm_stage_ms": stage, "gm_dc_ms": dc}))
+
+
+@pytest.mark.parametrize("dc", [-0.9, 0.0])
+def test_dc_transconductance_of_the_other_sign_or_zero_fails(tmp_path, capsys, dc):
+    refused(tmp_path, capsys, "differs from gm_dc_ms", QUIET_TABLE, run_log({"gm_dc_ms": dc}))
+
+
+def densities_zero_above(frequency):
+    """Every device's QUIET density, zero above frequency."""
+    return levels({path: np.where(FREQUENCY > frequency, 0.0, QUIET) for path in DEVICES})
+
+
+def test_density_zero_above_100_mhz_fails(tmp_path, capsys):
+    first = FREQUENCY[FREQUENCY > 100e6][0]
+    refused(tmp_path, capsys, f"onoise_spectrum = 0 at {first:.6g} Hz, where the noise bench's density must be "
+            f"positive from 10000 Hz to 1.99526e+10 Hz", table(densities_zero_above(100e6)))
+
+
+def test_density_zero_at_the_last_point_fails(tmp_path, capsys):
+    refused(tmp_path, capsys, "onoise_spectrum = 0 at 1.99526e+10 Hz", table(densities_zero_above(19.9e9)))
+
+
+def test_density_positive_at_the_last_point_passes(tmp_path):
+    assert run(tmp_path, table(densities_zero_above(20e9))) == 0
+
+
+def test_point_missing_from_the_sweep_fails(tmp_path, capsys):
+    frequency = np.delete(FREQUENCY, 200)
+    refused(tmp_path, capsys, f"noise.dat has no point from {FREQUENCY[199]:.6g} Hz to {FREQUENCY[201]:.6g} Hz",
+            table(levels(), frequency=frequency))
+
+
+def test_step_just_inside_the_sweep_spacing_passes(tmp_path):
+    frequency = FREQUENCY.copy()
+    frequency[200:] *= 1 + 0.9e-3
+    assert run(tmp_path, table(levels(), frequency=frequency)) == 0
+
+
+def test_step_just_past_the_sweep_spacing_fails(tmp_path, capsys):
+    frequency = FREQUENCY.copy()
+    frequency[200:] *= 1 + 1.1e-3
+    refused(tmp_path, capsys, f"no point from {frequency[199]:.6g} Hz to {frequency[200]:.6g} Hz, where the deck's "
+            f"sweep has 50 a decade", table(levels(), frequency=frequency))
 
 
 def test_folder_from_signoff_dir(tmp_path, capsys, monkeypatch):

@@ -3,7 +3,7 @@ import pytest
 
 from kulmo.measure import settle as measure
 from kulmo.measure.record import LAG_LONGEST, LAG_SHORTEST, clock_edges
-from tests.records import printed, refusal, wrdata
+from tests.records import changed, figures_log, printed, refusal, scaled, wrdata
 
 VDD = 1.8
 SLOT = 1e-9
@@ -119,8 +119,10 @@ def record(residues=None, pedestals=None, releases=None, droops=None, wrong=(), 
     return wrdata(names, columns)
 
 
-def run(tmp_path, text):
+def run(tmp_path, text, log=None):
     (tmp_path / "settle.dat").write_text(text)
+    if log is not False:
+        (tmp_path / "run.log").write_text(log or figures_log({"full_scale_mv": 200.0}))
     return measure.main(["settle", str(tmp_path)])
 
 
@@ -131,8 +133,8 @@ def counted(tmp_path):
     return measure.rate(time, stimulus, sides, edges)
 
 
-def refused(tmp_path, capsys, text, message):
-    refusal(capsys, run(tmp_path, text), "settle", message)
+def refused(tmp_path, capsys, text, message, log=None):
+    refusal(capsys, run(tmp_path, text, log), "settle", message)
 
 
 # reset residue
@@ -326,6 +328,64 @@ def test_channels_one_slot_late_fail_the_rate(tmp_path, capsys, lag):
 @pytest.mark.parametrize("lag", [LAG_SHORTEST, LAG_LONGEST])
 def test_channels_one_slot_early_fail(tmp_path, capsys, lag):
     refused(tmp_path, capsys, record(lag=lag, order=(2, 3, 4, 1)), "no reset release step in any output")
+
+
+# stimulus
+
+FULL_SCALE = "the settle bench's input is +200 and -200 mV differential"
+
+
+@pytest.mark.parametrize("share", [-0.5e-6, 0.5e-6])
+def test_full_scale_just_inside_the_printed_tolerance_passes(tmp_path, share):
+    assert run(tmp_path, record(), figures_log({"full_scale_mv": 200 * (1 + share)})) == 0
+
+
+@pytest.mark.parametrize("share", [-2e-6, 2e-6])
+def test_full_scale_just_past_the_printed_tolerance_fails(tmp_path, capsys, share):
+    refused(tmp_path, capsys, record(), f"full_scale_mv = {200 * (1 + share):.7g} mV, {FULL_SCALE}",
+            figures_log({"full_scale_mv": 200 * (1 + share)}))
+
+
+@pytest.mark.parametrize("factor", [0.991, 1.009])
+def test_input_column_just_inside_1_pct_of_full_scale_passes(tmp_path, factor):
+    assert run(tmp_path, scaled(record(), "input", factor)) == 0
+
+
+@pytest.mark.parametrize("factor", [0.989, 1.011])
+def test_input_column_just_past_1_pct_of_full_scale_fails(tmp_path, capsys, factor):
+    refused(tmp_path, capsys, scaled(record(), "input", factor),
+            f"the input column is {200 * factor:.4f} mV in the window from 8.0000 ns, where full_scale_mv is 200 mV")
+
+
+def test_input_column_at_a_tenth_of_the_printed_full_scale_fails(tmp_path, capsys):
+    refused(tmp_path, capsys, scaled(record(), "input", 0.1), "the input column is 20.0000 mV")
+
+
+@pytest.mark.parametrize("first", [1.0, -1.0])
+def test_frame_that_keeps_the_sign_of_the_one_before_fails(tmp_path, capsys, first):
+    # the frame from 20 ns takes the sign of the one from 16 ns, whichever sign the run starts with
+    def change(time, value):
+        return first * (abs(value) if 20.3e-9 < time < 24.2e-9 else value)
+    refused(tmp_path, capsys, changed(record(), "input", change),
+            f"the input column is {first * 200:.4f} mV in the window from 20.0000 ns, where the settle bench's "
+            f"input changes sign from frame to frame and is {-first * 200:+g} mV")
+
+
+def test_input_of_the_other_sign_throughout_passes(tmp_path, capsys):
+    assert run(tmp_path, scaled(record(), "input", -1.0)) == 0
+    assert printed(capsys)[0]["rate_gsps"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_missing_full_scale_fails(tmp_path, capsys):
+    refused(tmp_path, capsys, record(), "prints no full_scale_mv", figures_log({}))
+
+
+def test_garbled_full_scale_fails(tmp_path, capsys):
+    refused(tmp_path, capsys, record(), "full_scale_mv = 2OO is not a number", figures_log({"full_scale_mv": "2OO"}))
+
+
+def test_missing_run_log_fails(tmp_path, capsys):
+    refused(tmp_path, capsys, record(), "run.log is missing", log=False)
 
 
 # record

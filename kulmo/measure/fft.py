@@ -9,13 +9,18 @@ import sys
 import numpy as np
 
 from kulmo.measure import MeasureError, post_file
-from kulmo.measure.record import CHANNELS, check_end, clock_edges, read_record
+from kulmo.measure.record import (CHANNELS, FULL_SCALE, PRINTED, check_end, clock_edges, figure, log, read_record,
+                                  stimulus_figure)
 
 COLUMNS = ("time", "v(clkp)", "d1", "d2", "d3", "d4")
 
-# coherent input of the deck, 63 cycles in 128 samples
+# coherent input of the deck, 63 cycles in 128 samples at full scale
 SAMPLES = 128
 CYCLES = 63
+PEAK_TO_PEAK = 2 * FULL_SCALE
+
+# the record's slot times SAMPLES times the printed input frequency, against CYCLES
+COHERENCE = 1e-3
 
 # a coherent input leaves the bin beside the fundamental at least this far below it
 LEAK_DB = 40.0
@@ -88,6 +93,41 @@ def channel_figures(samples):
     return result
 
 
+def check_stimulus(text, where, slot):
+    """Refuses a run whose printed tone is not the bench's: 400 mVpp differential, CYCLES in SAMPLES, coherent
+    with the record's own slot and below half its rate."""
+    stimulus_figure(text, where, "input_vpp", PEAK_TO_PEAK, "V",
+                    f"the fft bench's tone is {PEAK_TO_PEAK:g} V peak to peak differential")
+    stimulus_figure(text, where, "record_samples", SAMPLES, "", f"the fft bench's record holds {SAMPLES} samples")
+
+    cycles = figure(text, "input_cycles", where)
+    if (not math.isfinite(cycles) or abs(cycles - round(cycles)) > PRINTED * abs(cycles)
+            or math.gcd(round(cycles), SAMPLES) != 1):
+        raise MeasureError(f"{where}: input_cycles = {cycles:.7g} is not a whole number prime to the "
+                           f"{SAMPLES} samples, so the tone is not coherent")
+    if round(cycles) != CYCLES:
+        raise MeasureError(f"{where}: input_cycles = {cycles:.7g}, the fft bench's tone has {CYCLES} cycles "
+                           f"in the record")
+
+    # a tone within printing precision of fs/2 counts as at fs/2
+    megahertz = figure(text, "input_mhz", where)
+    nyquist = 0.5 / slot / 1e6
+    if not megahertz < nyquist * (1 - PRINTED):
+        raise MeasureError(f"{where}: input_mhz = {megahertz:.7g} MHz, the fft bench's tone lies below "
+                           f"fs/2, {nyquist:.7g} MHz for the record's clock")
+    found = slot * SAMPLES * megahertz * 1e6
+    if not abs(found - CYCLES) <= COHERENCE:
+        raise MeasureError(f"{where}: input_mhz = {megahertz:.7g} MHz gives {found:.5f} cycles in {SAMPLES} slots "
+                           f"of {slot * 1e12:.3f} ps, where the fft bench's tone has {CYCLES} within {COHERENCE:g}")
+
+
+def measure(path):
+    text, where = log(path.parent)
+    samples, reads = sample(*read_record(path, COLUMNS))
+    check_stimulus(text, where, np.median(np.diff(reads)))
+    return report(samples, reads)
+
+
 def report(samples, reads):
     total = figures(samples)
     channels = channel_figures(samples)
@@ -107,7 +147,7 @@ def report(samples, reads):
 
 
 def main(argv):
-    return post_file("fft", argv, "fft.dat", lambda path: report(*sample(*read_record(path, COLUMNS))))
+    return post_file("fft", argv, "fft.dat", measure)
 
 
 if __name__ == "__main__":

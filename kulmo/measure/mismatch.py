@@ -8,8 +8,8 @@ import sys
 import numpy as np
 
 from kulmo.measure import MeasureError, post_file
-from kulmo.measure.record import (CHANNELS, LAG_LONGEST, LAG_SHORTEST, ROUNDING, check_end, clock_edges, crossings,
-                                  read_record)
+from kulmo.measure.record import (AGREEMENT, CHANNELS, LAG_LONGEST, LAG_SHORTEST, ROUNDING, check_end, clock_edges,
+                                  crossings, log, read_record, stimulus_figure)
 
 COLUMNS = ("time", "v(clkp)", "input") + tuple(f"d{channel}" for channel in range(1, CHANNELS + 1))
 
@@ -17,6 +17,10 @@ COLUMNS = ("time", "v(clkp)", "input") + tuple(f"d{channel}" for channel in rang
 # launch it; the stack lags the input by up to 33 ps more, so the window that holds the step loses
 # charge, and no sample is taken from it or from a window that opens within GAP slots after the step
 GAP = 1.0
+
+# differential input before and after the step
+HIGH = 0.1
+LOW = -0.1
 
 
 def step_instant(time, stimulus):
@@ -50,6 +54,26 @@ def windows(edges, step):
     return chosen
 
 
+def printed_levels(folder):
+    """The printed input levels before and after the step in V, refused unless they are the bench's."""
+    text, where = log(folder)
+    definition = f"the mismatch bench's input steps from {HIGH * 1e3:+g} mV to {LOW * 1e3:+g} mV differential"
+    return tuple(stimulus_figure(text, where, name, level * 1e3, "mV", definition) * 1e-3
+                 for name, level in (("step_high_mv", HIGH), ("step_low_mv", LOW)))
+
+
+def check_levels(time, stimulus, edges, chosen, levels):
+    """Refuses an input column that differs by more than AGREEMENT from the printed level in the middle of any
+    window read."""
+    for channel, pair in chosen.items():
+        for window, name, expected in zip(pair, ("step_high_mv", "step_low_mv"), levels):
+            found = np.interp((edges[window] + edges[window + 1]) / 2, time, stimulus)
+            if not abs(found - expected) <= AGREEMENT * abs(expected):
+                raise MeasureError(f"the input column is {found * 1e3:.4f} mV in channel {channel}'s window from "
+                                   f"{edges[window] * 1e9:.4f} ns, where {name} is {expected * 1e3:g} mV, "
+                                   f"within {AGREEMENT * 100:g} %")
+
+
 def channel_figures(time, stimulus, held, edges, chosen):
     """Gain and input-referred offset of each channel from its two held samples."""
     figures = {}
@@ -66,11 +90,13 @@ def channel_figures(time, stimulus, held, edges, chosen):
 
 
 def measure(path):
+    levels = printed_levels(path.parent)
     time, clock, columns = read_record(path, COLUMNS)
     stimulus, held = columns[0], columns[1:]
     step = step_instant(time, stimulus)
     edges = clock_edges(time, clock, 3, every=True)
     chosen = windows(edges, step)
+    check_levels(time, stimulus, edges, chosen, levels)
     check_end(max(edges[after + 2] for _, after in chosen.values()), time[-1])
     return step, channel_figures(time, stimulus, held, edges, chosen)
 

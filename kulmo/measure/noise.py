@@ -11,13 +11,13 @@ from pathlib import Path
 import numpy as np
 
 from kulmo.measure import MeasureError, post_file
-from kulmo.measure.record import INTEGRATION_TIME, figure, integration_capacitance, log, read_table
+from kulmo.measure.record import INTEGRATION_TIME, figure, integration_capacitance, log, read_table, stimulus_figure
 
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 
 OPERATING_POINT = ("pair_vds_v", "pair_vds_min_v", "tail_vds_v", "tail_vds_min_v", "temperature_c",
-                   "gm_stage_ms")
+                   "gm_stage_ms", "gm_dc_ms")
 SATURATION = {"pair": ("pair_vds_v", "pair_vds_min_v"), "tail": ("tail_vds_v", "tail_vds_min_v")}
 
 SCALE = "frequency"
@@ -34,6 +34,11 @@ END = START * 10 ** (math.floor(POINTS * math.log10(STOP / START)) / POINTS)
 
 # device contributions squared against the total squared
 BALANCE = 0.01
+
+# differential AC drive of the deck (ac 0.5 and ac -0.5), and how far the AC transconductance per volt of it
+# may lie from the DC one between -10 mV and +10 mV, as a share of the DC one
+AC_DRIVE = 1.0
+TRANSCONDUCTANCE = 0.1
 
 # shares by instance path, the one place to change when an extracted netlist renames the devices
 GROUPS = {
@@ -68,6 +73,15 @@ def operating_point(folder):
         raise MeasureError(f"{where}: gm_stage_ms = {found['gm_stage_ms']:g} is not a positive transconductance")
     if not found["temperature_c"] + ZERO_CELSIUS > 0:
         raise MeasureError(f"{where}: temperature_c = {found['temperature_c']:g} is below absolute zero")
+
+    stimulus_figure(text, where, "ac_drive_v", AC_DRIVE, "V",
+                    f"the noise bench's AC drive is {AC_DRIVE:g} V differential, ac {AC_DRIVE / 2:g} and "
+                    f"ac {-AC_DRIVE / 2:g}")
+    ac, dc = found["gm_stage_ms"], found["gm_dc_ms"]
+    if not abs(ac - dc) <= TRANSCONDUCTANCE * abs(dc):
+        raise MeasureError(f"{where}: gm_stage_ms = {ac:.6g} mS differs from gm_dc_ms = {dc:.6g} mS by more than "
+                           f"{TRANSCONDUCTANCE * 100:g} %, the limit between the AC figure per volt of ac_drive_v "
+                           f"and the DC one from -10 mV to +10 mV")
     return found
 
 
@@ -100,6 +114,22 @@ def read_noise(path):
 
     columns = {name: table[:, index] for index, name in enumerate(names) if name != SCALE}
     return frequency, columns
+
+
+def check_band(frequency, total):
+    """Refuses a sweep with a point missing from the deck's POINTS a decade, or a total density that is not
+    positive at some point, since both would pass into the integral unseen."""
+    ratio = 10 ** (1 / POINTS) * (1 + SPAN)
+    gaps = np.nonzero(frequency[1:] > frequency[:-1] * ratio)[0]
+    if gaps.size:
+        first = gaps[0]
+        raise MeasureError(f"noise.dat has no point from {frequency[first]:.6g} Hz to {frequency[first + 1]:.6g} Hz, "
+                           f"where the deck's sweep has {POINTS} a decade")
+    dead = np.nonzero(~(total > 0))[0]
+    if dead.size:
+        first = dead[0]
+        raise MeasureError(f"{TOTAL} = {total[first]:g} at {frequency[first]:.6g} Hz, where the noise bench's "
+                           f"density must be positive from {frequency[0]:.6g} Hz to {frequency[-1]:.6g} Hz")
 
 
 def held_variance(density, frequency):
@@ -167,6 +197,7 @@ def figures(folder):
     frequency, columns = read_noise(Path(folder) / "noise.dat")
     groups = contributions(list(columns))
     check_balance(frequency, columns, groups)
+    check_band(frequency, columns[TOTAL])
 
     reset = reset_variance(point["temperature_c"])
     variance = held_variance(columns[TOTAL], frequency) + reset

@@ -1,5 +1,6 @@
 """What the front end's post scripts share: a wrdata record read and refused, its clock edges and the
-end-of-run check, the figures printed in a log, and the constants of the benches.
+end-of-run check, the figures printed in a log, the stimulus figures checked, and the constants of the
+benches.
 
 The post scripts (fft, settle, mismatch, noise, timing) import this module and no other post script;
 the hand comparisons sit above them and read both.
@@ -29,9 +30,16 @@ MARGIN = 0.25e-9
 LAG_SHORTEST = 219.7e-12
 LAG_LONGEST = 307.5e-12
 
-# the benches: 1 ns windows, 50 fF on each output
+# the benches: 1 ns windows, 50 fF on each output, and a differential full scale of +200 and -200 mV
 INTEGRATION_TIME = 1e-9
 LOAD = 50e-15
+FULL_SCALE = 0.2
+
+# a stimulus figure printed from a deck's parameters must equal its definition within PRINTED, which
+# the six or seven digits that ngspice prints leave exact for the benches' round values; a record's
+# input column must follow the printed figure within AGREEMENT
+PRINTED = 1e-6
+AGREEMENT = 0.01
 
 # C_I is six 9 x 9 um MIM units
 UNITS = 6
@@ -177,3 +185,11 @@ def log(folder, name="run.log"):
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
     return path.read_text(errors="replace"), str(path)
+
+
+def stimulus_figure(text, where, name, expected, unit, definition):
+    """A stimulus figure printed in a log, refused unless it equals expected within PRINTED."""
+    found = figure(text, name, where)
+    if not abs(found - expected) <= PRINTED * abs(expected):
+        raise MeasureError(f"{where}: {name} = {f'{found:.7g} {unit}'.strip()}, {definition}")
+    return found

@@ -8,7 +8,8 @@ import sys
 import numpy as np
 
 from kulmo.measure import MeasureError, post_file
-from kulmo.measure.record import CHANNELS, check_end, clock_edges, read_record
+from kulmo.measure.record import (AGREEMENT, CHANNELS, FULL_SCALE, check_end, clock_edges, log, read_record,
+                                  stimulus_figure)
 
 SIDES = ("p", "n")
 COLUMNS = ("time", "v(clkp)", "input", "v(vdd)") + tuple(
@@ -178,13 +179,38 @@ def droops(time, sides, edges):
     return worst
 
 
+def full_scale(folder):
+    """The printed full scale in V, refused unless it is the bench's."""
+    text, where = log(folder)
+    definition = f"the settle bench's input is +{FULL_SCALE * 1e3:g} and -{FULL_SCALE * 1e3:g} mV differential"
+    return stimulus_figure(text, where, "full_scale_mv", FULL_SCALE * 1e3, "mV", definition) * 1e-3
+
+
+def check_input(time, level, edges, scale):
+    """Refuses an input column that is not at full scale, within AGREEMENT, in the middle of every counted window,
+    or that keeps its sign from one frame to the next."""
+    middles = (edges[:WINDOWS] + edges[1:WINDOWS + 1]) / 2
+    levels = np.interp(middles, time, level)
+    for window, found in enumerate(levels):
+        opened = f"the window from {edges[window] * 1e9:.4f} ns"
+        if not abs(abs(found) - scale) <= AGREEMENT * scale:
+            raise MeasureError(f"the input column is {found * 1e3:.4f} mV in {opened}, where full_scale_mv is "
+                               f"{scale * 1e3:g} mV, within {AGREEMENT * 100:g} %")
+        expected = np.copysign(scale, levels[0]) * (-1) ** (window // CHANNELS)
+        if found * expected < 0:
+            raise MeasureError(f"the input column is {found * 1e3:.4f} mV in {opened}, where the settle bench's input "
+                               f"changes sign from frame to frame and is {expected * 1e3:+g} mV")
+
+
 def measure(path):
+    scale = full_scale(path.parent)
     time, clock, stimulus, supply, sides = read_settle(path)
     edges = clock_edges(time, clock, WINDOWS + 2, every=True)
     check_end(edges[WINDOWS + 1], time[-1])
     if len(edges) < WINDOWS + 3:
         raise MeasureError(f"short record, the hold after window {WINDOWS - 1} needs a clock crossing "
                            f"after {edges[-1] * 1e9:.4f} ns, and the run ends at {time[-1] * 1e9:.4f} ns")
+    check_input(time, stimulus, edges, scale)
     return (rate(time, stimulus, sides, edges), residues(time, supply, sides, edges),
             droops(time, sides, edges))
 
