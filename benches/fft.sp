@@ -37,12 +37,13 @@ tran 5p 138n 0 10p
 meas tran supply_a avg i(vdd) from=8n to=136n
 let power_mw = -supply_a * supply * 1e3
 print power_mw
+let input = v(vinp) - v(vinn)
 let d1 = v(out1p) - v(out1n)
 let d2 = v(out2p) - v(out2n)
 let d3 = v(out3p) - v(out3n)
 let d4 = v(out4p) - v(out4n)
 set wr_singlescale
 set wr_vecnames
-wrdata fft.dat v(clkp) d1 d2 d3 d4
+wrdata fft.dat v(clkp) input d1 d2 d3 d4
 .endc
 .end

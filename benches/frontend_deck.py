@@ -100,8 +100,9 @@ tran 5p 138n 0 10p
 meas tran supply_a avg i(vdd) from=8n to=136n
 let power_mw = -supply_a * supply * 1e3
 print power_mw
+let input = v(vinp) - v(vinn)
 """ + DIFFERENTIAL + """
-wrdata fft.dat v(clkp) d1 d2 d3 d4""",
+wrdata fft.dat v(clkp) input d1 d2 d3 d4""",
     },
     "settle": {
         "title": "settle: {cell} sampling full scale of alternate sign from frame to frame",

@@ -682,10 +682,14 @@ Each deck prints the stimulus that it applies, set by ``.csparam`` from the
 same parameters that drive its input sources, and its post script refuses a
 run whose stimulus is not the bench's. A printed figure must equal its
 definition within a relative 1e-6, which the six or seven digits that ngspice
-prints leave exact for these round values. The settle and mismatch records
-also hold the input, and that column must agree with the printed figures
-within 1 % in the middle of every window that the post script uses, so a
-record is refused even when its run.log is right. A missing run.log and a
+prints leave exact for these round values. Every record also holds the
+differential input. In the settle and mismatch records that column must agree
+with the printed figures within 1 % in the middle of every window that the
+post script uses, and in the fft record a least-squares sine at the printed
+input_mhz, fitted from 8 ns to the last read, must be 400 mVpp within 1 % and
+leave a residue of at most 1 % of its own amplitude. A record is thereby
+refused even when its run.log is right, and so is a source line edited while
+the parameters stay. A missing run.log and a
 missing, repeated or garbled figure are refused as well.
 
 .. list-table:: What each post script refuses
@@ -700,7 +704,8 @@ missing, repeated or garbled figure are refused as well.
      - input_vpp is not 0.4 V, record_samples is not 128, input_cycles is
        not a whole number prime to 128 or is not 63, input_mhz is not below
        fs/2 of the record's own clock, or the record's slot times 128 times
-       input_mhz differs from 63 by more than 1e-3 cycles
+       input_mhz differs from 63 by more than 1e-3 cycles, or the input
+       column is not a 400 mVpp sine at input_mhz within 1 %
    * - settle
      - full_scale_mv
      - full_scale_mv is not 200 mV, or the input column in any of the 32
@@ -731,7 +736,8 @@ refused by ac_drive_v itself. A NaN in the noise table is refused by the
 reader.
 
 ``tests/cases/stimulus`` holds the stimulus faults that were once passed: the
-fft tone at a tenth of full scale and at 1.49 GHz, the noise drive doubled
+fft tone at a tenth of full scale and at 1.49 GHz, each through the deck's
+parameters and in its two source lines, the noise drive doubled
 through its parameter and in its two sources, every noise density zero above
 100 MHz, the mismatch input column at half scale and the settle input column
 at a tenth of full scale. ``tests/test_stimulus_cases.py`` plants each in a

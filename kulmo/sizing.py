@@ -16,7 +16,7 @@ from pathlib import Path
 from kulmo.measure import MeasureError
 from kulmo.measure import fft
 from kulmo.measure.hand import VACUUM_PERMITTIVITY
-from kulmo.measure.record import figure, read_record
+from kulmo.measure.record import figure
 from kulmo.measure.simulate import frontend_decks, simulate
 from kulmo.sky130.models import ModelError, device, mim_capacitance
 from kulmo.spice import SpiceError, cards, number
@@ -374,7 +374,8 @@ def run_variant(alpha_units, rs_width):
 def linearity(folder):
     """SFDR and HD3 of one fft run folder, HD3 from its bin of the interleaved spectrum."""
     try:
-        samples, _ = fft.sample(*read_record(Path(folder) / "fft.dat", fft.COLUMNS))
+        time, clock, _, outputs = fft.read(Path(folder) / "fft.dat")
+        samples, _ = fft.sample(time, clock, outputs)
         figures = fft.figures(samples)
     except MeasureError as error:
         raise SizingError(f"{folder}: {error}") from error

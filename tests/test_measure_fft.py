@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from kulmo.measure import fft as measure
-from kulmo.measure.record import LAG_LONGEST, LAG_SHORTEST, read_record
+from kulmo.measure.record import LAG_LONGEST, LAG_SHORTEST
 from tests.records import figures_log
 
 AMPLITUDE = 0.1
@@ -67,11 +67,14 @@ def output(opens, values):
     return np.array(corners).T
 
 
-def record(samples, end=138e-9, shift=0.0, late=0.0, lag=0.0, order=(1, 2, 3, 4), names=measure.COLUMNS):
-    """An fft.dat as wrdata writes it, with the clock of the bench and each output reset, integrated and held.
+def record(samples, end=138e-9, shift=0.0, late=0.0, lag=0.0, order=(1, 2, 3, 4), names=measure.COLUMNS,
+           tone=(0.4, 492.1875e6)):
+    """An fft.dat as wrdata writes it, with the clock and input of the bench and each output reset, integrated
+    and held.
 
     Every clock crossing is moved by shift, and the one at 71 ns by late on top. Each window opens lag after
-    the clkp edge that launches it, and output c integrates the windows of channel order[c - 1].
+    the clkp edge that launches it, and output c integrates the windows of channel order[c - 1]. The input is
+    a sine of tone's peak-to-peak differential amplitude and frequency, sampled every 10 ps.
     """
     edges = np.arange(1, 142) * SLOT + shift
     edges[71 - 1] += late
@@ -88,10 +91,11 @@ def record(samples, end=138e-9, shift=0.0, late=0.0, lag=0.0, order=(1, 2, 3, 4)
     for channel in order:
         waveforms.append(output(opens[channel - 1::measure.CHANNELS], samples[channel - 1::measure.CHANNELS]))
 
-    times = np.concatenate([waveform[0] for waveform in waveforms] + [edges + SLOT / 2])
+    times = np.concatenate([waveform[0] for waveform in waveforms] + [edges + SLOT / 2, np.arange(0, end, 10e-12)])
     times = np.unique(np.round(times, 15))
     times = np.append(times[times < end], end)
     columns = [times] + [np.interp(times, *waveform) for waveform in waveforms]
+    columns.insert(2, tone[0] / 2 * np.sin(2 * np.pi * tone[1] * times))
 
     header = "".join(f" {name:<17}" for name in names)
     rows = ["".join(f"{value: .10e} " for value in row) for row in zip(*columns)]
@@ -219,7 +223,8 @@ def test_spectrum_with_nothing_but_the_fundamental_fails():
 def test_record_on_the_bench_clock_reads_one_slot_after_each_window(tmp_path, capsys):
     samples = sine() + hd(3, 50.0)
     (tmp_path / "fft.dat").write_text(record(samples))
-    read, reads = measure.sample(*read_record(tmp_path / "fft.dat", measure.COLUMNS))
+    time, clock, _, outputs = measure.read(tmp_path / "fft.dat")
+    read, reads = measure.sample(time, clock, outputs)
     assert reads == pytest.approx(np.arange(10, 138) * 1e-9, abs=1e-15)
     assert read == pytest.approx(samples, abs=1e-12)
     assert run(tmp_path, record(samples)) == 0
@@ -229,7 +234,8 @@ def test_record_on_the_bench_clock_reads_one_slot_after_each_window(tmp_path, ca
 @pytest.mark.parametrize("shift, first_read", [(-0.9e-12, 10e-9), (-1.1e-12, 12e-9)])
 def test_record_starts_at_8_ns_within_a_picosecond(tmp_path, shift, first_read):
     (tmp_path / "fft.dat").write_text(record(sine(), end=140e-9, shift=shift))
-    reads = measure.sample(*read_record(tmp_path / "fft.dat", measure.COLUMNS))[1]
+    time, clock, _, outputs = measure.read(tmp_path / "fft.dat")
+    reads = measure.sample(time, clock, outputs)[1]
     assert reads[0] == pytest.approx(first_read + shift, abs=1e-15)
 
 
@@ -383,17 +389,17 @@ def test_header_without_rows_fails(tmp_path, capsys):
 
 
 def test_missing_column_fails(tmp_path, capsys):
-    names = ("time", "v(clkp)", "d1", "d2", "d5", "d4")
+    names = ("time", "v(clkp)", "input", "d1", "d2", "d5", "d4")
     refused(tmp_path, capsys, record(sine(), names=names), "fft.dat has no column d3")
 
 
 def test_record_with_the_clock_column_of_the_old_deck_fails(tmp_path, capsys):
-    names = ("time", "v(clk)", "d1", "d2", "d3", "d4")
+    names = ("time", "v(clk)", "input", "d1", "d2", "d3", "d4")
     refused(tmp_path, capsys, record(sine(), names=names), "fft.dat has no column v(clkp)")
 
 
 def test_duplicated_column_fails(tmp_path, capsys):
-    names = ("time", "v(clkp)", "d1", "d2", "d3", "d2")
+    names = ("time", "v(clkp)", "input", "d1", "d2", "d3", "d2")
     refused(tmp_path, capsys, record(sine(), names=names), "fft.dat names d2 twice")
 
 
@@ -402,12 +408,12 @@ def test_garbled_number_fails(tmp_path, capsys):
             "fft.dat line 200: 7.7e-0x is not a number")
 
 
-@pytest.mark.parametrize("change, count", [(lambda line: [line.rsplit(None, 1)[0]], 5),
-                                           (lambda line: [line + " 0.0"], 7),
+@pytest.mark.parametrize("change, count", [(lambda line: [line.rsplit(None, 1)[0]], 6),
+                                           (lambda line: [line + " 0.0"], 8),
                                            (lambda line: ["", line], 0)])
 def test_wrong_field_count_fails(tmp_path, capsys, change, count):
     refused(tmp_path, capsys, edit(record(sine()), 200, change),
-            f"fft.dat line 200 has {count} fields where the header names 6")
+            f"fft.dat line 200 has {count} fields where the header names 7")
 
 
 @pytest.mark.parametrize("value", ["nan", "-nan", "inf", "1e999"])
@@ -431,3 +437,32 @@ def test_folder_from_signoff(tmp_path, monkeypatch):
 def test_no_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert measure.main(["fft"]) == 1
+
+
+# input column
+
+@pytest.mark.parametrize("factor", [0.991, 1.009])
+def test_input_column_just_inside_1_pct_of_full_scale_passes(tmp_path, factor):
+    assert run(tmp_path, record(sine(), tone=(0.4 * factor, 492.1875e6))) == 0
+
+
+@pytest.mark.parametrize("factor", [0.989, 1.011])
+def test_input_column_just_past_1_pct_of_full_scale_fails(tmp_path, capsys, factor):
+    refused(tmp_path, capsys, record(sine(), tone=(0.4 * factor, 492.1875e6)),
+            f"the input column holds {400 * factor:.4f} mV peak to peak at input_mhz = 492.1875 MHz")
+
+
+def test_input_column_at_a_tenth_of_full_scale_fails(tmp_path, capsys):
+    refused(tmp_path, capsys, record(sine(), tone=(0.04, 492.1875e6)),
+            "the input column holds 40.0000 mV peak to peak")
+
+
+@pytest.mark.parametrize("hertz", [1.4921875e9, 484.375e6])
+def test_input_column_at_another_frequency_fails(tmp_path, capsys, hertz):
+    # 1.49 GHz folds onto the fundamental's bin in the record and 484.4 MHz is bin 62, one bin off
+    refused(tmp_path, capsys, record(sine(), tone=(0.4, hertz)), "the input column holds")
+
+
+def test_missing_input_column_fails(tmp_path, capsys):
+    names = ("time", "v(clkp)", "stimulus", "d1", "d2", "d3", "d4")
+    refused(tmp_path, capsys, record(sine(), names=names), "fft.dat has no column input")

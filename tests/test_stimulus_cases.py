@@ -57,29 +57,44 @@ def noise_figures(text):
     return figures
 
 
-def record(bench, change):
-    """A synthetic record of the bench that meets its post script, with the case's record plant applied."""
+def fft_tone(text):
+    """Differential peak-to-peak amplitude and frequency of the sine that the deck's vinp and vinn apply."""
+    names = parameters(text, {"vdd": 1.8})
+    found = {}
+    for line in cards(text):
+        fields = line.split()
+        if fields[0].lower() in ("vinp", "vinn"):
+            values = re.findall(r"\{[^}]*\}|\S+", re.search(r"sin\s*\((.*)\)", line, re.I).group(1))
+            found[fields[0].lower()] = [evaluate(value, names) for value in values[1:3]]
+    (positive, frequency), (negative, other) = found["vinp"], found["vinn"]
+    assert frequency == other
+    return 2 * (positive - negative), frequency
+
+
+def record(bench, change, deck):
+    """A synthetic record of the bench that meets its post script, with the case's record plant applied. The fft
+    record's input column is the tone of the deck's own sources."""
     if bench == "noise":
         frequency = test_measure_noise.FREQUENCY
         above = change.get("zero_above_hz", np.inf)
         density = np.where(frequency > above, 0.0, test_measure_noise.QUIET)
         return test_measure_noise.table({path: density for path in test_measure_noise.DEVICES})
-    text = {"fft": lambda: test_measure_fft.record(test_measure_fft.sine()),
+    text = {"fft": lambda: test_measure_fft.record(test_measure_fft.sine(), tone=fft_tone(deck)),
             "settle": test_measure_settle.record, "mismatch": test_measure_mismatch.record}[bench]()
     return scaled(text, change["column"], change["scale"]) if change else text
 
 
 def run(folder, bench, deck, change):
-    (folder / RECORD[bench]).write_text(record(bench, change))
+    (folder / RECORD[bench]).write_text(record(bench, change, deck))
     figures = noise_figures(deck) if bench == "noise" else deck_figures(deck)
     (folder / "run.log").write_text(figures_log(figures))
     return POST[bench].main([bench, str(folder)])
 
 
 def test_every_case_of_the_issue_is_present():
-    assert NAMES == ["fft_tenth_of_full_scale", "fft_tone_at_1490_mhz", "mismatch_column_at_half_scale",
-                     "noise_density_zero_above_100_mhz", "noise_drive_doubled", "noise_drive_doubled_in_sources",
-                     "settle_input_at_tenth_of_full_scale"]
+    assert set(NAMES) >= {"fft_tenth_of_full_scale", "fft_tone_at_1490_mhz", "mismatch_column_at_half_scale",
+                          "noise_density_zero_above_100_mhz", "noise_drive_doubled", "noise_drive_doubled_in_sources",
+                          "settle_input_at_tenth_of_full_scale"}
 
 
 @pytest.mark.parametrize("bench", list(POST))

@@ -9,10 +9,10 @@ import sys
 import numpy as np
 
 from kulmo.measure import MeasureError, post_file
-from kulmo.measure.record import (CHANNELS, FULL_SCALE, PRINTED, check_end, clock_edges, figure, log, read_record,
-                                  stimulus_figure)
+from kulmo.measure.record import (AGREEMENT, CHANNELS, FULL_SCALE, PRINTED, check_end, clock_edges, figure, log,
+                                  read_record, stimulus_figure)
 
-COLUMNS = ("time", "v(clkp)", "d1", "d2", "d3", "d4")
+COLUMNS = ("time", "v(clkp)", "input", "d1", "d2", "d3", "d4")
 
 # coherent input of the deck, 63 cycles in 128 samples at full scale
 SAMPLES = 128
@@ -24,6 +24,12 @@ COHERENCE = 1e-3
 
 # a coherent input leaves the bin beside the fundamental at least this far below it
 LEAK_DB = 40.0
+
+
+def read(path):
+    """Time, clock, input and the four differential outputs of an fft.dat."""
+    time, clock, columns = read_record(path, COLUMNS)
+    return time, clock, columns[0], columns[1:]
 
 
 def sample(time, clock, outputs):
@@ -121,10 +127,29 @@ def check_stimulus(text, where, slot):
                            f"of {slot * 1e12:.3f} ps, where the fft bench's tone has {CYCLES} within {COHERENCE:g}")
 
 
+def check_input(time, stimulus, start, end, megahertz):
+    """Refuses an input column that is not a sine of PEAK_TO_PEAK at the printed frequency from start to end,
+    which catches a source that no longer follows the deck's parameters."""
+    inside = (time >= start) & (time <= end)
+    phase = 2 * math.pi * megahertz * 1e6 * time[inside]
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones(phase.size)])
+    fit, *_ = np.linalg.lstsq(basis, stimulus[inside], rcond=None)
+    peak_to_peak = 2 * math.hypot(fit[0], fit[1])
+    if not abs(peak_to_peak - PEAK_TO_PEAK) <= AGREEMENT * PEAK_TO_PEAK:
+        raise MeasureError(f"the input column holds {peak_to_peak * 1e3:.4f} mV peak to peak at input_mhz = "
+                           f"{megahertz:.7g} MHz, the fft bench's tone is {PEAK_TO_PEAK * 1e3:g} mV")
+    rest = math.sqrt(np.mean((stimulus[inside] - basis @ fit) ** 2))
+    if not rest <= AGREEMENT * peak_to_peak:
+        raise MeasureError(f"the input column departs from a sine at input_mhz = {megahertz:.7g} MHz by "
+                           f"{rest * 1e3:.4f} mV rms")
+
+
 def measure(path):
     text, where = log(path.parent)
-    samples, reads = sample(*read_record(path, COLUMNS))
+    time, clock, stimulus, outputs = read(path)
+    samples, reads = sample(time, clock, outputs)
     check_stimulus(text, where, np.median(np.diff(reads)))
+    check_input(time, stimulus, reads[0] - 2e-9, reads[-1], figure(text, "input_mhz", where))
     return report(samples, reads)
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from kulmo.measure import MeasureError
 from kulmo.measure import fft, hand_clock
-from kulmo.measure.record import INTEGRATION_TIME, figure, integration_capacitance, log, read_record
+from kulmo.measure.record import INTEGRATION_TIME, figure, integration_capacitance, log
 
 # the fft bench: 400 mVpp differential
 DIFFERENTIAL_AMPLITUDE = 0.2
@@ -62,7 +62,8 @@ def compare(sizing_folder, fft_folder):
 
     text, where = log(fft_folder)
     power = figure(text, "power_mw", where) * 1e-3
-    samples, _ = fft.sample(*read_record(Path(fft_folder) / "fft.dat", fft.COLUMNS))
+    time, clock, _, outputs = fft.read(Path(fft_folder) / "fft.dat")
+    samples, _ = fft.sample(time, clock, outputs)
     amplitude = fft.figures(samples)["amplitude_mv"] * 1e-3
 
     transconductance = stage_transconductance(gm, gmb, rs)
