@@ -116,6 +116,8 @@ The analog core of the front end, `core4` in `blocks/frontend4/core4.spice`, is 
 | timing | `benches/timing.sp` | every margin of the clock generation (window-edge error, overlap, make-before-break, S4 delay, reset start, end, width and edge), the pair-drain dip, the clock-to-window lag, the output valid interval, the static state for the noise bench and the first channel after eight releases of rstb over one clkp period, printed and judged by `kulmo/measure/timing.py` from frontend4's gate lines, judged by no row of the specification and run by `make timing` |
 | sizing | `benches/sizing.sp` | the pair's gm and gmb, R_S, gm·R_S, Gm, the bias branch currents, α and the standing-current ratio at the operating point, and the gain, common-mode drop and reset time constant of one held sample, on core4 with static ideal phases, judged by no row and run with `signoff sim signoff/sizing.toml sizing` |
 
+Each of the four decks prints the stimulus that it applies (`input_vpp`, `input_cycles`, `record_samples` and `input_mhz` for fft, `full_scale_mv` for settle, `step_high_mv` and `step_low_mv` for mismatch, `ac_drive_v` and a DC transconductance `gm_dc_ms` for noise), and its post script refuses a run whose printed figures or recorded input column differ from the bench's definition, naming the figure, its value and the definition (doc/frontend.rst, Stimulus checks). `tests/cases/stimulus/` holds the planted stimulus faults that `tests/test_stimulus_cases.py` requires to fail.
+
 `python3 -m kulmo.measure.hand_fft SIZING_FOLDER FFT_FOLDER` compares the fft run's fundamental amplitude with Gm T_I sinc(π f T_I) v_id / C_I within 10 %, and its power with the bias branch currents of the sizing run times 1.8 V plus C vdd² f summed over the clock generation's nets of the run's own netlist, within 30 %. `python3 -m kulmo.measure.hand_settle SIZING_FOLDER MISMATCH_FOLDER SETTLE_FOLDER` compares each channel's gain with Gm T_I / C_I within 10 %, and the residue of a settle run with its resets shortened to end 350 ps into their slots (written and run by `--short-reset FOLDER`) with the excursion times exp(−t / (R_on C_I)) within a factor of 1.5. `python3 -m kulmo.measure.hand_noise NOISE_FOLDER CHECK_FOLDER` compares the noise integral for the white floor of a noise run with a transient that injects that floor as random currents (trrandom) at the pair drains of one copy of core4 beside a noiseless copy (written and run by `--write FOLDER`), within 25 %. `python3 -m kulmo.measure.hand_clock FRONTEND_FOLDER CORE_FOLDER` compares the clock generation's power, the supply power of frontend4 with its input at the common mode less that of core4 on ideal phases (both written and run at tt 27 °C by `--write FOLDER` and averaged from 24 ns to 40 ns), with C vdd² f summed over every switched net of clockgen4 and the ten phase lines into core4, from the gate and overlap capacitance of the kit's models, within 30 %. `make hand` runs all four. The short-reset settle run, the noise transient and the core4 run of hand_clock drive core4 from ideal phases (`benches/frontend_deck.py --core4`), because they need a phase that the clock generation does not offer or leave out. The planted fault c_i_halved (`tests/faults/c_i_halved.patch`) gives channel 3 three MIM units an output and must fail gain_mismatch_corners on the schematic.
 
 ## Repository
