@@ -16,7 +16,7 @@ from pathlib import Path
 from kulmo.measure import MeasureError
 from kulmo.measure import fft
 from kulmo.measure.hand import VACUUM_PERMITTIVITY
-from kulmo.measure.record import figure
+from kulmo.measure.record import INTEGRATION_TIME, LOAD, figure
 from kulmo.measure.simulate import frontend_decks, simulate
 from kulmo.sky130.models import ModelError, device, mim_capacitance
 from kulmo.spice import SpiceError, cards, number
@@ -31,8 +31,6 @@ SWEEP = ROOT / "build" / "sizing"
 REFERENCE = 20e-6
 COMMON_MODE = 1.2
 PEAK_DIFFERENTIAL = 0.2
-INTEGRATION_TIME = 1e-9
-LOAD = 50e-15
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 CHARGE = 1.602176634e-19

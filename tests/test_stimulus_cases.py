@@ -33,15 +33,22 @@ def planted(text, replacements):
     return text
 
 
-def ac_drive(text):
-    """Differential AC magnitude that the deck's vinp and vinn apply, evaluated over its parameters."""
+def input_sources(text, pattern):
+    """The values, evaluated over the deck's parameters, that pattern's group picks from its vinp and vinn lines."""
     names = parameters(text, {"vdd": 1.8})
     found = {}
     for line in cards(text):
         fields = line.split()
         if fields[0].lower() in ("vinp", "vinn"):
-            found[fields[0].lower()] = evaluate(re.search(r"\bac\s+(\{[^}]*\}|\S+)", line, re.I).group(1), names)
-    return found["vinp"] - found["vinn"]
+            values = re.findall(r"\{[^}]*\}|\S+", re.search(pattern, line, re.I).group(1))
+            found[fields[0].lower()] = [evaluate(value, names) for value in values]
+    return found["vinp"], found["vinn"]
+
+
+def ac_drive(text):
+    """Differential AC magnitude that the deck's vinp and vinn apply."""
+    (positive,), (negative,) = input_sources(text, r"\bac\s+(\{[^}]*\}|\S+)")
+    return positive - negative
 
 
 def noise_figures(text):
@@ -59,16 +66,9 @@ def noise_figures(text):
 
 def fft_tone(text):
     """Differential peak-to-peak amplitude and frequency of the sine that the deck's vinp and vinn apply."""
-    names = parameters(text, {"vdd": 1.8})
-    found = {}
-    for line in cards(text):
-        fields = line.split()
-        if fields[0].lower() in ("vinp", "vinn"):
-            values = re.findall(r"\{[^}]*\}|\S+", re.search(r"sin\s*\((.*)\)", line, re.I).group(1))
-            found[fields[0].lower()] = [evaluate(value, names) for value in values[1:3]]
-    (positive, frequency), (negative, other) = found["vinp"], found["vinn"]
-    assert frequency == other
-    return 2 * (positive - negative), frequency
+    positive, negative = input_sources(text, r"sin\s*\((.*)\)")
+    assert positive[2] == negative[2]
+    return 2 * (positive[1] - negative[1]), positive[2]
 
 
 def record(bench, change, deck):

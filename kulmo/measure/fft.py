@@ -100,8 +100,8 @@ def channel_figures(samples):
 
 
 def check_stimulus(text, where, slot):
-    """Refuses a run whose printed tone is not the bench's: 400 mVpp differential, CYCLES in SAMPLES, coherent
-    with the record's own slot and below half its rate."""
+    """The printed input frequency in MHz, refused unless the printed tone is the bench's: 400 mVpp
+    differential, CYCLES in SAMPLES, coherent with the record's own slot and below half its rate."""
     stimulus_figure(text, where, "input_vpp", PEAK_TO_PEAK, "V",
                     f"the fft bench's tone is {PEAK_TO_PEAK:g} V peak to peak differential")
     stimulus_figure(text, where, "record_samples", SAMPLES, "", f"the fft bench's record holds {SAMPLES} samples")
@@ -125,6 +125,7 @@ def check_stimulus(text, where, slot):
     if not abs(found - CYCLES) <= COHERENCE:
         raise MeasureError(f"{where}: input_mhz = {megahertz:.7g} MHz gives {found:.5f} cycles in {SAMPLES} slots "
                            f"of {slot * 1e12:.3f} ps, where the fft bench's tone has {CYCLES} within {COHERENCE:g}")
+    return megahertz
 
 
 def check_input(time, stimulus, start, end, megahertz):
@@ -148,8 +149,9 @@ def measure(path):
     text, where = log(path.parent)
     time, clock, stimulus, outputs = read(path)
     samples, reads = sample(time, clock, outputs)
-    check_stimulus(text, where, np.median(np.diff(reads)))
-    check_input(time, stimulus, reads[0] - 2e-9, reads[-1], figure(text, "input_mhz", where))
+    slot = np.median(np.diff(reads))
+    megahertz = check_stimulus(text, where, slot)
+    check_input(time, stimulus, reads[0] - 2 * slot, reads[-1], megahertz)
     return report(samples, reads)
 
 

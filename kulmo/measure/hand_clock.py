@@ -90,36 +90,20 @@ RATIO_HIGH = 1.3
 
 SHOWN = 10
 
-FRONTEND_DECK = """\
-clock power: frontend4 on ideal clkp and clkn, its input at the common mode
+DECK = """\
+clock power: {title}, its input at the common mode
 * written by kulmo/measure/hand_clock.py
 
 {timing}
 .param vcm=1.2
 .csparam supply={{vdd}}
 
-{clock}
+{stimulus}
 
 vinp vinp 0 {{vcm}}
 vinn vinn 0 {{vcm}}
 
-{frontend}
-"""
-
-CORE_DECK = """\
-clock power: core4 on the ideal phases, its input at the common mode
-* written by kulmo/measure/hand_clock.py
-
-{timing}
-.param vcm=1.2
-.csparam supply={{vdd}}
-
-{phases}
-
-vinp vinp 0 {{vcm}}
-vinn vinn 0 {{vcm}}
-
-{core}
+{block}
 """
 
 CONTROL = """
@@ -137,9 +121,10 @@ print power_mw
 def decks():
     """Text of the frontend4 and core4 decks, by bench name."""
     parts = frontend_decks()
-    frontend = FRONTEND_DECK.format(timing=parts.TIMING.format(release="250p"), clock=parts.CLOCK,
-                                    frontend=parts.FRONTEND)
-    core = CORE_DECK.format(timing=parts.IDEAL_TIMING, phases=parts.PHASES, core=parts.CORE)
+    frontend = DECK.format(title="frontend4 on ideal clkp and clkn", timing=parts.TIMING.format(release="250p"),
+                           stimulus=parts.CLOCK, block=parts.FRONTEND)
+    core = DECK.format(title="core4 on the ideal phases", timing=parts.IDEAL_TIMING, stimulus=parts.PHASES,
+                       block=parts.CORE)
     return {"clock_frontend": frontend + CONTROL, "clock_core": core + CONTROL}
 
 
@@ -288,18 +273,23 @@ def within(ratio):
     return RATIO_LOW <= ratio <= RATIO_HIGH
 
 
+def run_hand_power(folder):
+    """hand_power of the netlist that a run folder holds, and its sum in W, refused unless positive."""
+    cells_path = Path(folder) / "cells.spice"
+    if not cells_path.is_file():
+        raise MeasureError(f"{cells_path} is missing")
+    rows = hand_power(subcircuits(cells_path.read_text(errors="replace")))
+    hand = sum(row[2] for row in rows)
+    if not hand > 0:
+        raise MeasureError(f"the hand figure {hand:g} W is not a positive power")
+    return rows, hand
+
+
 def compare(frontend_folder, core_folder):
     """Lines of the comparison and the ratio of simulated to hand clock-generation power."""
     frontend = power(frontend_folder)
     core = power(core_folder)
-    cells_path = Path(frontend_folder) / "cells.spice"
-    if not cells_path.is_file():
-        raise MeasureError(f"{cells_path} is missing")
-    rows = hand_power(subcircuits(cells_path.read_text(errors="replace")))
-
-    hand = sum(row[2] for row in rows)
-    if not hand > 0:
-        raise MeasureError(f"the hand figure {hand:g} W is not a positive power")
+    rows, hand = run_hand_power(frontend_folder)
     simulated = frontend - core
     ratio = simulated / hand
     lines = [f"# largest {SHOWN} of {len(rows)} nets: capacitance, cycles, C vdd^2 f"]

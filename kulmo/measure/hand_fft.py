@@ -40,18 +40,6 @@ def power_within(ratio):
     return POWER_LOW <= ratio <= POWER_HIGH
 
 
-def clock_power(fft_folder):
-    """C vdd^2 f summed over the clock generation's nets in the run's own netlist, in W."""
-    cells = Path(fft_folder) / "cells.spice"
-    if not cells.is_file():
-        raise MeasureError(f"{cells} is missing")
-    rows = hand_clock.hand_power(hand_clock.subcircuits(cells.read_text(errors="replace")))
-    total = sum(row[2] for row in rows)
-    if not total > 0:
-        raise MeasureError(f"the clock generation's hand figure {total:g} W is not a positive power")
-    return total
-
-
 def compare(sizing_folder, fft_folder):
     """Lines of the two comparisons and whether both ratios lie in the window."""
     text, where = log(sizing_folder)
@@ -60,15 +48,14 @@ def compare(sizing_folder, fft_folder):
     rs = figure(text, "rs_kohm", where) * 1e3
     branches = figure(text, "branches_ua", where) * 1e-6
 
-    text, where = log(fft_folder)
-    power = figure(text, "power_mw", where) * 1e-3
+    power = hand_clock.power(fft_folder)
     time, clock, _, outputs = fft.read(Path(fft_folder) / "fft.dat")
     samples, _ = fft.sample(time, clock, outputs)
     amplitude = fft.figures(samples)["amplitude_mv"] * 1e-3
 
     transconductance = stage_transconductance(gm, gmb, rs)
     hand = amplitude_hand(transconductance)
-    clock = clock_power(fft_folder)
+    _, clock = hand_clock.run_hand_power(fft_folder)
     power_hand = branches * SUPPLY + clock
     ratios = (amplitude / hand, power / power_hand)
     lines = [
@@ -98,16 +85,14 @@ def main(argv):
         return 1
 
     print("\n".join(lines))
-    failed = 0
+    outside = []
     if not within(ratios[0]):
-        print(f"hand_fft: amplitude ratio {ratios[0]:.4f} outside [{RATIO_LOW}, {RATIO_HIGH}]", file=sys.stderr)
-        failed = 1
+        outside.append(f"amplitude ratio {ratios[0]:.4f} outside [{RATIO_LOW}, {RATIO_HIGH}]")
     if not power_within(ratios[1]):
-        print(f"hand_fft: power ratio {ratios[1]:.4f} outside [{POWER_LOW}, {POWER_HIGH}]", file=sys.stderr)
-        failed = 1
-    if failed:
-        return 1
-    return 0
+        outside.append(f"power ratio {ratios[1]:.4f} outside [{POWER_LOW}, {POWER_HIGH}]")
+    for line in outside:
+        print(f"hand_fft: {line}", file=sys.stderr)
+    return 1 if outside else 0
 
 
 if __name__ == "__main__":
