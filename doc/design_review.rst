@@ -127,9 +127,9 @@ Findings on the plan
        level in the window for about 30 ps after each outgoing line falls. Its
        effect on the held samples is measured by the fft and mismatch benches
        on frontend4 (``signoff run signoff/frontend.toml`` at commit
-       e56736d): SFDR 54.02 to 66.16 dBc, and without device mismatch a gain
-       mismatch of 0.089 % and an offset mismatch of 0.082 mV at most, over
-       nine corners. Open under ``frontend:spec:sfdr`` until the layout.
+       e56736d), without device mismatch, over nine corners: SFDR 54.02 to
+       66.16 dBc, a gain mismatch of 0.089 % and an offset mismatch of
+       0.082 mV at most. Open under ``frontend:spec:sfdr`` until the layout.
    * - 7
      - A 0.5 % duty error of the 2 ns S2 period is 10 ps, not 5 ps. It gives
        a 2 % odd/even gain error and leaves no margin to the specification's

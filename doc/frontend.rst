@@ -144,11 +144,18 @@ Ports
      - differential input, 400 mVpp full scale at a common mode of 1.2 V
    * - clkp, clkn
      - input
-     - 500 MHz differential clock, 0 V to vdd; s2 is high while clkp is high
+     - 500 MHz differential clock, 0 V to vdd. s2 is high while clkp is
+       high. clkp and clkn must be complementary with a 50 % duty cycle. The
+       gain-mismatch row holds only for such a clock, and a duty error of
+       1 %, or 20 ps of skew between clkp and clkn, fails it.
    * - rstb
      - input
-     - active low, holds the divider and turns every reset off; channel 1
-       integrates first after its release (doc/timing.rst)
+     - active low. It holds the divider and turns every reset off, and
+       channel 1 integrates first after its release (doc/timing.rst). The
+       first frame after a release (one window of each channel) is not
+       valid, because the first resets do not restore the outputs that
+       drained while rstb was low, and it misses the reset-settling limit at
+       every corner. Samples are valid from the second frame.
    * - iref
      - input
      - 20 µA reference current sourced into the pin
@@ -157,7 +164,14 @@ Ports
      - held differential output of each channel, outkp rising with vinp
    * - vdd, vss
      - supply
-     - 1.8 V and ground
+     - 1.8 V and ground. Every bench row of the specification is met on the
+       schematic at 1.8 V. At 1.71 V the second frame after a release of rstb
+       also misses the reset-settling limit.
+
+The limits on the clock, the first frame and the supply come from probe runs
+of the fft, settle and mismatch decks on frontend4 with the clock, rstb or vdd
+changed and without device mismatch, recorded with issue 38 and not committed.
+No bench of the specification repeats them.
 
 Inside frontend4, clockgen4 drives core4's level-1 gates (s2, s2b), level-2
 gates (s4i, s4ib, s4q, s4qb) and reset gates (rst1b to rst4b).
@@ -173,10 +187,10 @@ static state, and rises once, 250 ps after the clkp rise at 0 ns in the fft
 and mismatch decks and 1125 ps after it, while clkp is low, in the settle
 deck. Both releases are taken by the retiming flip-flops on the same s2 fall,
 and channel 1's first window follows the clkp rise at 4 ns, so the windows
-read from 8 ns follow a whole frame. CI thereby covers two release instants
-at every corner (review case R1). The input comes from ideal sources at a
-common mode of 1.2 V, iref from a 20 µA source on vdd, and each output carries
-50 fF.
+read from 8 ns begin with the second frame, the first valid one. CI thereby
+covers two release instants at every corner (review case R1). The input comes
+from ideal sources at a common mode of 1.2 V, iref from a 20 µA source on vdd,
+and each output carries 50 fF.
 
 Every window edge lags the clkp or clkn edge that launches it, by 219.8 ps
 (ff −40 °C) to 307.5 ps (ss 125 °C) in ``make timing`` (doc/timing.rst). The
@@ -232,7 +246,7 @@ commit e56736d. The core4 columns are from ``signoff sim`` on the decks of
 ``python3 benches/frontend_deck.py NAME --core4`` with core4 of the same
 commit, run from a configuration under build/ that is not committed.
 
-.. list-table:: fft bench, frontend4 beside core4 on ideal phases
+.. list-table:: fft bench without device mismatch, frontend4 beside core4 on ideal phases
    :header-rows: 1
    :widths: 12 12 12 12 12 12 14 14
 
@@ -319,14 +333,21 @@ commit, run from a configuration under build/ that is not committed.
 
 The largest spur is the third harmonic (bin 61, 476.6 MHz) at every corner,
 and the worst corner is ff −40 °C, where Gm and the signal current are
-largest. frontend4 lies 0.22 to 0.96 dB below core4 on ideal phases. Its
-interleaving spurs (bins 1, 31, 32, 33 and 64) reach −69 dBc at worst
-(ss 125 °C), against −116.7 dBc or lower for core4 with ideal phases, and HD5
-(bin 59) stays at −84 to −90 dBc. Against the figures of core4 in the run of
-commit 095ac26, before the tail reference of review case U2, SFDR moved by
-−0.51 to +1.27 dB. The largest change, +1.27 dB at ss 125 °C, is the core's
-own (core4 with ideal phases gives 66.38 dBc there), not the clock
-generation's.
+largest. frontend4 lies 0.22 to 0.96 dB below core4 on ideal phases. Without
+device mismatch its interleaving spurs (bins 1, 31, 32, 33 and 64) reach
+−69 dBc at worst (ss 125 °C), against −116.7 dBc or lower for core4 with
+ideal phases, and HD5 (bin 59) stays at −84 to −90 dBc. Against the figures
+of core4 in the run of commit 095ac26, before the tail reference of review
+case U2, SFDR moved by −0.51 to +1.27 dB. The largest change, +1.27 dB at
+ss 125 °C, is the core's own (core4 with ideal phases gives 66.38 dBc there),
+not the clock generation's.
+
+Under device mismatch the interleaving spurs, set by the channel offsets, are
+the largest spurs. In the worst of a few samples probed at tt 27 °C they took
+SFDR just below the specification's 40 dBc (probe runs of the fft deck
+recorded with issue 38, not committed). The specification judges SFDR at the
+corners without device mismatch, and no bench of the project runs the fft
+deck under mismatch.
 
 The power is 3.29 to 3.69 mW, of which the clock generation takes about
 2.0 mW (see Hand comparisons), against the specification's 10 mW.
@@ -441,12 +462,13 @@ without device mismatch, described below. The run is the one of the fft table.
      - 0.053
      - 0.022
 
-The residue is 0.32 to 0.76 mV against the specification's 1 mV, worst at
-ss −40 °C. Each reset of frontend4 lasts 621 ps or more and ends a clock path
-after the clkp edge (doc/timing.rst), where core4's ideal resets last 700 ps
-with 50 ps edges, so the residue is 7 to 16 times core4's. Before the fixes
-of review case U1 it was 0.52 to 1.90 mV. The droop reaches 0.14 mV at
-ff 125 °C and stays under 0.001 mV at 27 °C and −40 °C.
+The residue of the resets from 8 ns is 0.32 to 0.76 mV against the
+specification's 1 mV, worst at ss −40 °C. The first frame after the release
+misses that limit (see Ports). Each reset of frontend4 lasts 621 ps or more
+and ends a clock path after the clkp edge (doc/timing.rst), where core4's
+ideal resets last 700 ps with 50 ps edges, so the residue is 7 to 16 times
+core4's. Before the fixes of review case U1 it was 0.52 to 1.90 mV. The droop
+reaches 0.14 mV at ff 125 °C and stays under 0.001 mV at 27 °C and −40 °C.
 
 Channel mismatch
 ----------------

@@ -302,7 +302,11 @@ from 1625 ps on three periods later. A release at 1375 ps gives three, or
 two at ss −40 °C, because the first flip-flop takes rstb on the fall of s2
 about 1.2 to 1.3 ns after the clkp rise. rstb therefore needs no setup or
 hold time for the channel order, and a release near that instant only moves
-the start by one clkp period (review case R1).
+the start by one clkp period (review case R1). The first frame after a
+release (one window of each channel) is not valid, because the first resets
+do not restore the outputs that drained while rstb was low, and it misses the
+reset-settling limit at every corner. Samples are valid from the second frame
+(doc/frontend.rst, Ports).
 
 Power
 -----
@@ -313,11 +317,11 @@ the clock generation takes 2.021 mW. The hand sum of C vdd² f over the 89
 switched nets of clockgen4 and the ten phase lines into core4 gives 2.009 mW,
 a ratio of 1.006 (``kulmo/measure/hand_clock.py`` in ``make hand`` at commit
 f5e42d5). The four reset gates take 137 µW each with the 60 µm reset pfets,
-and s2 and s2b 119 µW each. The first resets after a release recharge the
-outputs that were drained while rstb was low, which adds to an average from
-8 ns, so the average starts at 24 ns. The fft bench's power_mw, averaged from
-8 ns, is compared with the same sum plus the bias branches in ``make hand``
-(doc/frontend.rst).
+and s2 and s2b 119 µW each. The resets of the first frames after a release
+recharge the outputs that drained while rstb was low, which adds to an average
+from 8 ns, so the average starts at 24 ns. The fft bench's power_mw, averaged
+from 8 ns, is compared with the same sum plus the bias branches in ``make
+hand`` (doc/frontend.rst).
 
 Tables
 ------

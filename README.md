@@ -83,7 +83,7 @@ The kit's DRC has no guard-ring rule, so `kulmo.check.guard_ring` checks from th
 | pair_a, pair_b, pair_c | ABBA pairs with units of 2 × 1 µm / 0.15 µm (nfet_01v8), 2 × 2 µm / 0.5 µm (nfet_01v8_lvt) and 4 × 4 µm / 1 µm (pfet_01v8) |
 | pair_d, pair_e, pair_f | ABBA-BAAB nfet_01v8 pairs with units of 2 × 1 µm / 0.15 µm, 2 × 2 µm / 0.25 µm (the front end's input pair, 16 µm a side) and 4 × 5 µm / 1 µm |
 | mirror_a, mirror_b, mirror_c | nfet_01v8 1:1 with units of 4 × 2 µm / 1 µm, nfet_01v8 1:4 with units of 2 × 1 µm / 0.5 µm, pfet_01v8 2:3 with units of 2 × 4 µm / 1 µm |
-| caparray_a, caparray_b, caparray_c | MIM arrays of 2 groups of 4 units of 10 × 10 µm, 4 groups of 8 units of 7.75 × 7.75 µm, and 8 groups of 6 units of 9 × 9 µm (one channel quad of the front end, about 1 pF a group) |
+| caparray_a, caparray_b, caparray_c | MIM arrays of 2 groups of 4 units of 10 × 10 µm, 4 groups of 8 units of 7.75 × 7.75 µm, and 8 groups of 6 units of 9 × 9 µm (one channel quad of the front end, 1.0 pF a group by the kit's model and 1.2 pF after extraction in the signoff run of commit f25f4ed, doc/mim.rst) |
 | caparray_d, caparray_e | MIM arrays of groups of 1, 2, 4 and 8 units of 5 × 5 µm (binary-weighted) and of groups of 2 and 6 units of 8 × 8 µm |
 | route_a | two nmos_a and two pmos_a units wired as two inverters in parallel, 4 nets on met1 and met2 |
 | route_b | a differential pair of nmos_c units on an nmos_c tail with 8 × 4 µm / 1 µm pfet_01v8 loads, 7 nets on met1 and met2, the outputs a mirrored pair at 1 mA each, 2 mA in the tail and vdd |
