@@ -165,8 +165,8 @@ Ports
    * - vdd, vss
      - supply
      - 1.8 V and ground. Every bench row of the specification is met on the
-       schematic at 1.8 V. At 1.71 V the second frame after a release of rstb
-       also misses the reset-settling limit.
+       schematic at 1.8 V from the second frame after a release of rstb. At
+       1.71 V the second frame also misses the reset-settling limit.
 
 The limits on the clock, the first frame and the supply come from probe runs
 of the fft, settle and mismatch decks on frontend4 with the clock, rstb or vdd

@@ -62,8 +62,8 @@ MIRRORS = {
     "mirror_c": {**unit(device="pfet_01v8", w=4.0, l=1.0, fingers=2, dummies=2), "ratio": (2, 3)},
 }
 
-# caparray_c is one channel quad of the front end, eight groups of 1.0 pF by the kit's model
-# and 1.2 pF after extraction. caparray_d is binary-weighted and caparray_e a 1:3 ratio
+# caparray_c is one channel quad of the front end, caparray_d binary-weighted and caparray_e
+# a 1:3 ratio
 ARRAYS = {
     "caparray_a": {"w": 10.0, "l": 10.0, "groups": (4, 4)},
     "caparray_b": {"w": 7.75, "l": 7.75, "groups": (8, 8, 8, 8)},
